@@ -1,0 +1,1 @@
+"""bazinj converter: measurement, trim and bench code."""

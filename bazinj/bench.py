@@ -1,0 +1,227 @@
+"""Converter benches run by signoff as commands: dc, sine and trim.
+
+Each prints its figures as "name = value" lines and exits non-zero when a simulation fails.
+"""
+
+import json
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from bazinj import codes as code_math
+from bazinj import sim
+from bazinj.trim import trim
+
+WORKERS = 2
+SINE_FREQUENCY = 48.7e3
+SINE_AMPLITUDE = 2 * 1.2 * 10 ** (-1 / 20)   # differential peak to peak at -1 dBFS
+SINE_CONVERSIONS = 16
+
+
+class Converter:
+    """The transistor converter at one corner; every conversion is its own short run."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        self.count = 0
+        self.log = []
+
+    def _one(self, job):
+        number, value, trim_code = job
+        stimulus = sim.Stimulus(trim=trim_code, starts=[sim.FIRST_START], dc=value)
+        waves = sim.run(self.corner, stimulus, self.folder / f"run{number:03d}")
+        _, found = sim.codes(waves, self.corner.vdd)
+        if len(found) != 1:
+            raise sim.SimulationError(f"run{number:03d}: {len(found)} valid pulses for one conversion")
+        return found[0]
+
+    def __call__(self, inputs, trim_code):
+        jobs = []
+        for value in inputs:
+            jobs.append((self.count, value, trim_code))
+            self.count += 1
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(self._one, jobs))
+        self.log += [(trim_code, value, result) for value, result in zip(inputs, results)]
+        return results
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def emit(name, value):
+    print(f"{name} = {value}")
+
+
+def run_trim(converter):
+    result = trim(converter)
+    emit("trim_code", result.code)
+    for code, gain in sorted(result.gains.items()):
+        emit(f"ci_gain_code{code}", f"{gain:.4f}")
+    emit("trim_residual_pct", f"{100 * result.residual:.2f}")
+    emit("untrimmed_error_lsb", result.untrimmed_error)
+    return result
+
+
+def dc(corner, folder):
+    converter = Converter(corner, folder)
+    result = run_trim(converter)
+    trim_runs = converter.count
+    found = converter(list(code_math.DC_INPUTS), result.code)
+    errors = code_math.code_errors(found, code_math.DC_INPUTS)
+    for index, (value, code, error) in enumerate(zip(code_math.DC_INPUTS, found, errors)):
+        print(f"# input {value:+.3f} V  code {code:3d}  ideal {code_math.ideal_code(value):3d}  error {error:+d}")
+        emit(f"code{index:02d}", code)
+    emit("error_lsb", code_math.worst(errors))
+    emit("conversions", converter.count)
+    emit("cpu_per_conversion_s", f"{child_cpu_seconds() / converter.count:.1f}")
+    (folder / "codes.json").write_text(json.dumps({
+        "corner": corner.name, "trim_code": result.code, "trim_conversions": trim_runs,
+        "inputs": list(code_math.DC_INPUTS), "codes": found, "errors": errors}, indent=1))
+
+
+def sine(corner, folder):
+    converter = Converter(corner, folder)
+    result = run_trim(converter)
+    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS)]
+    stimulus = sim.Stimulus(trim=result.code, starts=starts, sine_amplitude=SINE_AMPLITUDE,
+                            sine_frequency=SINE_FREQUENCY,
+                            saves=["v(vinp)", "v(vinn)", "v(xadc.xanalog.track)"])
+    before = child_cpu_seconds()
+    waves = sim.run(corner, stimulus, folder / "sine")
+    sine_cpu = child_cpu_seconds() - before
+    _, found = sim.codes(waves, corner.vdd)
+    holds = sim.falling_times(waves["time"], waves["v(xadc.xanalog.track)"], corner.vdd / 2)
+    holds = [time for time in holds if time > sim.FIRST_START - sim.PERIOD]
+    if len(found) != SINE_CONVERSIONS or len(holds) != SINE_CONVERSIONS:
+        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS} starts")
+    held = [sim.value_at(waves["time"], waves["v(vinp)"], time) - sim.value_at(waves["time"], waves["v(vinn)"], time)
+            for time in holds]
+    errors = code_math.code_errors(found, held)
+    for index, (value, code, error) in enumerate(zip(held, found, errors)):
+        print(f"# sample {index:2d}  held {value:+.4f} V  code {code:3d}  ideal {code_math.ideal_code(value):3d}  "
+              f"error {error:+d}")
+        emit(f"code{index:02d}", code)
+    emit("error_lsb", code_math.worst(errors))
+    emit("run_cpu_s", f"{sine_cpu:.0f}")
+    (folder / "codes.json").write_text(json.dumps({
+        "corner": corner.name, "trim_code": result.code, "held": held, "codes": found, "errors": errors}, indent=1))
+
+
+WAKE_INPUT = 25.3 * code_math.LSB     # 9.3 LSB of residue for the CI DAC after the CDAC steps
+
+
+def valid_clock_edges(waves, vdd):
+    """Rising clk edges at the pin that see valid high, for each valid pulse."""
+    time = waves["time"]
+    clock = sim.rising_times(time, waves["v(clk)"], vdd / 2)
+    rises = sim.rising_times(time, waves["v(valid)"], vdd / 2)
+    falls = sim.falling_times(time, waves["v(valid)"], vdd / 2)
+    counts = []
+    for rise in rises:
+        fall = next((edge for edge in falls if edge > rise), None)
+        if fall is None:
+            raise sim.SimulationError(f"valid rose at {rise * 1e6:.3f} us and never fell")
+        counts.append(sum(rise < edge < fall for edge in clock))
+    if not counts:
+        raise sim.SimulationError("valid never rose")
+    return counts
+
+
+def wake(corner, folder):
+    """Wakes from gated off three times: from the first power-up, after 20 us off while idle, and
+    after 1 us off cut into a conversion. Each start comes 0.25 us after enable and is held until
+    the macro is ready. Each first code is held against the settled code of the same input."""
+    enable_rises = [0.5e-6, 44e-6, 55.875e-6]
+    enable = [(0.0, 0), (enable_rises[0], 1), (24e-6, 0), (enable_rises[1], 1), (54.875e-6, 0),
+              (enable_rises[2], 1)]
+    starts = [0.75e-6, 10.75e-6, 20.75e-6, 44.25e-6, 54.25e-6, 56.125e-6]
+    stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=60.5e-6,
+                            saves=["v(clk)"])
+    waves = sim.run(corner, stimulus, folder / "wake")
+    edges, found = sim.codes(waves, corner.vdd)
+    clock_edges = valid_clock_edges(waves, corner.vdd)
+    for edge, code in zip(edges, found):
+        print(f"# valid at {edge * 1e6:7.3f} us  code {code:3d}")
+
+    # five conversions finish: the one at 54.25 us is cut by enable
+    if len(found) != 5:
+        raise sim.SimulationError(f"{len(found)} valid pulses where five conversions should finish")
+    settled = found[2]
+    errors, ready = [], []
+    for rise in enable_rises:
+        edge, code = next((edge, code) for edge, code in zip(edges, found) if edge > rise)
+        errors.append(abs(code - settled))
+        ready.append((edge - rise) * 1e9)
+    for label, error, time in zip(("power_up", "idle_off", "cut_off"), errors, ready):
+        emit(f"error_{label}_lsb", error)
+        emit(f"ready_{label}_ns", f"{time:.0f}")
+    emit("settled_code", settled)
+    emit("valid_edges_min", min(clock_edges))
+    emit("valid_edges_max", max(clock_edges))
+    emit("error_lsb", max(errors))
+    emit("ready_ns", f"{max(ready):.0f}")
+
+
+def timing(corner, folder):
+    """One conversion at 8 MHz, then the same conversion with a slow clock for the settled values."""
+    input_lsb = 41.3                 # decisions stay at least 2 LSB from every threshold
+    saves = ["v(xadc.xanalog.topp)", "v(xadc.xanalog.topn)", "v(xadc.xanalog.cmpclk)", "v(xadc.xanalog.track)"]
+    fast = sim.Stimulus(trim=8, starts=[sim.FIRST_START], dc=input_lsb * code_math.LSB, saves=saves)
+    slow_period = 4 * sim.PERIOD
+    rises = [index * sim.PERIOD for index in range(int(sim.FIRST_START / sim.PERIOD))]
+    rises += [sim.FIRST_START + index * slow_period for index in range(14)]
+    slow = sim.Stimulus(trim=8, starts=[sim.FIRST_START], dc=input_lsb * code_math.LSB, saves=saves,
+                        clock_rises=rises, end=sim.FIRST_START + 13 * slow_period)
+    results = {}
+    for name, stimulus in (("fast", fast), ("slow", slow)):
+        waves = sim.run(corner, stimulus, folder / name)
+        time = waves["time"]
+        strobes = [edge for edge in sim.rising_times(time, waves["v(xadc.xanalog.cmpclk)"], corner.vdd / 2)
+                   if edge > sim.FIRST_START]
+        holds = [edge for edge in sim.falling_times(time, waves["v(xadc.xanalog.track)"], corner.vdd / 2)
+                 if edge > sim.FIRST_START - sim.PERIOD]
+        edges, found = sim.codes(waves, corner.vdd)
+        if len(strobes) != 9 or len(holds) != 1 or len(found) != 1:
+            raise sim.SimulationError(f"{name}: {len(strobes)} strobes, {len(holds)} holds, {len(found)} codes")
+        top = waves["v(xadc.xanalog.topp)"] - waves["v(xadc.xanalog.topn)"]
+        before = [sim.value_at(time, top, strobe - 0.2e-9) for strobe in strobes]
+        results[name] = (holds[0], edges[0], found[0], before)
+    hold, valid_edge, code, fast_tops = results["fast"]
+    _, _, slow_code, slow_tops = results["slow"]
+    if code != slow_code:
+        raise sim.SimulationError(f"fast and slow conversions disagree: {code} and {slow_code}")
+    errors = [abs(fast_top - slow_top) / code_math.LSB for fast_top, slow_top in zip(fast_tops, slow_tops)]
+    for index, error in enumerate(errors, start=1):
+        emit(f"settle_strobe{index}_lsb", f"{error:.3f}")
+    emit("code", code)
+    emit("conversion_ns", f"{(valid_edge - hold) * 1e9:.0f}")
+    emit("settle_error_lsb", f"{max(errors[1:]):.3f}")
+
+
+def trim_only(corner, folder):
+    run_trim(Converter(corner, folder))
+
+
+def main(argv):
+    benches = {"dc": dc, "sine": sine, "trim": trim_only, "wake": wake, "timing": timing}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m bazinj.bench {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    corner = sim.Corner.from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        benches[argv[0]](corner, folder)
+    except (sim.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,255 @@
+"""Transistor runs of the whole converter in ngspice, with the logic co-simulated."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 125e-9                    # 8 MHz bit clock
+SAMPLE_PERIOD = 10e-6              # 100 kS/s
+ENABLE_AT = 50e-9
+FIRST_START = 3.5e-6               # first rising edge after the macro is ready
+CONVERSION_SPAN = 12 * PERIOD
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vref: float
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST") if not os.environ.get(key)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VREF"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]))
+
+
+@dataclass
+class Stimulus:
+    """Inputs of one run: a DC input or a sine, the trim code and the start times."""
+    trim: int
+    starts: list
+    dc: float = 0.0
+    sine_amplitude: float = 0.0
+    sine_frequency: float = 0.0
+    saves: list = field(default_factory=list)
+    enable: list = field(default_factory=lambda: [(0.0, 0), (ENABLE_AT, 1)])
+    clock_rises: list = field(default_factory=list)   # irregular clock, as rising-edge times
+    end: float = 0.0
+
+    @property
+    def stop(self):
+        return max(self.end, self.starts[-1] + CONVERSION_SPAN + 2 * PERIOD)
+
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+
+
+def kit_cells(netlist, texts):
+    """The kit standard cells the top level uses that signoff's netlist does not define yet."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
+    wanted = sorted({name for text in texts for name in KIT_CELL.findall(text)} - {name.lower() for name in defined}
+                    - set(defined))
+    if not wanted:
+        return ""
+    library = KIT_CELLS.read_text()
+    found = []
+    for name in wanted:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+def macro_text():
+    text = (ROOT / "benches" / "bazinj_macro.spice").read_text()
+    text = text.replace("$ROOT", str(ROOT))
+    return text.replace(".include ../spice/", f".include {ROOT}/spice/")
+
+
+def pulse_list(starts, vdd):
+    """PWL points of start: one clk period high around each chosen rising edge."""
+    points = ["0 0"]
+    for time in starts:
+        points += [f"{time - 0.6 * PERIOD:.4e} 0", f"{time - 0.6 * PERIOD + 1e-9:.4e} {vdd}",
+                   f"{time + 0.4 * PERIOD:.4e} {vdd}", f"{time + 0.4 * PERIOD + 1e-9:.4e} 0"]
+    return " ".join(points)
+
+
+def step_list(events, vdd):
+    """PWL points of a logic level that steps at the given (time, level) events, with 1 ns edges."""
+    points, level = [], None
+    for time, value in events:
+        if level is not None and time > 0:
+            points.append(f"{time:.4e} {level * vdd}")
+        points.append(f"{time + (1e-9 if time > 0 else 0):.4e} {value * vdd}")
+        level = value
+    return " ".join(points)
+
+
+def clock_source(stimulus, vdd):
+    if not stimulus.clock_rises:
+        return f"pulse(0 {vdd} 0 0.5n 0.5n 62n {PERIOD})"
+    rises = stimulus.clock_rises
+    points = ["0 0"] if rises[0] > 0 else []
+    for index, time in enumerate(rises):
+        high = (rises[index + 1] - time) / 2 if index + 1 < len(rises) else PERIOD / 2
+        points += [f"{time:.5e} 0", f"{time + 0.5e-9:.5e} {vdd}", f"{time + high:.5e} {vdd}",
+                   f"{time + high + 0.5e-9:.5e} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def deck(corner, stimulus, folder):
+    if not 0 <= stimulus.trim <= 15:
+        raise ValueError(f"trim code {stimulus.trim} outside 0..15")
+    vdd, vref = corner.vdd, corner.vref
+    trim_bits = [(stimulus.trim >> bit) & 1 for bit in (3, 2, 1, 0)]
+    if stimulus.sine_amplitude:
+        half = stimulus.sine_amplitude / 2
+        inputs = (f"Vinp vinp_src 0 sin(0.6 {half} {stimulus.sine_frequency})\n"
+                  f"Vinn vinn_src 0 sin(0.6 {-half} {stimulus.sine_frequency})")
+    else:
+        inputs = (f"Vinp vinp_src 0 {0.6 + stimulus.dc / 2:.6f}\n"
+                  f"Vinn vinn_src 0 {0.6 - stimulus.dc / 2:.6f}")
+    saves = ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + stimulus.saves
+    macro = macro_text()
+    analog = (ROOT / "spice" / "bazinj_analog.spice").read_text()
+    return f"""* bazinj conversion at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+{kit_cells(corner.netlist, [analog])}
+{macro}
+
+* Supplies and reference through their source impedance
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Cref vref 0 100p
+
+* Inputs through the driver's impedance
+{inputs}
+Rinp vinp_src vinp 1k
+Rinn vinn_src vinn 1k
+
+* Clock, start and enable with real edges
+Vclk clk_src 0 {clock_source(stimulus, vdd)}
+Rclk clk_src clk 100
+Vstart start_src 0 pwl({pulse_list(stimulus.starts, vdd)})
+Rstart start_src start 100
+Venable enable_src 0 pwl({step_list(stimulus.enable, vdd)})
+Renable enable_src enable 100
+Vtrim3 trim3 0 {trim_bits[0] * vdd}
+Vtrim2 trim2 0 {trim_bits[1] * vdd}
+Vtrim1 trim1 0 {trim_bits[2] * vdd}
+Vtrim0 trim0 0 {trim_bits[3] * vdd}
+
+Xadc vdd 0 vref vinp vinn clk start enable trim3 trim2 trim1 trim0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid bazinj
+
+* Next stage on the outputs
+Cvalid valid 0 20f
+Cdout7 dout7 0 20f
+Cdout6 dout6 0 20f
+Cdout5 dout5 0 20f
+Cdout4 dout4 0 20f
+Cdout3 dout3 0 20f
+Cdout2 dout2 0 20f
+Cdout1 dout1 0 20f
+Cdout0 dout0 0 20f
+
+.save {' '.join(saves)}
+.tran 1n {stimulus.stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {folder / 'waves.txt'} {' '.join(saves)}
+.endc
+.end
+"""
+
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def run(corner, stimulus, folder):
+    """Runs one deck in its own folder and returns its waveforms by name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(corner, stimulus, folder))
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise SimulationError(f"{folder}: ngspice failed ({found.group(0) if found else result.returncode})")
+    return read_waves(folder / "waves.txt")
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file with vector names, as arrays keyed by name."""
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no samples")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable sample ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape} samples for {len(names)} names")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def rising_times(time, signal, level):
+    """Times at which a waveform crosses level upwards, interpolated."""
+    above = signal > level
+    times = []
+    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return times
+
+
+def falling_times(time, signal, level):
+    return rising_times(time, -signal, -level)
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise SimulationError(f"no sample at {when:.4e} s")
+    return float(np.interp(when, time, signal))
+
+
+def codes(waves, vdd):
+    """Each code on dout, read 30 ns after valid rises; valid must be a clean pulse per conversion."""
+    time = waves["time"]
+    edges = rising_times(time, waves["v(valid)"], vdd / 2)
+    result = []
+    for edge in edges:
+        bits = [value_at(time, waves[f"v(dout{bit})"], edge + 30e-9) for bit in range(8)]
+        if any(0.2 * vdd < level < 0.8 * vdd for level in bits):
+            raise SimulationError(f"dout is between levels at {edge:.4e} s: {bits}")
+        result.append(sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2))
+    return edges, result

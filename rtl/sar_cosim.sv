@@ -1,0 +1,42 @@
+// ngspice co-simulation wrapper around sar_ctrl.
+// vlnggen reorders ports and its shim reads at most 32 bits of a vector, so the inputs are one
+// vector and the outputs two, whose order in the generated outputs.h the Makefile checks.
+
+module sar_cosim (
+    input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}
+    output logic [26:0] control,  // {cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
+    output logic [8:0]  result    // {valid, dout}
+);
+
+  logic       track, last, fire, pgen, cmpclk, valid;
+  logic [2:0] upp, upn;
+  logic [3:0] armp, armn, selp, seln;
+  logic [7:0] dout;
+
+  /* verilator lint_off PINCONNECTEMPTY */
+  sar_ctrl ctrl (
+      .clk   (in[0]),
+      .rstn  (in[1]),
+      .start (in[2]),
+      .cmp_p (in[3]),
+      .track,
+      .upp,
+      .upn,
+      .last,
+      .armp,
+      .armn,
+      .selp,
+      .seln,
+      .fire,
+      .pgen,
+      .cmpclk,
+      .dout,
+      .valid,
+      .ready ()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  assign control = {cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track};
+  assign result  = {valid, dout};
+
+endmodule

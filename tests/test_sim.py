@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from bazinj import sim
+
+
+def write_waves(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = [" ".join(names)]
+    for index, value in enumerate(time):
+        rows.append(" ".join(f"{x:.6e}" for x in [value] + [columns[name][index] for name in columns]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def dout_waves(code, vdd=1.8, valid_at=1e-6):
+    time = np.linspace(0, 2e-6, 401)
+    columns = {"v(valid)": np.where(time > valid_at, vdd, 0.0)}
+    for bit in range(8):
+        columns[f"v(dout{bit})"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    return time, columns
+
+
+@pytest.mark.parametrize("code", [1, 128, 200, 254])
+def test_codes_known_answer(tmp_path, code):
+    time, columns = dout_waves(code)
+    write_waves(tmp_path / "waves.txt", time, columns)
+    edges, found = sim.codes(sim.read_waves(tmp_path / "waves.txt"), 1.8)
+    assert found == [code]
+    assert edges[0] == pytest.approx(1e-6, abs=6e-9)
+
+
+def test_rising_and_falling_times():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.0, 2.0, 2.0, 0.0])
+    assert sim.rising_times(time, signal, 1.0) == [pytest.approx(1.5)]
+    assert sim.falling_times(time, signal, 1.0) == [pytest.approx(3.5)]
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.read_waves(tmp_path / "waves.txt")
+
+
+def test_garbled_waves_fail(tmp_path):
+    (tmp_path / "waves.txt").write_text("time v(valid)\n0 0\n1e-9 nan?\n2e-9 1.8\n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_waves(tmp_path / "waves.txt")
+    (tmp_path / "waves.txt").write_text("time v(valid)\n0 0 7\n1e-9 1.8\n2e-9 1.8\n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_waves(tmp_path / "waves.txt")
+
+
+def test_half_level_dout_fails(tmp_path):
+    time, columns = dout_waves(5)
+    columns["v(dout3)"] = np.full_like(time, 0.9)
+    write_waves(tmp_path / "waves.txt", time, columns)
+    with pytest.raises(sim.SimulationError):
+        sim.codes(sim.read_waves(tmp_path / "waves.txt"), 1.8)
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(sim.SimulationError):
+        sim.Corner.from_environment()
+
+
+def test_deck_rejects_bad_trim(tmp_path):
+    corner = sim.Corner("tt", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+    with pytest.raises(ValueError):
+        sim.deck(corner, sim.Stimulus(trim=16, starts=[3.5e-6]), tmp_path)
+
+
+def test_valid_clock_edges_counts_each_pulse():
+    from bazinj.bench import valid_clock_edges
+
+    time = np.linspace(0, 1e-6, 2001)
+    clock = np.where((time % 125e-9) < 62.5e-9, 1.8, 0.0)
+    valid = np.where(((time > 200e-9) & (time < 320e-9)) | ((time > 600e-9) & (time < 830e-9)), 1.8, 0.0)
+    counts = valid_clock_edges({"time": time, "v(clk)": clock, "v(valid)": valid}, 1.8)
+    assert counts == [1, 2]
+    stuck = np.where(time > 200e-9, 1.8, 0.0)
+    with pytest.raises(sim.SimulationError):
+        valid_clock_edges({"time": time, "v(clk)": clock, "v(valid)": stuck}, 1.8)
