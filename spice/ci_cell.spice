@@ -1,0 +1,70 @@
+* bazinj charge-injection cell
+
+* Logic gates on vdd
+.subckt ci_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ci_inv
+
+.subckt ci_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends ci_nand2
+
+.subckt ci_nor2 a b y vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends ci_nor2
+
+.subckt ci_nor3 a b c y vdd vss
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpc y c m2 vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends ci_nor3
+
+* Cell
+* cw and cl size the injection capacitor Cy and are set per weight by the DAC.
+.subckt ci_cell dac pulse sel arm vrst vdd vss cw=3 cl=3
+
+* arm delay
+* Long-channel inverters hold vy on vrst for about 1.5 ns after arm rises, so a
+* cell fired straight from the clear state still starts from vrst.
+xd1 arm arm_b vdd vss ci_inv l=0.15
+xd2 arm_b d2 vdd vss ci_inv l=1 wp=0.42
+xd3 d2 armd_b vdd vss ci_inv l=1 wp=0.42
+xd4 armd_b armd vdd vss ci_inv
+
+* reset and clear
+* The two NORs cross-couple so that the vrst and clear switches never overlap.
+xclr_req sel arm_b clear_b vdd vss ci_nand2
+xclr_req_i clear_b clear vdd vss ci_inv
+xrst_on clear armd clear_on rst_on vdd vss ci_nor3
+xclr_on clear_b rst_on clear_on vdd vss ci_nor2
+
+* gate steering
+xpass sel armd pass_b vdd vss ci_nand2
+xpass_i pass_b pass vdd vss ci_inv
+
+* switches on vy
+xmrst vy rst_on vrst vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmclr vy clear_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pulse transmission gate and gate hold
+xtgn pulse pass gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgp pulse pass_b gate vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhold gate pass_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* limiting device
+* Long channel against DIBL, W*L of 4 um2 against Vth mismatch.
+xm4 dac gate vy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* injection capacitor
+xcy vy vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
+.ends ci_cell
