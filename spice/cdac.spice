@@ -1,0 +1,52 @@
+* bazinj capacitor DAC, four MSBs, both sides
+
+* Plate driver
+* The first inverter runs from vref although its input swings to vdd, so its
+* pfet sees a positive gate-source voltage when the input is high and stays off.
+.subckt cdac_driver in plate vref vss wp=0.42 wn=0.42
+
+* level stage, minimum size for one gate load
+xpl mid in vref vref sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnl mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* plate stage
+* An hvt pfet is used because a standard-vt pfet at 0.15 um leaks close to 1 nA
+* at ff and 70 C.
+xpp plate mid vref vref sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnp plate mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends cdac_driver
+
+* One side
+* Capacitor c0 is the capm top plate and goes to the comparator node, so the
+* met3 plate with its larger substrate capacitance stays on the driven side.
+.subckt cdac_side top up2 up1 up0 last vref vss
+
+* drivers, pfet width scaled with the load so every step has about the same time constant
+xd2 up2 plate2 vref vss cdac_driver wp=2 wn=1
+xd1 up1 plate1 vref vss cdac_driver wp=1 wn=0.5
+xd0 up0 plate0 vref vss cdac_driver wp=0.5 wn=0.42
+xdl last platel vref vss cdac_driver wp=0.5 wn=0.42
+
+* 4C, unit 7 x 7 um for about 100 fF
+xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2b top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2c top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2d top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* 2C
+xc1a top plate1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1b top plate1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* 1C
+xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* last capacitor
+* Sized at 6.3 x 6.3 um (83 fF at tt), one unit less the 19 fF expected on the top
+* node from the comparator, switch, CI cells and wiring, so the array totals 8C.
+xcl top platel sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+.ends cdac_side
+
+.subckt cdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss
+xp topp upp2 upp1 upp0 last vref vss cdac_side
+xn topn upn2 upn1 upn0 last vref vss cdac_side
+.ends cdac
