@@ -1,0 +1,49 @@
+* StrongARM comparator with set-reset output latch
+
+.subckt comparator inp inn clk outp outn vdd vss
+
+* tail
+* a small tail is enough, because the decision takes about a nanosecond against a 40 ns allowance
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair
+* the PDK's mismatch model gives about 6 mV for the whole comparator, well inside 1 LSB
+Xinp dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xinn din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cross-coupled latch
+* L 0.3 keeps the latch mismatch, divided by the preamplifier gain, below the pair's
+Xlatchnp ap an dip vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchnn an ap din vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchpp ap an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchpn an ap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge
+* minimum hvt devices, because the low phase is long and an off standard pfet leaks at the fast corner
+Xprechargeap ap clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xprechargean an clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xprechargedp dip clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xprechargedn din clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output inverters
+* they give ap and an the same load whatever the latch holds, to avoid a memory of the last decision
+Xinvertpp setp ap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertpn setp ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertnp setn an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertnn setn an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* set-reset latch, outp = nor(setn, outn)
+* series pull-ups are doubled, and each output drives one gate of the logic
+Xnorpa norp setn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnorpb outp outn norp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnorna outp setn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnornb outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* outn = nor(setp, outp)
+Xnorpc norn setp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnorpd outn outp norn vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnornc outn setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnornd outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends comparator
