@@ -176,7 +176,7 @@ Cdout1 dout1 0 20f
 Cdout0 dout0 0 20f
 
 .save {' '.join(saves)}
-.tran 1n {stimulus.stop:.4e}
+.tran 20n {stimulus.stop:.4e}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,9 +5,9 @@
 * pfet sees a positive gate-source voltage when the input is high and stays off.
 .subckt cdac_driver in plate vref vss wp=0.42 wn=0.42
 
-* level stage, minimum size for one gate load
-xpl mid in vref vref sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnl mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* level stage, sized for the wide plate stage
+xpl mid in vref vref sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * plate stage
 * An hvt pfet is used because a standard-vt pfet at 0.15 um leaks close to 1 nA
@@ -21,11 +21,14 @@ xnp plate mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*
 * met3 plate with its larger substrate capacitance stays on the driven side.
 .subckt cdac_side top up2 up1 up0 last vref vss
 
-* drivers, pfet width scaled with the load so every step has about the same time constant
-xd2 up2 plate2 vref vss cdac_driver wp=2 wn=1
-xd1 up1 plate1 vref vss cdac_driver wp=1 wn=0.5
-xd0 up0 plate0 vref vss cdac_driver wp=0.5 wn=0.42
-xdl last platel vref vss cdac_driver wp=0.5 wn=0.42
+* drivers, width scaled with the load so every plate has about the same time constant
+* The plates must stay put while the comparator kicks the top plates, about 150 uA for 1 ns.
+* With four times smaller drivers the lifted plates gave way more than the grounded ones, and
+* the kick read as 3 to 4 LSB of offset toward the side with fewer lifted plates.
+xd2 up2 plate2 vref vss cdac_driver wp=16 wn=8
+xd1 up1 plate1 vref vss cdac_driver wp=8 wn=4
+xd0 up0 plate0 vref vss cdac_driver wp=4 wn=2
+xdl last platel vref vss cdac_driver wp=4 wn=2
 
 * 4C, unit 7 x 7 um for about 100 fF
 xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -232,6 +232,9 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code15_other_w1_lsb param='(code15_other_4a-code15_other_4b-code15_other_4c+code15_other_4d)/0.009375'
 .meas tran code15_other_redundant_err_pct param='100*(code15_other_w4r_lsb-code15_other_w4_lsb)/code15_other_w4_lsb'
 
+* worst redundant step of the six cases
+.meas tran redundant_err_max_pct param='max(max(max(max(max(abs(code0_same_redundant_err_pct),abs(code0_other_redundant_err_pct)),abs(code8_same_redundant_err_pct)),abs(code8_other_redundant_err_pct)),abs(code15_same_redundant_err_pct)),abs(code15_other_redundant_err_pct))'
+
 * power at 100 kS/s and standby
 .meas tran ivdd_avg avg i(vsup) from=44.000u to=54.000u
 .meas tran iref_avg avg i(vref_src) from=44.000u to=54.000u

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by readers who had only the specification and the
+plan. They worked concrete cases through it by hand and by arithmetic with the kit's numbers, and
+simulated nothing. A second reading of the plan later added the cases S1 to S4. Every fix below is
+in the plan the blocks were built to. "Pending" means the covering part is not built yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A CI cell reset to vrst after each pulse dumps up to 32 fC into a high-impedance tap, so
+       later steps come out 4 to 12% short and DNL reaches 0.6 to 0.9 LSB.
+     - breaks model_dnl, dac_settling
+     - Steps 8, 4, 4, 2, 1. Fired cells are left alone, and only the weight-4 cell fired after d5
+       is re-armed, to vss and then vrst. At least 1 pF on vrst. The model takes CI steps from
+       five-pulse sequences.
+     - ``ci_sequence`` block bench (redundant step against the first weight-4 step at codes 0, 8
+       and 15), row dac_settling, row model_dnl (pending)
+   * - R2
+     - After standby every vy is stale, so the first weight-8 step after enable is 9.9 to 11.2 LSB
+       and the first code is off by 2 to 3 LSB.
+     - breaks wake_error
+     - Cells are held in reset whenever arm is 0, which is also the clamped standby level.
+     - ``wake`` bench with 9.3 LSB of CI residue, row wake_error
+   * - R3
+     - A reset synchronised inside the gated domain can power up released, and the logic starts
+       with garbage state.
+     - breaks the circuit
+     - power_switch makes rstn, which rises only after vddl is up. dout and valid are clamped
+       while enable is low.
+     - ``power_switch`` block bench, ``wake`` bench, row logic_reset (pending)
+   * - R4
+     - Always-on kit isolation cells and buffers leak 29 to 58 nA at ff_1v98_70c before any
+       analog block counts.
+     - breaks standby_current
+     - Kit buffers sit on vddl behind the header. Isolation is long-channel NMOS clamps driven by
+       one always-on inverter. The standby deck is run first and budgeted device by device.
+     - ``standby`` bench, row standby_current, block benches' standby figures
+   * - R5
+     - A start 0.5 us after enable was ignored, so the first code came 11.7 us after enable.
+     - breaks wake_time
+     - A start before ready is remembered and converted at ready.
+     - ``wake`` bench (start 0.25 us after enable), row wake_time
+   * - R6
+     - Picking the nearest of the 3.3% trim steps leaves up to 1.67% gain error and 0.52 LSB of
+       DNL from the trim alone.
+     - breaks model_dnl
+     - The trim measures the gain to about 0.3% from two bisected transitions and picks the code
+       whose residual lies between -1.1% and +2.2%.
+     - ``tests/test_trim.py`` (synthetic converter of known gain), row model_dnl (pending)
+   * - R7
+     - The MIM unit moves by +15.7% and -14.3% at the cap corners while top-plate parasitics do
+       not, which moves the CDAC gain by 0.6 to 0.7 LSB at +-1.08 V.
+     - threatens dc_error
+     - C about 100 fF, top-plate parasitics under 2.5% of the array, and the last capacitor one
+       C less them.
+     - ``cdac`` block bench at each corner, row dc_error at ss and ff
+   * - R8
+     - Reset release and the pulse on the same falling edge let M4 conduct into vrst if the
+       pulse wins.
+     - breaks the circuit
+     - The pulse reaches M4 only once the cell's reset is off, and pulse_gen starts 3 ns or more
+       after fire.
+     - ``pulse_gen`` block bench at ss and ff (gap from release to pulse)
+   * - R9
+     - An inverter delay line varies 2.4 to 2.9 times over the corners, so a 20 to 35 ns pulse
+       was not reachable.
+     - degrades margin
+     - Pulse of 13 ns at ff to 35 ns at ss, the short ff pulse counted in the CI gain spread.
+     - ``pulse_gen`` block bench at ss and ff, row dac_settling
+   * - R10
+     - valid rose only when dout changed, and the gated clock stopped before track and the
+       bottom-plate return.
+     - breaks wake and sine benches
+     - valid after every conversion, and the gated clock runs to edge 11.
+     - ``wake`` bench (every conversion's valid counted), row logic_bench (pending)
+   * - R11
+     - Conversions, model draws and faults added up to 60 to 70 minutes of CI.
+     - degrades CI
+     - One conversion run at most 30 s of CPU, dc with two workers, the untrimmed error taken
+       from the trim's own runs.
+     - CPU per conversion printed by ``dc``; CI wall time recorded with each landing
+   * - S1
+     - The DNL budget assumes that the CDAC decisions and the last ones switch at the same
+       threshold. An unsettled 4C step or an offset that moves with common mode shifts them and
+       gives DNL down to about -0.6 LSB, which a model with one offset and static steps hides.
+     - breaks model_dnl
+     - The error model must give each decision its own threshold error (settling, and offset at
+       its common mode, per draw), and the trim window must be chosen with that shift included.
+     - model rows (pending, the model is not built)
+   * - S2
+     - With 0.25 LSB rms comparator noise, single conversions per bisection step measure the CI
+       gain to about 1.2% rms, not 0.3%.
+     - breaks model_dnl
+     - The trim takes the majority of about 25 conversions per bisection step on the tester and
+       in the model, whose trim runs with noise on. Noiseless transistor runs keep one.
+     - ``tests/test_trim.py`` (majority vote), model rows (pending)
+   * - S3
+     - After a short enable-low the logic may keep its state, wake without a reset and convert
+       while vrst is still settling.
+     - breaks wake_error
+     - Enable low pulls rstn low at once and discharges its delay, whatever vddl is.
+     - ``power_switch`` block bench (1 us enable-low), ``wake`` bench (20 us off while idle and
+       1 us off cut into a conversion)
+   * - S4
+     - valid was high at rising edges 10 and 11, so a synchronous user stored each code twice.
+     - breaks the user's interface
+     - valid falls on the falling edge after edge 10, so exactly one rising edge sees it.
+     - ``wake`` bench (valid counted on rising clk edges), row logic_bench (pending)
+
+Checked and found sound by the first review: the correction formula, the conversion time of
+1.19 us, the top-plate range and the comparator common mode, M4's drain headroom, the untrimmed CI
+gain spread inside the trim range, kT/C, hold droop, and SNDR near 45 dB at -1 dBFS.

@@ -1,0 +1,78 @@
+# bazinj
+
+bazinj is an 8-bit, 100 kS/s differential SAR ADC hard macro for SKY130. A 4-bit capacitor DAC of
+cap_mim_m3_1 units resolves the MSBs by modified monotonic switching, and a charge-injection DAC of
+eight cells resolves the LSBs in five steps (8, 4, 4, 2, 1 LSB), one of them redundant. Each CI cell
+draws a charge set by the overdrive of its limiting transistor, so the LSB DAC needs no unit
+capacitor array and no bridge capacitor. A static 4-bit trim matches the CI gain to the CDAC at
+each corner. The SAR control is SystemVerilog, co-simulated in ngspice through d_cosim and
+Verilator.
+
+```
+             vref                          vdd  enable
+              |                             |     |
+ vinp --[sample_switch]--+-- topp --+   [power_switch]--> vddl, rstn, iso
+ vinn --[             ]--|-- topn --|--+      |
+                         |          |  |      v
+                      [cdac]    [ci_dac]  [sar_ctrl] <-- clk, start
+                       ^  ^      ^  ^        |   ^
+                       |  |      |  |  pulse_gen, trim string
+                       +--+------+--+--------+   |
+                         controls (kit buffers   |
+                         on vddl, clamped)       |
+                    topp/topn --> [comparator] --+
+                                            dout[7:0], valid
+```
+
+## Results
+
+FIGURES
+
+Each figure names the run that made it. "Schematic" is the transistor netlist of the blocks with
+estimated wire loads; nothing is drawn or extracted yet, and the error model is not built, so its
+rows stand open in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
+| vref | supply | 1.2 V reference for the CDAC, the CI pulse and the trim string |
+| vinp, vinn | in | 0 to 1.2 V each around 0.6 V, full scale +-1.2 V differential, 1 LSB = 9.375 mV |
+| clk | in | 8 MHz bit clock |
+| start | in | sampled on a rising clk edge, ends tracking and starts a conversion |
+| enable | in | low gates the macro off; a start before the macro is ready (3 us after enable) is held |
+| trim[3:0] | in | static CI gain trim, 0.75 to 1.25 of nominal in steps of 1/30, code 8 untrimmed |
+| dout[7:0] | out | offset binary (0 is -FS), updated with valid, held low while enable is low |
+| valid | out | high for one clk period after every conversion, seen by exactly one rising clk edge |
+
+## Using it
+
+From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Verilator and the
+`signoff` command:
+
+    make typ     # dc and sine at tt_1v8_27c, printing the sixteen DC codes and the short sine
+    make test    # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+
+`make corners`, `make wake`, `make trim CORNER=ss_1v62_0c` and `make blocks` run the other benches.
+`.ci/run` installs what the project uses, builds from source, runs `make test` and prints
+`signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, the project's tested sign-off tool. `signoff run
+signoff/bazinj.toml` judges every row of the specification over the corners. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the
+specification not built yet, stand in `signoff/pending` with their best figure and the reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the analog top level |
+| rtl/ | SAR control and its co-simulation wrapper |
+| benches/ | converter decks, block benches, and the co-simulation wrapper of the macro |
+| bazinj/ | trim procedure, converter benches and measurement code |
+| tests/ | unit tests of the measurement and trim code |
+| doc/ | design review, design notes |
+| signoff/ | sign-off configuration, locked limits, open items |
