@@ -83,6 +83,17 @@ Standby current of 40 uA
    converts once and drops enable, as at the end of a radio burst, and reads 3.7 nA at
    ff_1v98_70c. A clamp on the latch output was tried first and only fought the latch (75 uA).
 
+Comparator kick read as an offset and a gain error
+   At ss the redundant step after d6 went the wrong way, and at tt the DC codes read about 1 LSB
+   low for negative inputs and 1 LSB high for positive ones (2 LSB at worst). The comparator
+   decides within 0.3 ns of the strobe, while its input pair kicks both top plates by about 25 mV
+   of common mode. The CDAC plates lifted to vref hung on hvt pfets that were much weaker than the
+   nfets holding the grounded plates, so the side with more lifted plates dropped further, and the
+   kick read as 3 to 4 LSB (ss) or 1.4 LSB (tt) of offset toward the other side. That side follows
+   the sign of the input, so the offset showed as gain. The plate drivers are now 24 times the
+   first widths, with the pfet three times the nfet, which leaves about 0.5 LSB of kick at the
+   decision. The rest comes from the comparator itself and is the next thing to remove.
+
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
    of 1 ns capped the time step, the tolerance was tighter than needed, and the 41 logic output

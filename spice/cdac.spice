@@ -6,8 +6,8 @@
 .subckt cdac_driver in plate vref vss wp=0.42 wn=0.42
 
 * level stage, sized for the wide plate stage
-xpl mid in vref vref sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnl mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl mid in vref vref sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * plate stage
 * An hvt pfet is used because a standard-vt pfet at 0.15 um leaks close to 1 nA
@@ -22,13 +22,14 @@ xnp plate mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*
 .subckt cdac_side top up2 up1 up0 last vref vss
 
 * drivers, width scaled with the load so every plate has about the same time constant
-* The plates must stay put while the comparator kicks the top plates, about 150 uA for 1 ns.
-* With four times smaller drivers the lifted plates gave way more than the grounded ones, and
-* the kick read as 3 to 4 LSB of offset toward the side with fewer lifted plates.
-xd2 up2 plate2 vref vss cdac_driver wp=16 wn=8
-xd1 up1 plate1 vref vss cdac_driver wp=8 wn=4
-xd0 up0 plate0 vref vss cdac_driver wp=4 wn=2
-xdl last platel vref vss cdac_driver wp=4 wn=2
+* The plates must hold still while the comparator kicks the top plates within 0.3 ns. Weaker
+* drivers let the lifted plates (pfet to vref) give way more than the grounded ones (nfet), and the
+* kick then read as an offset toward the side with fewer lifted plates, whose sign follows the
+* input's, so it showed as a gain error: 3 to 4 LSB at 1/24 of these widths, 1.4 LSB at 1/3.
+xd2 up2 plate2 vref vss cdac_driver wp=48 wn=16
+xd1 up1 plate1 vref vss cdac_driver wp=24 wn=8
+xd0 up0 plate0 vref vss cdac_driver wp=12 wn=4
+xdl last platel vref vss cdac_driver wp=12 wn=4
 
 * 4C, unit 7 x 7 um for about 100 fF
 xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
