@@ -16,7 +16,7 @@ from bazinj.trim import trim
 
 WORKERS = 2
 SINE_FREQUENCY = 48.7e3
-SINE_AMPLITUDE = 2 * 1.2 * 10 ** (-1 / 20)   # differential peak to peak at -1 dBFS
+SINE_AMPLITUDE = 1.2 * 10 ** (-1 / 20)       # differential peak at -1 dBFS
 SINE_CONVERSIONS = 16
 
 

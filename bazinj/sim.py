@@ -45,7 +45,7 @@ class Stimulus:
     trim: int
     starts: list
     dc: float = 0.0
-    sine_amplitude: float = 0.0
+    sine_amplitude: float = 0.0                    # differential peak, V
     sine_frequency: float = 0.0
     saves: list = field(default_factory=list)
     enable: list = field(default_factory=lambda: [(0.0, 0), (ENABLE_AT, 1)])

@@ -81,3 +81,14 @@ def test_valid_clock_edges_counts_each_pulse():
     stuck = np.where(time > 200e-9, 1.8, 0.0)
     with pytest.raises(sim.SimulationError):
         valid_clock_edges({"time": time, "v(clk)": clock, "v(valid)": stuck}, 1.8)
+
+
+def test_sine_is_minus_one_dbfs_differential(tmp_path):
+    from bazinj.bench import SINE_AMPLITUDE
+
+    corner = sim.Corner("tt", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+    (tmp_path / "n.spice").write_text("* empty\n")
+    text = sim.deck(corner, sim.Stimulus(trim=8, starts=[3.5e-6], sine_amplitude=SINE_AMPLITUDE,
+                                         sine_frequency=48.7e3), tmp_path)
+    assert "Vinp vinp_src 0 sin(0.6 0.5347" in text
+    assert "Vinn vinn_src 0 sin(0.6 -0.5347" in text
