@@ -86,7 +86,22 @@ Capacitor DAC
 Per side the array is four, two and one 7 x 7 um units and a last capacitor of 6.3 x 6.3 um, one
 unit less the 19 fF expected on the top plate. Each plate is driven by two inverters on vref.
 
-CDAC_TABLE
+=======================================  ======  ======  ======
+Figure (``cdac``)                        tt      ss      ff
+=======================================  ======  ======  ======
+4C step (LSB, ideal 64)                  64.02   64.19   63.82
+2C step (LSB, ideal 32)                  32.01   32.09   31.91
+1C step (LSB, ideal 16)                  16.01   16.05   15.96
+last step on each side (LSB)             13.03   13.10   12.95
+code error at +-1.08 V (LSB)             0.035   0.327   0.315
+standby from vref (nA)                   0.024   0.019   0.410
+unsettled 62.5 ns after a step (LSB)     0.004   0.002   0.006
+switching power at 100 kS/s (uW)         0.093   0.100   0.093
+=======================================  ======  ======  ======
+
+The plate drivers are wide (pfet 48 um on the 4C plate) so that the plates hold still while the
+comparator kicks the top plates. The code error at ss and ff comes from the top-plate parasitics,
+which do not move with the MIM corner.
 
 Comparator
 ----------

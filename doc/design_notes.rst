@@ -29,7 +29,9 @@ Redundant step short after the re-arm
    When the re-armed weight-4 cell goes back to vrst, vrst dips, and the redundant step at trim
    code 0 came out 1.07% away from the first weight-4 step. The vrst reservoir went from 4 to
    6 pF. At code 0 at ff, with the re-armed cell fired again, it is still 1.13%, and 10 pF only
-   brings it to 0.90%. The cause is not found yet, so this stays open as the ci_redundant_step row.
+   brings it to 0.90%. With trapezoidal integration, as the converter runs use, the ci_sequence
+   bench reads 0.89% at tt, 1.38% at ss and 1.22% at ff. The cause is not found yet, so this stays
+   open as the ci_redundant_step row.
 
 vrst settles slowly after a trim change or a wake
    The string impedance and the 6.5 pF on vrst give a time constant of about 2.5 us at code 0, so

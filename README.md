@@ -18,7 +18,7 @@ Verilator.
                        ^  ^      ^  ^        |   ^
                        |  |      |  |  pulse_gen, trim string
                        +--+------+--+--------+   |
-                         controls (kit buffers   |
+                         controls (kit gates     |
                          on vddl, clamped)       |
                     topp/topn --> [comparator] --+
                                             dout[7:0], valid
@@ -26,11 +26,27 @@ Verilator.
 
 ## Results
 
-FIGURES
+Figures from `signoff run signoff/bazinj.toml` as `.ci/run` runs it, on the schematic: every block
+as transistors with estimated wire loads, the logic co-simulated. Nothing is drawn or extracted
+yet, and the verdict is SIGNOFF OPEN. The block figures are in `doc/blocks.rst`.
 
-Each figure names the run that made it. "Schematic" is the transistor netlist of the blocks with
-estimated wire loads; nothing is drawn or extracted yet, and the error model is not built, so its
-rows stand open in `signoff/pending`.
+| Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Run |
+|---|---|---|---|---|---|
+| DC error after trim (LSB) | 1 | 1 | 1 | 1 | dc |
+| Untrimmed error of the trim's inputs (LSB) | printed | 1 | 1 | 1 | dc |
+| Trim code chosen | | 7 | 8 | 6 | dc |
+| Short sine, largest code error (LSB) | 1 | 1 | | | sine |
+| Hold to last decision (ns) | 2000 | | 1188 | | timing |
+| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.147 | | timing |
+| First code after enable (LSB) | 1 | 0 | 0 | 0 | wake |
+| Enable to first valid (ns) | 10000 | 4314 | 4439 | 4313 | wake |
+| Supply plus reference power at 100 kS/s (uW) | 4 | 1.64 | | | power |
+| Standby current (nA) | 50 | | | 3.95 | standby |
+
+The error model, the logic bench and flow, the layout and the planted faults are not built yet,
+so the model rows, model_agreement and the logic rows stand open in `signoff/pending`. So does
+the project's own row on the redundant CI step, which is 0.89% at tt but 1.38% at ss and 1.22% at
+ff against 1%.
 
 ## Pins
 
