@@ -4,8 +4,14 @@ Blocks
 Each block is a hand-written subcircuit in ``spice/`` with the reason for its sizes beside the
 devices, and a bench of its own in ``benches/blocks/``. Every figure on this page is from the
 schematic with estimated wire loads, made by
-``signoff sim signoff/bazinj.toml BENCH --corner CORNER`` at the corner in its column (``make
+``signoff sim signoff/bazinj.toml BENCH --corner CORNER`` or by ``signoff run`` in CI (``make
 blocks`` runs them all). Budgets are the plan's.
+
+The ``ci_sequence``, ``pulse_gen`` and ``cdac`` tables, and the ss column of the ``comparator``
+table, are from runs with the current netlists and options (trapezoidal integration at the default
+tolerance). The other tables were made before two changes: gear integration at reltol 1e-4 was
+then the project's option, and the CDAC plate drivers were 24 times narrower, which the
+``sample_switch`` bench carries as its load. They have not been run again since.
 
 Charge-injection cell and DAC
 -----------------------------
@@ -37,31 +43,32 @@ charge against top plate 0.9 to 1.45 V,  1.00    0.94    1.22
 worst of the weights (%, budget 1)
 =======================================  ======  ======  ======
 
-``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, five-pulse sequence). At code 8 and tt
-the five steps are 7.93, 3.97, 3.98, 1.98 and 0.99 LSB.
+``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, five-pulse sequence), from the CI run.
+At code 8 and tt the five steps are 7.96, 3.99, 3.97, 2.01 and 1.03 LSB.
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
-weight-8 step at code 8 against tt (%)   0       -1.9    +3.9
-redundant step against the first         0.82    0.70    1.13
+weight-8 step at code 8 (LSB)            7.96    7.86    8.25
+redundant step against the first         0.89    1.38    1.22
 weight-4 step, worst case (%, budget 1)
-CI cells and pulse_gen from vdd (uW)     0.345   0.263   0.458
-trim string (uW)                         0.618   0.563   0.688
-standby, vdd and vref (nA)               0.32    0.23    1.58
+CI cells and pulse_gen from vdd (uW)     0.360   0.267   0.501
+trim string (uW)                         0.618   0.563   0.687
+standby, vdd and vref (nA)               0.33    0.23    1.59
 =======================================  ======  ======  ======
 
-``pulse_gen`` (eight cells on the line):
+``pulse_gen`` (eight cells on the line), from the CI run:
 
-=======================================  ======  ======  ======
-Figure                                   tt      ss      ff
-=======================================  ======  ======  ======
-pulse start after fire (ns, budget 3)    5.57    9.47    3.91
-pulse width (ns)                         20.7    32.1    15.6
-pulse end before the next strobe (ns,    35.9    20.5    42.7
+=======================================  ======  ======
+Figure                                   ss      ff
+=======================================  ======  ======
+pulse start after fire (ns, budget 3)    9.36    4.06
+pulse width (ns)                         34.7    15.3
+pulse end before the next strobe (ns,    18.0    42.7
 budget 15 at ss)
-vy release to pulse at M4's gate (ns)    3.92    6.66    2.75
-=======================================  ======  ======  ======
+vy release to pulse at M4's gate (ns)    6.74    2.70
+the same for the re-armed cell (ns)      6.67    2.50
+=======================================  ======  ======
 
 Sampling switch
 ---------------
@@ -82,6 +89,8 @@ standby (nA)                             0.02    0.01    0.13
 
 Capacitor DAC
 -------------
+
+The ``cdac`` figures were made by ``signoff sim`` after the plate drivers were widened.
 
 Per side the array is four, two and one 7 x 7 um units and a last capacitor of 6.3 x 6.3 um, one
 unit less the 19 fF expected on the top plate. Each plate is driven by two inverters on vref.
@@ -114,8 +123,8 @@ Figure (``comparator``)                  tt      ss      ff
 =======================================  ======  ======  ======
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-strobe to output, worst (ns, budget 40)  1.49    2.59    1.00
-power at 100 kS/s (uW)                   0.112   0.091   0.140
+strobe to output, worst (ns, budget 40)  1.49    2.60    1.00
+power at 100 kS/s (uW)                   0.112   0.088   0.140
 standby (nA)                             0.21    0.20    0.27
 =======================================  ======  ======  ======
 

@@ -102,3 +102,9 @@ Conversion runs too slow
    drivers were six-transistor kit buffers. The step is now 20 ns, the integration is
    trapezoidal at the default tolerance, and the drivers are kit inverters that the logic feeds
    with the complement. A conversion run now costs about 54 s of CPU, still above the plan's 30 s.
+
+Short sine driven at twice full scale
+   The first sine run held inputs up to 1.88 V differential, because the bench took 1.07 V as a
+   peak-to-peak value and applied half of twice it to each side, so each input swung from -0.47 V
+   to 1.67 V. The bench now applies the -1 dBFS differential peak of 1.07 V as 0.535 V on each
+   side, and a unit test holds that amplitude.

@@ -1,10 +1,11 @@
-* bazinj analog top level: blocks, logic-domain kit buffers, isolation clamps and estimated wire loads
+* bazinj analog top level: blocks, logic-domain kit gates, isolation clamps and estimated wire loads
 
 * Logic output driver
 * The logic's output inverter on the gated logic supply, a clamp that holds the net low in standby,
 * and the net's estimated wire load until the macro is drawn. The logic drives it with the
 * complement of the control.
 .subckt bazinj_drive logic_bar out iso vddl vss
+* inv_1 is enough for the 10 to 50 fF of a block input and its wire, and is the cheapest stage
 Xinv logic_bar vss vss vddl vddl out sky130_fd_sc_hd__inv_1
 Xclamp out iso vss iso_clamp
 Cwire out vss 10f
@@ -12,6 +13,7 @@ Cwire out vss 10f
 
 * Logic input receiver
 .subckt bazinj_receive pin logic vddl vss
+* a minimum kit buffer stands for the logic's first gate, so the pin sees a real gate load
 Xbuf pin vss vss vddl vddl logic sky130_fd_sc_hd__buf_1
 Cwire pin vss 10f
 .ends bazinj_receive

@@ -21,7 +21,8 @@ xnp plate mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*
 * met3 plate with its larger substrate capacitance stays on the driven side.
 .subckt cdac_side top up2 up1 up0 last vref vss
 
-* drivers, width scaled with the load so every plate has about the same time constant
+* drivers, width scaled with the load so every plate has about the same time constant, and the
+* pfet three times the nfet because an hvt pfet on 1.2 V drives about a third as hard
 * The plates must hold still while the comparator kicks the top plates within 0.3 ns. Weaker
 * drivers let the lifted plates (pfet to vref) give way more than the grounded ones (nfet), and the
 * kick then read as an offset toward the side with fewer lifted plates, whose sign follows the
