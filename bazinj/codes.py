@@ -36,3 +36,24 @@ def worst(errors):
     if not errors:
         raise ValueError("no errors to judge")
     return max(abs(error) for error in errors)
+
+
+def error_interval(code, differential):
+    """Input-referred error, in LSB, that a code allows for its input: an ideal converter fed with
+    the input plus any error in [low, high) gives that code. The end codes are open on their outer side."""
+    if not 0 <= code <= 255 or int(code) != code:
+        raise ValueError(f"code {code!r} outside 0..255")
+    if not math.isfinite(differential):
+        raise ValueError(f"input {differential!r} is not a number")
+    position = differential / LSB + 128
+    low = code - position if code > 0 else -math.inf
+    high = code + 1 - position if code < 255 else math.inf
+    return low, high
+
+
+def error_bounds(codes, inputs):
+    """Lowest and highest input-referred error that the codes allow, over all inputs."""
+    if len(codes) != len(inputs) or not codes:
+        raise ValueError(f"{len(codes)} codes for {len(inputs)} inputs")
+    intervals = [error_interval(code, value) for code, value in zip(codes, inputs)]
+    return min(low for low, _ in intervals), max(high for _, high in intervals)

@@ -15,9 +15,17 @@ def show(folder):
         raise ValueError(f"{path} has no inputs matching its codes")
     kind = "DC input" if "inputs" in record else "sine sample"
     print(f"{kind}s at {record['corner']}, trim code {record['trim_code']}")
-    print(f"{'input (V)':>10} {'code':>5} {'error':>6}")
-    for value, code, error in zip(inputs, record["codes"], record["errors"]):
-        print(f"{value:+10.4f} {code:5d} {error:+6d}")
+    intervals = record.get("intervals")
+    if intervals is None:
+        print(f"{'input (V)':>10} {'code':>5} {'error':>6}")
+        for value, code, error in zip(inputs, record["codes"], record["errors"]):
+            print(f"{value:+10.4f} {code:5d} {error:+6d}")
+    else:
+        print(f"{'input (V)':>10} {'code':>5} {'error':>6}  analog error the code allows (LSB)")
+        for value, code, error, (low, high) in zip(inputs, record["codes"], record["errors"], intervals):
+            print(f"{value:+10.4f} {code:5d} {error:+6d}  {low:+.2f} to {high:+.2f}")
+        print(f"analog error between {min(low for low, _ in intervals):+.2f} and "
+              f"{max(high for _, high in intervals):+.2f} LSB")
     print(f"largest error {max(abs(error) for error in record['errors'])} LSB")
 
 

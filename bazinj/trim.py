@@ -16,6 +16,12 @@ LOW_CODE = 128 + 16 - SPAN_CODES  # lowest code above the lower transition (132)
 HIGH_CODE = 128 + 16 + SPAN_CODES # lowest code above the upper transition (156)
 GAIN_RANGE = (0.7, 1.3)           # CI gain the bisection brackets cover
 STEPS = 7
+
+# The second code's transitions are predicted from the first code's gain and the nominal trim law,
+# and bisected in a narrow bracket to the same resolution in fewer steps. A bracket that misses
+# (a trim step off by half or more) is caught at its edge, and the full search is run instead.
+NARROW_HALF_WIDTH = 0.8           # LSB either side of the predicted transition
+NARROW_STEPS = 5
 UNTRIMMED = 8
 WINDOW = (-0.011, 0.022)          # accepted residual gain error
 
@@ -36,10 +42,16 @@ def _bracket(target):
     return [min(ends), max(ends)]
 
 
-def _bisect(convert, trim, targets, repeats, record):
-    """Input in LSB at which each target code is first reached, the targets bisected side by side."""
-    brackets = {target: _bracket(target) for target in targets}
-    for _ in range(STEPS):
+def _trim_law(code):
+    """Nominal CI gain against the trim code: 0.75 to 1.25 of nominal in steps of 1/30."""
+    return 0.75 + code / 30
+
+
+def _bisect(convert, trim, brackets, steps, repeats, record):
+    """Final bracket, in LSB of input, of each target code's transition, the targets bisected side by side."""
+    brackets = {target: list(bracket) for target, bracket in brackets.items()}
+    targets = list(brackets)
+    for _ in range(steps):
         middles = {target: sum(bracket) / 2 for target, bracket in brackets.items()}
         inputs = [middles[target] * LSB for target in targets for _ in range(repeats)]
         codes = convert(inputs, trim)
@@ -50,12 +62,27 @@ def _bisect(convert, trim, targets, repeats, record):
             votes = codes[index * repeats:(index + 1) * repeats]
             reached = sum(code >= target for code in votes) * 2 > len(votes)
             brackets[target][1 if reached else 0] = middles[target]
-    return {target: sum(bracket) / 2 for target, bracket in brackets.items()}
+    return brackets
 
 
-def measure_gain(convert, trim, repeats=1, record=lambda *args: None):
-    found = _bisect(convert, trim, [LOW_CODE, HIGH_CODE], repeats, record)
-    return (found[HIGH_CODE] - found[LOW_CODE]) / (HIGH_CODE - LOW_CODE)
+def measure_gain(convert, trim, repeats=1, record=lambda *args: None, expected=None):
+    """CI gain at a trim code from the spacing of two transitions; expected narrows the search."""
+    targets = [LOW_CODE, HIGH_CODE]
+    full = {target: _bracket(target) for target in targets}
+    found = None
+    if expected is not None:
+        sign = {LOW_CODE: -1, HIGH_CODE: 1}
+        narrow = {target: [SEGMENT_CENTRE + sign[target] * expected * SPAN_CODES - NARROW_HALF_WIDTH,
+                           SEGMENT_CENTRE + sign[target] * expected * SPAN_CODES + NARROW_HALF_WIDTH]
+                  for target in targets}
+        found = _bisect(convert, trim, narrow, NARROW_STEPS, repeats, record)
+        if any(found[target][0] == narrow[target][0] or found[target][1] == narrow[target][1]
+               for target in targets):
+            found = None
+    if found is None:
+        found = _bisect(convert, trim, full, STEPS, repeats, record)
+    middle = {target: sum(bracket) / 2 for target, bracket in found.items()}
+    return (middle[HIGH_CODE] - middle[LOW_CODE]) / (HIGH_CODE - LOW_CODE)
 
 
 def choose(gains):
@@ -87,7 +114,8 @@ def trim(convert, repeats=1):
 
     gains = {UNTRIMMED: measure_gain(convert, UNTRIMMED, repeats, record)}
     other = UNTRIMMED - 4 if gains[UNTRIMMED] > 1 else UNTRIMMED + 4
-    gains[other] = measure_gain(convert, other, repeats, record)
+    expected = gains[UNTRIMMED] * _trim_law(other) / _trim_law(UNTRIMMED)
+    gains[other] = measure_gain(convert, other, repeats, record, expected)
     code, residual = choose(gains)
     untrimmed = max(abs(result - ideal_code(value)) for trim_code, value, result in conversions
                     if trim_code == UNTRIMMED)

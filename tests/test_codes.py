@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from bazinj.codes import LSB, WEIGHTS, code_errors, corrected_code, ideal_code, worst
+from bazinj.codes import (LSB, WEIGHTS, code_errors, corrected_code, error_bounds, error_interval, ideal_code,
+                          worst)
 
 
 def ideal_sar_decisions(x_lsb, ci_gain=1.0):
@@ -73,3 +74,39 @@ def test_code_errors_sign_and_length():
         code_errors([128], [0.0, 0.1])
     with pytest.raises(ValueError):
         worst([])
+
+
+def test_error_interval_known_answer():
+    low, high = error_interval(138, 10.3 * LSB)
+    assert (low, high) == (pytest.approx(-0.3), pytest.approx(0.7))
+    low, high = error_interval(139, 10.3 * LSB)
+    assert (low, high) == (pytest.approx(0.7), pytest.approx(1.7))
+    low, high = error_interval(137, 10.3 * LSB)
+    assert (low, high) == (pytest.approx(-1.3), pytest.approx(-0.3))
+
+
+def test_error_interval_open_at_the_end_codes():
+    assert error_interval(0, -130 * LSB) == (-math.inf, pytest.approx(3.0))
+    assert error_interval(255, 130 * LSB) == (pytest.approx(-3.0), math.inf)
+
+
+def test_error_bounds_in_both_orders():
+    codes, inputs = [139, 137], [10.3 * LSB, -20.6 * LSB]
+    # 139 at 138.3 allows 0.7 to 1.7, 137 at 107.4 allows 29.6 to 30.6
+    assert error_bounds(codes, inputs) == (pytest.approx(0.7), pytest.approx(30.6))
+    assert error_bounds(codes[::-1], inputs[::-1]) == (pytest.approx(0.7), pytest.approx(30.6))
+    # 138 at 138.3 allows -0.3 to 0.7, 116 at 117.4 allows -1.4 to -0.4
+    codes, inputs = [138, 116], [10.3 * LSB, -10.6 * LSB]
+    assert error_bounds(codes, inputs) == (pytest.approx(-1.4), pytest.approx(0.7))
+    assert error_bounds(codes[::-1], inputs[::-1]) == (pytest.approx(-1.4), pytest.approx(0.7))
+
+
+def test_error_interval_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        error_interval(256, 0.0)
+    with pytest.raises(ValueError):
+        error_interval(128, float("nan"))
+    with pytest.raises(ValueError):
+        error_bounds([128], [0.0, 0.1])
+    with pytest.raises(ValueError):
+        error_bounds([], [])

@@ -40,7 +40,7 @@ def test_trim_picks_rule_code(gain_at_8):
     result = trim(convert)
     assert result.code == rule_code(nominal)
     assert result.gains[8] == pytest.approx(gain_at_8, abs=0.004)
-    assert result.conversions == 28
+    assert result.conversions == 24
     assert WINDOW[0] <= result.residual <= WINDOW[1]
 
 
@@ -76,5 +76,39 @@ def test_majority_vote_with_repeats():
     convert, nominal, _ = synthetic(0.95)
     result = trim(convert, repeats=5)
     assert result.code == rule_code(nominal)
-    assert result.conversions == 28 * 5
+    assert result.conversions == 24 * 5
     assert trim_module.STEPS == 7
+    assert trim_module.NARROW_STEPS == 5
+
+
+def steep(gain_at_8, step):
+    """Converter whose trim step is not the nominal 1/30, so the narrow bracket misses."""
+    calls = []
+
+    def convert(inputs, code):
+        gain = gain_at_8 * (1 + step * (code - 8))
+        calls.append(code)
+        result = []
+        for value in inputs:
+            x = value / LSB
+            centre = math.floor(x / 32) * 32 + 16
+            result.append(min(255, max(0, math.floor((x - centre) / gain) + centre + 128)))
+        return result
+
+    return convert, calls
+
+
+@pytest.mark.parametrize("gain_at_8, step", [(0.9, 2 / 30), (1.1, 2 / 30), (0.9, 0.3 / 30)])
+def test_second_code_falls_back_when_the_bracket_misses(gain_at_8, step):
+    convert, calls = steep(gain_at_8, step)
+    result = trim(convert)
+    other = 12 if gain_at_8 < 1 else 4
+    assert result.gains[other] == pytest.approx(gain_at_8 * (1 + step * (other - 8)), abs=0.004)
+    assert result.conversions == 14 + 10 + 14
+
+
+def test_second_code_in_narrow_bracket():
+    convert, calls = steep(0.9, 1.1 / 30)
+    result = trim(convert)
+    assert result.gains[12] == pytest.approx(0.9 * (1 + 4.4 / 30), abs=0.004)
+    assert result.conversions == 24
