@@ -21,16 +21,15 @@ xnp plate mid vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*
 * met3 plate with its larger substrate capacitance stays on the driven side.
 .subckt cdac_side top up2 up1 up0 last vref vss
 
-* drivers, width scaled with the load so every plate has about the same time constant, and the
-* pfet three times the nfet because an hvt pfet on 1.2 V drives about a third as hard
-* The plates must hold still while the comparator kicks the top plates within 0.3 ns. Weaker
-* drivers let the lifted plates (pfet to vref) give way more than the grounded ones (nfet), and the
-* kick then read as an offset toward the side with fewer lifted plates, whose sign follows the
-* input's, so it showed as a gain error: 3 to 4 LSB at 1/24 of these widths, 1.4 LSB at 1/3.
-xd2 up2 plate2 vref vss cdac_driver wp=48 wn=16
-xd1 up1 plate1 vref vss cdac_driver wp=24 wn=8
-xd0 up0 plate0 vref vss cdac_driver wp=12 wn=4
-xdl last platel vref vss cdac_driver wp=12 wn=4
+* drivers, width scaled with the load
+* The comparator kicks both top plates at its strobe. A lifted plate (pfet to vref) and a grounded
+* one (nfet to vss) must give way alike, or each CDAC state reads the kick as an offset of its own.
+* An hvt pfet on 1.2 V drives about an eighth as hard as the nfet of the same width, hence the
+* ratio of 8.4.
+xd2 up2 plate2 vref vss cdac_driver wp=24 wn=2.86
+xd1 up1 plate1 vref vss cdac_driver wp=12 wn=1.43
+xd0 up0 plate0 vref vss cdac_driver wp=6 wn=0.71
+xdl last platel vref vss cdac_driver wp=6 wn=0.71
 
 * 4C, unit 7 x 7 um for about 100 fF
 xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -3,8 +3,11 @@
 .subckt comparator inp inn clk outp outn vdd vss
 
 * tail
-* a small tail is enough, because the decision takes about a nanosecond against a 40 ns allowance
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
+* little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
+* within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
+* The decision now takes up to 10 ns at ss against a 40 ns allowance.
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair

@@ -90,6 +90,9 @@ Xloadn145 outn145 0 0 vload vload loadn145 sky130_fd_sc_hd__buf_2
 Cwirep145 outp145 0 5f
 Cwiren145 outn145 0 5f
 
+* At the default tolerance a 0.5 LSB decision at 1.2 V came out wrong at tt, and right with a
+* 20 ps step, so the tolerance is tightened.
+.options reltol=1e-5
 .tran 0.1n 4u
 .save v(clk060) v(outp060) v(outn060) v(inp060) v(inn060) i(vsupply060) v(clk090) v(outp090) v(outn090) v(inp090) v(inn090) i(vsupply090) v(clk120) v(outp120) v(outn120) v(inp120) v(inn120) i(vsupply120) v(clk145) v(outp145) v(outn145) v(inp145) v(inn145) i(vsupply145)
 
