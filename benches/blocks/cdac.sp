@@ -50,77 +50,91 @@ xlast last_in 0 0 vdd vdd last sky130_fd_sc_hd__buf_2
 * device under test
 xdut topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref_dac 0 cdac
 
-* estimated top-plate loads of the other blocks
-* The sampling switch is the real cell above, so its junction needs no estimate.
-ccomparator_p topp 0 7f
-ccomparator_n topn 0 7f
-cci_drains_p topp 0 6f
-cci_drains_n topn 0 6f
-cwiring_p topp 0 5f
-cwiring_n topn 0 5f
+* comparator strobed as in a conversion
+* Each strobe ends as the next step starts, and the plates are read 1 ns before each strobe,
+* as the comparator reads them. The comparator's input charge depends on its clocking, so it
+* clocks here as it does in the converter.
+vstrobe_bar strobe_bar 0 pwl(0 {vdd}
++ 9762n {vdd} 9763n 0 9824.5n 0 9825.5n {vdd} 9887n {vdd} 9888n 0 9949.5n 0 9950.5n {vdd} 10012n {vdd} 10013n 0 10074.5n 0 10075.5n {vdd}
++ 10137n {vdd} 10138n 0 10199.5n 0 10200.5n {vdd} 10262n {vdd} 10263n 0 10324.5n 0 10325.5n {vdd} 10387n {vdd} 10388n 0 10449.5n 0 10450.5n {vdd}
++ 10512n {vdd} 10513n 0 10574.5n 0 10575.5n {vdd} 10637n {vdd} 10638n 0 10699.5n 0 10700.5n {vdd} 10762n {vdd} 10763n 0 10824.5n 0 10825.5n {vdd}
++ 19762n {vdd} 19763n 0 19824.5n 0 19825.5n {vdd} 19887n {vdd} 19888n 0 19949.5n 0 19950.5n {vdd} 20012n {vdd} 20013n 0 20074.5n 0 20075.5n {vdd}
++ 20137n {vdd} 20138n 0 20199.5n 0 20200.5n {vdd} 20262n {vdd} 20263n 0 20324.5n 0 20325.5n {vdd} 20387n {vdd} 20388n 0 20449.5n 0 20450.5n {vdd}
++ 20512n {vdd} 20513n 0 20574.5n 0 20575.5n {vdd} 20637n {vdd} 20638n 0 20699.5n 0 20700.5n {vdd} 20762n {vdd} 20763n 0 20824.5n 0 20825.5n {vdd})
+rstrobe strobe_bar strobe_in 100
+xstrobe strobe_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
+cwire_clk clk 0 10f
+xcomparator topp topn clk outp outn vdd 0 comparator
+xloadp outp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_1
+xloadn outn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
+
+* top-plate loads not yet drawn
+* 10 fF for the CI DAC is an estimate until ci_dac is extracted.
+cci_p topp 0 10f
+cci_n topn 0 10f
+cwiring_p topp 0 4f
+cwiring_n topn 0 4f
 
 .save v(topp) v(topn) i(vref_meter)
 
 .tran 1n 30u
 
 * step size and settling
-* Settling is the error left 62.5 ns after the source edge, against the value at
-* 120 ns, so buffer and driver delays count against it.
+* Steps are read at the strobes, 62.5 ns apart. Settling is the change over the last 20 ns
+* before the strobe, which bounds the error left for time constants below 29 ns.
 
 * +1.08 V, n side moves
-.meas tran c4_pos_before find v(topn) at=9820n
-.meas tran c4_pos_early find v(topn) at=9887.5n
-.meas tran c4_pos_final find v(topn) at=9945n
+.meas tran c4_pos_before find v(topn) at=9761.5n
+.meas tran c4_pos_early find v(topn) at=9866.5n
+.meas tran c4_pos_final find v(topn) at=9886.5n
 .meas tran step_c4_pos_lsb param='(c4_pos_final-c4_pos_before)/9.375m'
 .meas tran settle_c4_pos_lsb param='abs(c4_pos_final-c4_pos_early)/9.375m'
-.meas tran c2_pos_before find v(topn) at=9945n
-.meas tran c2_pos_early find v(topn) at=10012.5n
-.meas tran c2_pos_final find v(topn) at=10070n
+.meas tran c2_pos_before find v(topn) at=9886.5n
+.meas tran c2_pos_early find v(topn) at=9991.5n
+.meas tran c2_pos_final find v(topn) at=10011.5n
 .meas tran step_c2_pos_lsb param='(c2_pos_final-c2_pos_before)/9.375m'
 .meas tran settle_c2_pos_lsb param='abs(c2_pos_final-c2_pos_early)/9.375m'
-.meas tran c1_pos_before find v(topn) at=10070n
-.meas tran c1_pos_early find v(topn) at=10137.5n
-.meas tran c1_pos_final find v(topn) at=10195n
+.meas tran c1_pos_before find v(topn) at=10011.5n
+.meas tran c1_pos_early find v(topn) at=10116.5n
+.meas tran c1_pos_final find v(topn) at=10136.5n
 .meas tran step_c1_pos_lsb param='(c1_pos_final-c1_pos_before)/9.375m'
 .meas tran settle_c1_pos_lsb param='abs(c1_pos_final-c1_pos_early)/9.375m'
-.meas tran last_pos_before find v(topn) at=10195n
-.meas tran last_pos_early find v(topn) at=10262.5n
-.meas tran last_pos_final find v(topn) at=10320n
+.meas tran last_pos_before find v(topn) at=10136.5n
+.meas tran last_pos_final find v(topn) at=10261.5n
 .meas tran step_last_pos_lsb param='(last_pos_final-last_pos_before)/9.375m'
-.meas tran last_pos_other_before find v(topp) at=10195n
-.meas tran last_pos_other_final find v(topp) at=10320n
+.meas tran last_pos_other_before find v(topp) at=10136.5n
+.meas tran last_pos_other_final find v(topp) at=10261.5n
 .meas tran step_last_pos_other_lsb param='(last_pos_other_final-last_pos_other_before)/9.375m'
-.meas tran last_pos_diff_early find par('v(topp)-v(topn)') at=10262.5n
-.meas tran last_pos_diff_late find par('v(topp)-v(topn)') at=10800n
-.meas tran settle_last_pos_lsb param='abs(last_pos_diff_late-last_pos_diff_early)/9.375m'
+.meas tran last_pos_diff_early find par('v(topp)-v(topn)') at=10241.5n
+.meas tran last_pos_diff_final find par('v(topp)-v(topn)') at=10261.5n
+.meas tran settle_last_pos_lsb param='abs(last_pos_diff_final-last_pos_diff_early)/9.375m'
 .meas tran code_error_pos_lsb param='step_c4_pos_lsb+step_c2_pos_lsb+step_c1_pos_lsb-112'
 
 * -1.08 V, p side moves
-.meas tran c4_neg_before find v(topp) at=19820n
-.meas tran c4_neg_early find v(topp) at=19887.5n
-.meas tran c4_neg_final find v(topp) at=19945n
+.meas tran c4_neg_before find v(topp) at=19761.5n
+.meas tran c4_neg_early find v(topp) at=19866.5n
+.meas tran c4_neg_final find v(topp) at=19886.5n
 .meas tran step_c4_neg_lsb param='(c4_neg_final-c4_neg_before)/9.375m'
 .meas tran settle_c4_neg_lsb param='abs(c4_neg_final-c4_neg_early)/9.375m'
-.meas tran c2_neg_before find v(topp) at=19945n
-.meas tran c2_neg_early find v(topp) at=20012.5n
-.meas tran c2_neg_final find v(topp) at=20070n
+.meas tran c2_neg_before find v(topp) at=19886.5n
+.meas tran c2_neg_early find v(topp) at=19991.5n
+.meas tran c2_neg_final find v(topp) at=20011.5n
 .meas tran step_c2_neg_lsb param='(c2_neg_final-c2_neg_before)/9.375m'
 .meas tran settle_c2_neg_lsb param='abs(c2_neg_final-c2_neg_early)/9.375m'
-.meas tran c1_neg_before find v(topp) at=20070n
-.meas tran c1_neg_early find v(topp) at=20137.5n
-.meas tran c1_neg_final find v(topp) at=20195n
+.meas tran c1_neg_before find v(topp) at=20011.5n
+.meas tran c1_neg_early find v(topp) at=20116.5n
+.meas tran c1_neg_final find v(topp) at=20136.5n
 .meas tran step_c1_neg_lsb param='(c1_neg_final-c1_neg_before)/9.375m'
 .meas tran settle_c1_neg_lsb param='abs(c1_neg_final-c1_neg_early)/9.375m'
-.meas tran last_neg_before find v(topp) at=20195n
-.meas tran last_neg_early find v(topp) at=20262.5n
-.meas tran last_neg_final find v(topp) at=20320n
+.meas tran last_neg_before find v(topp) at=20136.5n
+.meas tran last_neg_final find v(topp) at=20261.5n
 .meas tran step_last_neg_lsb param='(last_neg_final-last_neg_before)/9.375m'
-.meas tran last_neg_other_before find v(topn) at=20195n
-.meas tran last_neg_other_final find v(topn) at=20320n
+.meas tran last_neg_other_before find v(topn) at=20136.5n
+.meas tran last_neg_other_final find v(topn) at=20261.5n
 .meas tran step_last_neg_other_lsb param='(last_neg_other_final-last_neg_other_before)/9.375m'
-.meas tran last_neg_diff_early find par('v(topp)-v(topn)') at=20262.5n
-.meas tran last_neg_diff_late find par('v(topp)-v(topn)') at=20800n
-.meas tran settle_last_neg_lsb param='abs(last_neg_diff_late-last_neg_diff_early)/9.375m'
+.meas tran last_neg_diff_early find par('v(topp)-v(topn)') at=20241.5n
+.meas tran last_neg_diff_final find par('v(topp)-v(topn)') at=20261.5n
+.meas tran settle_last_neg_lsb param='abs(last_neg_diff_final-last_neg_diff_early)/9.375m'
 .meas tran code_error_neg_lsb param='step_c4_neg_lsb+step_c2_neg_lsb+step_c1_neg_lsb-112'
 
 * summary
