@@ -16,9 +16,11 @@ Xinp dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 Xinn din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled latch
-* L 0.3 keeps the latch mismatch, divided by the preamplifier gain, below the pair's
-Xlatchnp ap an dip vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlatchnn an ap din vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 1.45 V common mode and 1.62 V the pair's drains fall only to about its source voltage before
+* the latch nfets turn on, so the pair gains less than 2 there and the latch nfets' mismatch
+* shows at the input. At 4 x 0.5 um they bring the offset sigma at ss from 12 to 8.5 mV.
+Xlatchnp ap an dip vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlatchnn an ap din vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatchpp ap an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlatchpn an ap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
