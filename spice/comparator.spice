@@ -6,19 +6,21 @@
 * A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
 * little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
 * within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
-* The decision now takes up to 10 ns at ss against a 40 ns allowance.
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The low overdrive also gives the pair more gain before the latch takes over, which matters at
+* 1.45 V common mode. The decision takes up to 24 ns at ss against a 40 ns allowance.
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair
-* the PDK's mismatch model gives about 6 mV for the whole comparator, well inside 1 LSB
+* the kit's mismatch model gives 3.2 mV of offset sigma for the whole comparator at 0.9 V
 Xinp dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xinn din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled latch
 * At 1.45 V common mode and 1.62 V the pair's drains fall only to about its source voltage before
-* the latch nfets turn on, so the pair gains less than 2 there and the latch nfets' mismatch
-* shows at the input. At 4 x 0.5 um they bring the offset sigma at ss from 12 to 8.5 mV.
+* the latch nfets turn on, so the pair gains little there and the latch nfets' mismatch shows at
+* the input. At 4 x 0.5 um they keep the offset sigma at ss below 8 mV, where 1 x 0.3 um nfets
+* with a fast tail gave 17 mV.
 Xlatchnp ap an dip vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatchnn an ap din vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatchpp ap an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
