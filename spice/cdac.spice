@@ -52,7 +52,7 @@ xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 *   top-plate wiring, estimate                              4.0 fF
 *   last capacitor at tt, 102.2 - 24.1                     78.1 fF
 * The fixed part does not follow the MIM corners, so it pulls the code error at +-1.08 V to +0.33
-* LSB at ss and -0.53 at ff with 78.1 fF. The capacitor is 0.7 fF smaller to centre the two.
+* LSB at ss and -0.53 at ff with 78.1 fF. It is 0.7 fF smaller, which centres them at +0.44 and -0.43.
 * At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 77.4 fF is 6.07 x 6.07 um.
 * When a fixed part changes by some amount, change the last capacitor by as much the other way.
 xcl top platel sky130_fd_pr__cap_mim_m3_1 w=6.07 l=6.07
