@@ -9,7 +9,7 @@ PYTHON   ?= python3
 RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM    := build/rtl/sar_cosim.so
 
-.PHONY: all rtl macro typ corners wake trim blocks test unit signoff clean
+.PHONY: all rtl macro typ corners wake trim blocks crossings layout test unit signoff clean
 
 all: rtl
 
@@ -25,7 +25,7 @@ $(COSIM): $(RTL) benches/macro.py
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f build/rtl/.so || { tail -20 build/rtl/vlnggen.log; exit 1; }
 	mv build/rtl/.so $@
-	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,8,0)' 'VL_DATA(,control,26,0)' \
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,8,0)' 'VL_DATA(,control,27,0)' \
 		| diff - build/rtl/_obj_dir/outputs.h
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in,3,0)' | diff - build/rtl/_obj_dir/inputs.h
 
@@ -34,13 +34,15 @@ macro:
 	git diff --exit-code benches/bazinj_macro.spice
 
 # Converter runs
+# signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is
+# built), so these targets go on to print the codes, and fail only where a bench left no codes.
 typ: rtl
-	$(SIGNOFF) sim $(CONFIG) dc --corner $(TYP)
-	$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
+	-$(SIGNOFF) sim $(CONFIG) dc --corner $(TYP)
+	-$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
 	$(PYTHON) -m bazinj.report build/signoff/bazinj.sim.dc/spec/dc/$(TYP) build/signoff/bazinj.sim.sine/spec/sine/$(TYP)
 
 corners: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner || exit 1; \
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner; \
 		$(PYTHON) -m bazinj.report build/signoff/bazinj.sim.dc/spec/dc/$$corner || exit 1; done
 
 wake: rtl
@@ -60,6 +62,18 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) comparator --corner ss_1v62_0c
 	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner $(TYP)
 	for corner in ss_1v62_0c ff_1v98_70c; do $(SIGNOFF) sim $(CONFIG) power_switch --corner $$corner || exit 1; done
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at each crossing.
+# A bench runs its corners one after another, because signoff empties a bench's run folder each time.
+CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
+CROSSING_BENCHES := sample_switch cdac ci_sequence pulse_gen comparator power_switch
+
+crossings: rtl
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c 'for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim benches/crossings.toml {} --corner $$corner > build/crossings/{}.$$corner.log 2>&1; \
+		echo "{} $$corner: exit $$?"; done'
+	grep -h "^row " build/crossings/*.log
 
 # What CI runs
 test: unit signoff

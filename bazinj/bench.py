@@ -30,6 +30,9 @@ class Converter:
         self.log = []
 
     def _one(self, job):
+        # Each input is the first conversion after ready. The boost has vrst within 1 mV of its
+        # settled level by then, and the wake bench holds that first code against the settled one
+        # at trim codes 0, 8 and 15, so the first conversion stands for steady state here.
         number, value, trim_code = job
         stimulus = sim.Stimulus(trim=trim_code, starts=[sim.FIRST_START], dc=value)
         waves = sim.run(self.corner, stimulus, self.folder / f"run{number:03d}")
@@ -74,21 +77,30 @@ def dc(corner, folder):
     trim_runs = converter.count
     found = converter(list(code_math.DC_INPUTS), result.code)
     errors = code_math.code_errors(found, code_math.DC_INPUTS)
-    for index, (value, code, error) in enumerate(zip(code_math.DC_INPUTS, found, errors)):
-        print(f"# input {value:+.3f} V  code {code:3d}  ideal {code_math.ideal_code(value):3d}  error {error:+d}")
+    intervals = [code_math.error_interval(code, value) for code, value in zip(found, code_math.DC_INPUTS)]
+    for index, (value, code, error, (low, high)) in enumerate(zip(code_math.DC_INPUTS, found, errors, intervals)):
+        print(f"# input {value:+.3f} V  code {code:3d}  ideal {code_math.ideal_code(value):3d}  error {error:+d}  "
+              f"analog error {low:+.2f} to {high:+.2f} LSB")
         emit(f"code{index:02d}", code)
     emit("error_lsb", code_math.worst(errors))
+
+    # A code error of 1 can hide up to 2 LSB, so the analog error that the codes allow is printed too
+    low, high = code_math.error_bounds(found, code_math.DC_INPUTS)
+    emit("analog_error_low_lsb", f"{low:.2f}")
+    emit("analog_error_high_lsb", f"{high:.2f}")
     emit("conversions", converter.count)
     emit("cpu_per_conversion_s", f"{child_cpu_seconds() / converter.count:.1f}")
     (folder / "codes.json").write_text(json.dumps({
         "corner": corner.name, "trim_code": result.code, "trim_conversions": trim_runs,
-        "inputs": list(code_math.DC_INPUTS), "codes": found, "errors": errors}, indent=1))
+        "inputs": list(code_math.DC_INPUTS), "codes": found, "errors": errors, "intervals": intervals},
+        indent=1))
 
 
 def sine(corner, folder):
     converter = Converter(corner, folder)
     result = run_trim(converter)
-    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS)]
+    # one conversion ahead of the record, so that its first sample is not the wake case
+    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS + 1)]
     stimulus = sim.Stimulus(trim=result.code, starts=starts, sine_amplitude=SINE_AMPLITUDE,
                             sine_frequency=SINE_FREQUENCY,
                             saves=["v(vinp)", "v(vinn)", "v(xadc.xanalog.track)"])
@@ -98,8 +110,10 @@ def sine(corner, folder):
     _, found = sim.codes(waves, corner.vdd)
     holds = sim.falling_times(waves["time"], waves["v(xadc.xanalog.track)"], corner.vdd / 2)
     holds = [time for time in holds if time > sim.FIRST_START - sim.PERIOD]
-    if len(found) != SINE_CONVERSIONS or len(holds) != SINE_CONVERSIONS:
-        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS} starts")
+    if len(found) != SINE_CONVERSIONS + 1 or len(holds) != SINE_CONVERSIONS + 1:
+        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS + 1} "
+                                  "starts")
+    found, holds = found[1:], holds[1:]
     held = [sim.value_at(waves["time"], waves["v(vinp)"], time) - sim.value_at(waves["time"], waves["v(vinn)"], time)
             for time in holds]
     errors = code_math.code_errors(found, held)
@@ -133,17 +147,35 @@ def valid_clock_edges(waves, vdd):
     return counts
 
 
+def wake_at_code(corner, folder, trim_code):
+    """First code after a power-up at one trim code, and the code of the same input 10 us later."""
+    enable_rise = 0.5e-6
+    stimulus = sim.Stimulus(trim=trim_code, starts=[0.75e-6, 10.75e-6], dc=WAKE_INPUT,
+                            enable=[(0.0, 0), (enable_rise, 1)])
+    waves = sim.run(corner, stimulus, folder / f"wake_code{trim_code}")
+    edges, found = sim.codes(waves, corner.vdd)
+    if len(found) != 2:
+        raise sim.SimulationError(f"wake at code {trim_code}: {len(found)} valid pulses for two conversions")
+    return found[0], found[1], edges[0] - enable_rise
+
+
 def wake(corner, folder):
-    """Wakes from gated off three times: from the first power-up, after 20 us off while idle, and
-    after 1 us off cut into a conversion. Each start comes 0.25 us after enable and is held until
-    the macro is ready. Each first code is held against the settled code of the same input."""
+    """Wakes from gated off three times at trim code 8: from the first power-up, after 20 us off
+    while idle, and after 1 us off cut into a conversion. Each start comes 0.25 us after enable and
+    is held until the macro is ready. Each first code is held against the settled code of the same
+    input. The first code after a power-up is also taken at trim codes 0 and 15, where vrst has the
+    furthest to go."""
     enable_rises = [0.5e-6, 44e-6, 55.875e-6]
     enable = [(0.0, 0), (enable_rises[0], 1), (24e-6, 0), (enable_rises[1], 1), (54.875e-6, 0),
               (enable_rises[2], 1)]
     starts = [0.75e-6, 10.75e-6, 20.75e-6, 44.25e-6, 54.25e-6, 56.125e-6]
     stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=60.5e-6,
                             saves=["v(clk)"])
-    waves = sim.run(corner, stimulus, folder / "wake")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        long_run = pool.submit(sim.run, corner, stimulus, folder / "wake")
+        ends = [pool.submit(wake_at_code, corner, folder, trim_code) for trim_code in (0, 15)]
+        waves = long_run.result()
+        end_codes = [job.result() for job in ends]
     edges, found = sim.codes(waves, corner.vdd)
     clock_edges = valid_clock_edges(waves, corner.vdd)
     for edge, code in zip(edges, found):
@@ -162,6 +194,12 @@ def wake(corner, folder):
         emit(f"error_{label}_lsb", error)
         emit(f"ready_{label}_ns", f"{time:.0f}")
     emit("settled_code", settled)
+    for trim_code, (first, steady, time) in zip((0, 15), end_codes):
+        print(f"# trim code {trim_code}: first code {first}, settled code {steady}")
+        errors.append(abs(first - steady))
+        ready.append(time * 1e9)
+        emit(f"error_code{trim_code}_lsb", abs(first - steady))
+        emit(f"ready_code{trim_code}_ns", f"{time * 1e9:.0f}")
     emit("valid_edges_min", min(clock_edges))
     emit("valid_edges_max", max(clock_edges))
     emit("error_lsb", max(errors))
@@ -169,29 +207,32 @@ def wake(corner, folder):
 
 
 def timing(corner, folder):
-    """One conversion at 8 MHz, then the same conversion with a slow clock for the settled values."""
-    input_lsb = 41.3                 # decisions stay at least 2 LSB from every threshold
+    """One conversion at 8 MHz, then the same conversion with a slow clock for the settled values.
+    Each follows a conversion at 100 kS/s, so that neither is the wake case."""
+    # 62.5 LSB fires the weight-8 step and both weight-4 steps on the same side
+    input_lsb = 62.5
     saves = ["v(xadc.xanalog.topp)", "v(xadc.xanalog.topn)", "v(xadc.xanalog.cmpclk)", "v(xadc.xanalog.track)"]
-    fast = sim.Stimulus(trim=8, starts=[sim.FIRST_START], dc=input_lsb * code_math.LSB, saves=saves)
+    starts = [sim.FIRST_START, sim.STEADY_START]
+    fast = sim.Stimulus(trim=8, starts=starts, dc=input_lsb * code_math.LSB, saves=saves)
     slow_period = 4 * sim.PERIOD
-    rises = [index * sim.PERIOD for index in range(int(sim.FIRST_START / sim.PERIOD))]
-    rises += [sim.FIRST_START + index * slow_period for index in range(14)]
-    slow = sim.Stimulus(trim=8, starts=[sim.FIRST_START], dc=input_lsb * code_math.LSB, saves=saves,
-                        clock_rises=rises, end=sim.FIRST_START + 13 * slow_period)
+    rises = [index * sim.PERIOD for index in range(round(sim.STEADY_START / sim.PERIOD))]
+    rises += [sim.STEADY_START + index * slow_period for index in range(14)]
+    slow = sim.Stimulus(trim=8, starts=starts, dc=input_lsb * code_math.LSB, saves=saves,
+                        clock_rises=rises, end=sim.STEADY_START + 13 * slow_period)
     results = {}
     for name, stimulus in (("fast", fast), ("slow", slow)):
         waves = sim.run(corner, stimulus, folder / name)
         time = waves["time"]
         strobes = [edge for edge in sim.rising_times(time, waves["v(xadc.xanalog.cmpclk)"], corner.vdd / 2)
-                   if edge > sim.FIRST_START]
+                   if edge > sim.STEADY_START]
         holds = [edge for edge in sim.falling_times(time, waves["v(xadc.xanalog.track)"], corner.vdd / 2)
-                 if edge > sim.FIRST_START - sim.PERIOD]
+                 if edge > sim.STEADY_START - sim.PERIOD]
         edges, found = sim.codes(waves, corner.vdd)
-        if len(strobes) != 9 or len(holds) != 1 or len(found) != 1:
+        if len(strobes) != 9 or len(holds) != 1 or len(found) != 2:
             raise sim.SimulationError(f"{name}: {len(strobes)} strobes, {len(holds)} holds, {len(found)} codes")
         top = waves["v(xadc.xanalog.topp)"] - waves["v(xadc.xanalog.topn)"]
         before = [sim.value_at(time, top, strobe - 0.2e-9) for strobe in strobes]
-        results[name] = (holds[0], edges[0], found[0], before)
+        results[name] = (holds[0], edges[1], found[1], before)
     hold, valid_edge, code, fast_tops = results["fast"]
     _, _, slow_code, slow_tops = results["slow"]
     if code != slow_code:

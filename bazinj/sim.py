@@ -13,6 +13,7 @@ PERIOD = 125e-9                    # 8 MHz bit clock
 SAMPLE_PERIOD = 10e-6              # 100 kS/s
 ENABLE_AT = 50e-9
 FIRST_START = 3.5e-6               # first rising edge after the macro is ready
+STEADY_START = FIRST_START + SAMPLE_PERIOD
 CONVERSION_SPAN = 12 * PERIOD
 
 
@@ -55,27 +56,6 @@ class Stimulus:
     @property
     def stop(self):
         return max(self.end, self.starts[-1] + CONVERSION_SPAN + 2 * PERIOD)
-
-
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
-
-
-def kit_cells(netlist, texts):
-    """The kit standard cells the top level uses that signoff's netlist does not define yet."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
-    wanted = sorted({name for text in texts for name in KIT_CELL.findall(text)} - {name.lower() for name in defined}
-                    - set(defined))
-    if not wanted:
-        return ""
-    library = KIT_CELLS.read_text()
-    found = []
-    for name in wanted:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
-        if not match:
-            raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
-        found.append(match.group(0))
-    return "\n".join(found)
 
 
 def macro_text():
@@ -130,11 +110,9 @@ def deck(corner, stimulus, folder):
                   f"Vinn vinn_src 0 {0.6 - stimulus.dc / 2:.6f}")
     saves = ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + stimulus.saves
     macro = macro_text()
-    analog = (ROOT / "spice" / "bazinj_analog.spice").read_text()
     return f"""* bazinj conversion at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-{kit_cells(corner.netlist, [analog])}
 {macro}
 
 * Supplies and reference through their source impedance
@@ -178,6 +156,7 @@ Cdout0 dout0 0 20f
 .save {' '.join(saves)}
 .tran 20n {stimulus.stop:.4e}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -4,11 +4,11 @@
 
 module sar_cosim (
     input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}
-    output logic [26:0] control,  // {cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
+    output logic [27:0] control,  // {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
     output logic [8:0]  result    // {valid, dout}
 );
 
-  logic       track, last, fire, pgen, cmpclk, valid;
+  logic       track, last, fire, pgen, cmpclk, valid, boost;
   logic [2:0] upp, upn;
   logic [3:0] armp, armn, selp, seln;
   logic [7:0] dout;
@@ -32,11 +32,12 @@ module sar_cosim (
       .cmpclk,
       .dout,
       .valid,
-      .ready ()
+      .ready (),
+      .boost
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  assign control = {cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track};
+  assign control = {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track};
   assign result  = {valid, dout};
 
 endmodule

@@ -3,7 +3,8 @@
 // the comparator is then strobed on rising edges 1 to 9. Each decision is taken on the falling edge
 // after its strobe and moves the DAC at once: three CDAC steps, then the last capacitor and five
 // charge-injection steps (8, 4, 4, 2, 1). The code is corrected for the redundant step, valid is
-// high for exactly one rising edge, and the clock is gated off outside wake and conversions.
+// high for exactly one rising edge, and the clock is gated off outside wake and conversions. While the
+// macro wakes, boost drives the CI DAC's reset level with its low-impedance divider until ready.
 
 module sar_ctrl (
     input  logic       clk,
@@ -23,7 +24,8 @@ module sar_ctrl (
     output logic       cmpclk,
     output logic [7:0] dout,
     output logic       valid,
-    output logic       ready
+    output logic       ready,
+    output logic       boost
 );
 
   // Wake timing in clk periods after reset release
@@ -49,6 +51,7 @@ module sar_ctrl (
   end
 
   assign gclk   = clk & gate_latch;
+  assign boost  = !ready;
   assign cmpclk = gclk & window;
 
   // Remembered start

@@ -24,7 +24,7 @@ Cwire pin vss 10f
 + lg_track lg_upp2 lg_upp1 lg_upp0 lg_upn2 lg_upn1 lg_upn0 lg_last
 + lg_armp3 lg_armp2 lg_armp1 lg_armp0 lg_armn3 lg_armn2 lg_armn1 lg_armn0
 + lg_selp3 lg_selp2 lg_selp1 lg_selp0 lg_seln3 lg_seln2 lg_seln1 lg_seln0
-+ lg_fire lg_pgen lg_cmpclk
++ lg_fire lg_pgen lg_boost lg_cmpclk
 + lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid
 
 * Power switch and reset
@@ -69,6 +69,7 @@ Xdr_seln1 lg_seln1 seln1 iso vddl vss bazinj_drive
 Xdr_seln0 lg_seln0 seln0 iso vddl vss bazinj_drive
 Xdr_fire lg_fire fire iso vddl vss bazinj_drive
 Xdr_pgen lg_pgen pgen iso vddl vss bazinj_drive
+Xdr_boost lg_boost boost iso vddl vss bazinj_drive
 
 * Comparator clock
 Xdr_cmpclk lg_cmpclk cmpclk iso vddl vss bazinj_drive
@@ -88,7 +89,7 @@ Xdr_valid lg_valid valid iso vddl vss bazinj_drive
 Xsample vinp vinn topp topn track vdd vss sample_switch
 Xcdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss cdac
 Xcidac topp topn armp3 armp2 armp1 armp0 armn3 armn2 armn1 armn0
-+ selp3 selp2 selp1 selp0 seln3 seln2 seln1 seln0 fire pgen enable trim3 trim2 trim1 trim0
++ selp3 selp2 selp1 selp0 seln3 seln2 seln1 seln0 fire pgen boost enable trim3 trim2 trim1 trim0
 + vref vdd vss ci_dac
 Xcomparator topp topn cmpclk outp outn vdd vss comparator
 
