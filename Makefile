@@ -63,17 +63,16 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner $(TYP)
 	for corner in ss_1v62_0c ff_1v98_70c; do $(SIGNOFF) sim $(CONFIG) power_switch --corner $$corner || exit 1; done
 
-# Crossings of the specification's ranges, outside CI: each block's shortest bench at each crossing.
-# A bench runs its corners one after another, because signoff empties a bench's run folder each time.
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at each crossing
 CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
-CROSSING_BENCHES := sample_switch cdac ci_sequence pulse_gen comparator power_switch
+CROSSING_BENCHES := sample_switch cdac ci_sequence vrst_wake pulse_gen comparator power_switch
 
 crossings: rtl
 	mkdir -p build/crossings
-	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c 'for corner in $(CROSSING_CORNERS); do \
-		$(SIGNOFF) sim benches/crossings.toml {} --corner $$corner > build/crossings/{}.$$corner.log 2>&1; \
-		echo "{} $$corner: exit $$?"; done'
-	grep -h "^row " build/crossings/*.log
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
+		| xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 -j 1 \
+			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^row \|not measured\|error" build/crossings/*.log
 
 # What CI runs
 test: unit signoff

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix that went in. Figures
+Each failure met in the design, with its cause and the fix that went in. Figures
 come from schematic simulation with estimated wire loads.
 
 Charge-injection DAC
@@ -88,13 +88,51 @@ Standby current of 40 uA
 Comparator kick read as an offset and a gain error
    At ss the redundant step after d6 went the wrong way, and at tt the DC codes read about 1 LSB
    low for negative inputs and 1 LSB high for positive ones (2 LSB at worst). The comparator
-   decides within 0.3 ns of the strobe, while its input pair kicks both top plates by about 25 mV
+   decided within 0.3 ns of the strobe, while its input pair kicked both top plates by about 25 mV
    of common mode. The CDAC plates lifted to vref hung on hvt pfets that were much weaker than the
    nfets holding the grounded plates, so the side with more lifted plates dropped further, and the
    kick read as 3 to 4 LSB (ss) or 1.4 LSB (tt) of offset toward the other side. That side follows
-   the sign of the input, so the offset showed as gain. The plate drivers are now 24 times the
-   first widths, with the pfet three times the nfet, which leaves about 0.5 LSB of kick at the
-   decision. The rest comes from the comparator itself and is the next thing to remove.
+   the sign of the input, so the offset showed as gain. The first cut widened the plate drivers 24
+   times, which left about 0.5 LSB. The cause was removed later (next note).
+
+Comparator threshold moving with the lifted plates
+   The ``kick`` bench finds the comparator's threshold on the real CDAC and drivers in each of the
+   eight plate states of the CI strobes. With the 24-times drivers the thresholds spread over 0.89
+   LSB (tt), 0.97 (ss) and 0.81 (ff), which is DNL at every CDAC segment boundary that the trim
+   cannot remove. The fast tail (W 1 um, L 0.15 um) pulled about 25 mV of the pair's gate charge
+   onto both plates within 0.3 ns, and a lifted plate gave way about 2.8 times more than a grounded
+   one even at a 3 to 1 driver ratio. The tail is now W 0.42 um, L 4 um, so the pair turns on slowly
+   and moves little charge before the decision (17 times less spread), and the plate drivers have
+   their pfet 8.4 times their nfet, which makes a lifted and a grounded plate equally stiff. The
+   spread is now 0.008 to 0.010 LSB at the three corners. The drivers keep half their former pfet
+   width, because a quarter gave 0.058 LSB and the old ratio at a quarter width 0.21 LSB. The
+   decision now takes up to 24 ns at ss, against 40 ns.
+
+Comparator decisions that depended on the time step
+   At the default tolerance the ``comparator`` bench reported 4 wrong 0.5 LSB decisions at tt and ff,
+   and the first kick runs showed a 0.1 LSB memory of the last decision. Both moved with the time
+   step, and both were gone with a 20 ps step or reltol 1e-5. The comparator, kick and offset
+   benches run at reltol 1e-5.
+
+Last capacitor sized for an estimate
+   The last capacitor was one unit less an estimated 19 fF. The ``plate_load`` bench measures the
+   comparator and the held sampling switch at 10.1 fF on each top plate over a conversion (9.2 fF
+   with the comparator not clocked, so the bench strobes it). With 10 fF for the CI DAC and 4 fF of
+   wiring the fixed part is 24.1 fF a side, and one unit less it is 78.1 fF, which gave -0.53 LSB
+   at ff. The capacitor is 0.7 fF smaller (6.07 x 6.07 um), which puts ss and ff at +0.44 and -0.43
+   LSB. The margin on cdac_gain is thin: each fF more on a top plate moves the code at +-1.08 V by
+   about 0.14 LSB, so the capacitor is resized whenever the CI DAC's extracted capacitance changes.
+
+Comparator offset moving with common mode at ss (open)
+   The ``comparator_offset`` bench finds the offset at 0.9 and 1.45 V common mode over 30 mismatch
+   draws. At ss_1v62_0c and 1.45 V the pair gains less than 2 before the latch nfets take over, so
+   the latch's mismatch shows at the input: 17.4 mV sigma in the first cut. A tail of L 2 um gave
+   11.9 mV (change between the common modes 10.1 mV), latch nfets of 4 x 0.5 um 8.5 mV (7.1), and
+   the tail of L 4 um 7.7 mV (6.3). The offset rows are met, but the change between common modes
+   is 6.29 mV sigma at ss against the project's own limit of 0.94 mV (0.1 LSB, the threshold shift
+   that the error model allows between d1 and the CI decisions), and 1.07 mV at tt. It stays open
+   in ``signoff/pending``. A double-tail comparator, or a lower common mode at the CI strobes, are
+   the next things to try.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
