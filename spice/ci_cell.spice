@@ -1,4 +1,4 @@
-* bazinj charge-injection cell
+* bazinj charge-injection cell: per-cell control and unit slice
 
 * Logic gates on vdd
 .subckt ci_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
@@ -12,6 +12,15 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends ci_nand2
+
+.subckt ci_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc y c m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xna m2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends ci_nand3
 
 .subckt ci_nor2 a b y vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -29,9 +38,9 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ci_nor3
 
-* Cell
-* cw and cl size the injection capacitor Cy and are set per weight by the DAC.
-.subckt ci_cell dac pulse sel arm vrst vdd vss cw=3 cl=3
+* Cell control
+* One per cell. rst, clr and drive each run to every slice of the cell.
+.subckt ci_control arm sel pulse drive rst clr vdd vss
 
 * arm delay
 * Long-channel inverters hold vy on vrst for about 1.5 ns after arm rises, so a
@@ -45,26 +54,34 @@ xd4 armd_b armd vdd vss ci_inv
 * The two NORs cross-couple so that the vrst and clear switches never overlap.
 xclr_req sel arm_b clear_b vdd vss ci_nand2
 xclr_req_i clear_b clear vdd vss ci_inv
-xrst_on clear armd clear_on rst_on vdd vss ci_nor3
-xclr_on clear_b rst_on clear_on vdd vss ci_nor2
+xrst_on clear armd clr rst vdd vss ci_nor3
+xclr_on clear_b rst clr vdd vss ci_nor2
 
-* gate steering
-xpass sel armd pass_b vdd vss ci_nand2
-xpass_i pass_b pass vdd vss ci_inv
+* pulse steering, active low
+xsteer sel armd pulse drive vdd vss ci_nand3
+.ends ci_control
 
-* switches on vy
-xmrst vy rst_on vrst vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmclr vy clear_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Unit slice
+* A weight-w cell is w of these on its control's lines.
+.subckt ci_slice dac drive rst clr vrst vref vss
 
-* pulse transmission gate and gate hold
-xtgn pulse pass gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtgp pulse pass_b gate vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmhold gate pass_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate driver on vref
+* drive swings to vdd, above vref, so the pfet is firmly off between pulses and
+* a standard-threshold device leaks nothing.
+xdp gate drive vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdn gate drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * limiting device
-* Long channel against DIBL, W*L of 4 um2 against Vth mismatch.
-xm4 dac gate vy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 4 against DIBL, W*L of 4 um2 against mismatch, narrow for little drain
+* capacitance on the top plate. The drain is shared with the mirrored neighbour,
+* so ad and pd are half of one shared drain.
+xm4 dac gate vy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
+
+* switches on vy
+xmrst vy rst vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmclr vy clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * injection capacitor
-xcy vy vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
-.ends ci_cell
+* Sized for one LSB on an 820 fF top plate at tt and code 8.
+xcy vy vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+.ends ci_slice

@@ -6,7 +6,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l={l} ad={wp*0.29} as={wp*0.29
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends pg_inv
 
-.subckt pulse_gen fire pulse pgen vref vdd vss
+.subckt pulse_gen fire pulse pgen vdd vss
 
 * start delay
 * Sets the pulse start well after the cells release vy (about 1.5 ns at tt).
@@ -32,10 +32,11 @@ xpb pulse_b stop_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=
 xna pulse_b start mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb mid stop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output driver on vref
-* Its input swings to vdd, above vref, so the pfet is held firmly off between
-* pulses. The nfet returns through the pgen switch only.
-xpo pulse pulse_b vref vref sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output driver
+* The line carries a vdd-level pulse to the eight cell controls, because every
+* slice has its own gate driver on vref. The nfet returns through the pgen switch
+* only, so a stray fire outside a conversion never reaches the line.
+xpo pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xno pulse pulse_b ground vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngate ground pgen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
