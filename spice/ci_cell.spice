@@ -83,5 +83,5 @@ xmclr vy clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * injection capacitor
 * Sized for one LSB on an 820 fF top plate at tt and code 8.
-xcy vy vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xcy vy vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 .ends ci_slice

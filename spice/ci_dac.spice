@@ -102,7 +102,7 @@ xrep2 rephead vref stop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.29
 xrep3 rephead vref stop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * trim string
-* 22 units above tap 16 and one a tap, so that the codes step the charge
+* 30 units above tap 16 and one a tap, so that the codes step the charge
 * by 1/30 of its mid-range value.
 xrs0 stop su1 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrs1 su1 su2 vss sky130_fd_pr__res_high_po_0p35 l=45
@@ -125,23 +125,31 @@ xrs17 su17 su18 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrs18 su18 su19 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrs19 su19 su20 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrs20 su20 su21 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs21 su21 t16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs22 t16 t15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs23 t15 t14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs24 t14 t13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs25 t13 t12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs26 t12 t11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs27 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs28 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs29 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs30 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs31 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs32 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs33 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs34 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs35 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs36 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs37 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs21 su21 su22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs22 su22 su23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs23 su23 su24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs24 su24 su25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs25 su25 su26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs26 su26 su27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs27 su27 su28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs28 su28 su29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs29 su29 t16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs30 t16 t15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs31 t15 t14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs32 t14 t13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs33 t13 t12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs34 t12 t11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs35 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs36 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs37 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs38 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs39 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs40 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs41 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs42 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs43 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs44 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs45 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
 
 * tap select
 * Code k selects tap 16-k, so a higher code gives a lower vrst.
@@ -441,176 +449,256 @@ xrb20_6 bu20 bu21 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrb20_7 bu20 bu21 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrb20_8 bu20 bu21 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrb20_9 bu20 bu21 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_0 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_1 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_2 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_3 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_4 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_5 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_6 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_7 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_8 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb21_9 bu21 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_0 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_1 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_2 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_3 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_4 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_5 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_6 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_7 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_8 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb22_9 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_0 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_1 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_2 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_3 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_4 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_5 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_6 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_7 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_8 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb23_9 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_0 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_1 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_2 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_3 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_4 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_5 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_6 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_7 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_8 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb24_9 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_0 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_1 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_2 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_3 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_4 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_5 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_6 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_7 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_8 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb25_9 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_0 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_1 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_2 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_3 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_4 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_5 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_6 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_7 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_8 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb26_9 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_0 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_1 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_2 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_3 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_4 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_5 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_6 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_7 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_8 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb27_9 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_0 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_1 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_2 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_3 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_4 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_5 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_6 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_7 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_8 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb28_9 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_0 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_1 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_2 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_3 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_4 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_5 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_6 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_7 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_8 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb29_9 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_0 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_1 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_2 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_3 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_4 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_5 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_6 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_7 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_8 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb30_9 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_0 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_1 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_2 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_3 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_4 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_5 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_6 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_7 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_8 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb31_9 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_0 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_1 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_2 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_3 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_4 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_5 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_6 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_7 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_8 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb32_9 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_0 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_1 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_2 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_3 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_4 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_5 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_6 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_7 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_8 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb33_9 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_0 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_1 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_2 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_3 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_4 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_5 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_6 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_7 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_8 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb34_9 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_0 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_1 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_2 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_3 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_4 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_5 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_6 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_7 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_8 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb35_9 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_0 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_1 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_2 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_3 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_4 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_5 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_6 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_7 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_8 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb36_9 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_0 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_1 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_2 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_3 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_4 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_5 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_6 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_7 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_8 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
-xrb37_9 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_0 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_1 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_2 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_3 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_4 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_5 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_6 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_7 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_8 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb21_9 bu21 bu22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_0 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_1 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_2 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_3 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_4 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_5 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_6 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_7 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_8 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb22_9 bu22 bu23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_0 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_1 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_2 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_3 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_4 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_5 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_6 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_7 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_8 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb23_9 bu23 bu24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_0 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_1 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_2 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_3 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_4 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_5 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_6 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_7 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_8 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb24_9 bu24 bu25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_0 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_1 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_2 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_3 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_4 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_5 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_6 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_7 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_8 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb25_9 bu25 bu26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_0 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_1 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_2 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_3 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_4 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_5 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_6 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_7 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_8 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb26_9 bu26 bu27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_0 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_1 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_2 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_3 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_4 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_5 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_6 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_7 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_8 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb27_9 bu27 bu28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_0 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_1 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_2 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_3 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_4 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_5 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_6 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_7 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_8 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb28_9 bu28 bu29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_0 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_1 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_2 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_3 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_4 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_5 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_6 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_7 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_8 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb29_9 bu29 bt16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_0 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_1 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_2 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_3 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_4 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_5 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_6 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_7 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_8 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb30_9 bt16 bt15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_0 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_1 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_2 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_3 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_4 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_5 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_6 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_7 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_8 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb31_9 bt15 bt14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_0 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_1 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_2 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_3 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_4 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_5 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_6 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_7 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_8 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb32_9 bt14 bt13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_0 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_1 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_2 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_3 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_4 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_5 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_6 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_7 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_8 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb33_9 bt13 bt12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_0 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_1 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_2 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_3 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_4 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_5 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_6 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_7 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_8 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb34_9 bt12 bt11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_0 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_1 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_2 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_3 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_4 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_5 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_6 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_7 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_8 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb35_9 bt11 bt10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_0 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_1 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_2 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_3 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_4 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_5 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_6 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_7 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_8 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb36_9 bt10 bt9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_0 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_1 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_2 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_3 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_4 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_5 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_6 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_7 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_8 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb37_9 bt9 bt8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_0 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_1 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_2 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_3 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_4 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_5 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_6 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_7 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_8 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb38_9 bt8 bt7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_0 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_1 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_2 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_3 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_4 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_5 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_6 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_7 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_8 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb39_9 bt7 bt6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_0 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_1 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_2 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_3 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_4 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_5 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_6 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_7 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_8 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb40_9 bt6 bt5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_0 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_1 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_2 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_3 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_4 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_5 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_6 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_7 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_8 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb41_9 bt5 bt4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_0 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_1 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_2 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_3 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_4 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_5 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_6 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_7 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_8 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb42_9 bt4 bt3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_0 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_1 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_2 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_3 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_4 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_5 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_6 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_7 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_8 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb43_9 bt3 bt2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_0 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_1 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_2 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_3 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_4 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_5 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_6 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_7 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_8 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb44_9 bt2 bt1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_0 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_1 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_2 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_3 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_4 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_5 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_6 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_7 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_8 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xrb45_9 bt1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
 xbm0_0h bt2 trim0_b bms0_0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xbm0_0l bt1 trim0 bms0_0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xbm0_1h bt4 trim0_b bms0_1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98

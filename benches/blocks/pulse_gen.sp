@@ -1,17 +1,21 @@
-* pulse_gen timing, gap to cell release, power and idle current on the eight-cell pulse line
+* pulse_gen timing, gap to the slice release, power and idle current, inside ci_dac
 
-.include ../../spice/ci_cell.spice
-.include ../../spice/pulse_gen.spice
+* Gear integration, because trapezoidal rings on the fast control edges.
+.option method=gear
 
 vsup vdd 0 {vdd}
-vcells vdd_cells 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 vref_src vref_in 0 {vref}
 rref vref_in vref 10
 cdec vref 0 100p
-vrst_src vrst_in 0 {0.0996*vref}
-rrst vrst_in vrst 100
 vtop top 0 1.2
+
+* static levels
+* The string is on from the operating point at code 8, so vrst is settled.
+vhi_src hi_src 0 {vdd}
+xbhi hi_src 0 0 vdd_drv vdd_drv hi sky130_fd_sc_hd__buf_2
+vlo_src lo_src 0 0
+xblo lo_src 0 0 vdd_drv vdd_drv lo sky130_fd_sc_hd__buf_2
 
 * control drivers
 * The five fires of one conversion: p3, n2, n2 again after its re-arm, p1, n0.
@@ -38,29 +42,18 @@ xbselp1 selp1_src 0 0 vdd_drv vdd_drv selp1 sky130_fd_sc_hd__buf_2
 xbarmn0 armn0_src 0 0 vdd_drv vdd_drv armn0 sky130_fd_sc_hd__buf_2
 xbseln0 seln0_src 0 0 vdd_drv vdd_drv seln0 sky130_fd_sc_hd__buf_2
 
-xdut fire pulse pgen vref vdd 0 pulse_gen
-* estimated wire load, pulse line to eight cells
-cwire pulse 0 30f
+xdut top top armp3 lo armp1 lo lo armn2 lo armn0 selp3 lo selp1 lo lo seln2 lo seln0
++ fire pgen lo hi hi lo lo lo vref vdd 0 ci_dac
 
-* the eight cells on the line
-xp3 top pulse selp3 armp3 vrst vdd_cells 0 ci_cell cw=7.474 cl=8
-xp2 top pulse 0 0 vrst vdd_cells 0 ci_cell cw=3.414 cl=8
-xp1 top pulse selp1 armp1 vrst vdd_cells 0 ci_cell cw=3.169 cl=4
-xp0 top pulse 0 0 vrst vdd_cells 0 ci_cell cw=1.431 cl=4
-xn3 top pulse 0 0 vrst vdd_cells 0 ci_cell cw=7.474 cl=8
-xn2 top pulse seln2 armn2 vrst vdd_cells 0 ci_cell cw=3.414 cl=8
-xn1 top pulse 0 0 vrst vdd_cells 0 ci_cell cw=3.169 cl=4
-xn0 top pulse seln0 armn0 vrst vdd_cells 0 ci_cell cw=1.431 cl=4
-
-.save v(fire) v(pulse) v(xp3.rst_on) v(xp3.gate) v(xn2.rst_on) v(xn2.gate) i(vsup) i(vcells) i(vref_src)
-.tran 0.5n 5u 0 5n
+.save v(fire) v(xdut.pulse) v(xdut.rstp3) v(xdut.xsp3_0.gate) v(xdut.rstn2) v(xdut.xsn2_0.gate) i(vsup) i(vref_src)
+.tran 0.5n 3u 0 2n
 
 * first fire, cell p3 from reset
 .meas tran t_fire when v(fire)='vdd/2' rise=1
-.meas tran t_rise when v(pulse)='vref/2' rise=1
-.meas tran t_fall when v(pulse)='vref/2' fall=1
-.meas tran t_release when v(xp3.rst_on)=0.3 fall=last from=562n to=580n
-.meas tran t_gate when v(xp3.gate)=0.3 rise=1
+.meas tran t_rise when v(xdut.xsp3_0.gate)='vref/2' rise=1
+.meas tran t_fall when v(xdut.xsp3_0.gate)='vref/2' fall=1
+.meas tran t_release when v(xdut.rstp3)=0.3 fall=last from=562n to=580n
+.meas tran t_gate when v(xdut.xsp3_0.gate)=0.3 rise=1
 .meas tran start_ns param='(t_rise-t_fire)*1e9'
 .meas tran width_ns param='(t_fall-t_rise)*1e9'
 .meas tran end_after_fire_ns param='(t_fall-t_fire)*1e9'
@@ -68,23 +61,20 @@ xn0 top pulse seln0 armn0 vrst vdd_cells 0 ci_cell cw=1.431 cl=4
 .meas tran gap_reset_ns param='(t_gate-t_release)*1e9'
 
 * third fire, cell n2 straight from clear
-.meas tran t_release_rearm when v(xn2.rst_on)=0.3 fall=last from=812n to=830n
-.meas tran t_gate_rearm when v(xn2.gate)=0.3 rise=1 from=812n
+.meas tran t_release_rearm when v(xdut.rstn2)=0.3 fall=last from=812n to=830n
+.meas tran t_gate_rearm when v(xdut.xsn2_0.gate)=0.3 rise=1 from=812n
 .meas tran gap_rearm_ns param='(t_gate_rearm-t_release_rearm)*1e9'
 
-* power at 100 kS/s, five pulses a conversion
+* power at 100 kS/s, five pulses a conversion, less the idle current
+.meas tran i_gen avg i(vsup) from=2u to=3u
+.meas tran i_ref avg i(vref_src) from=2u to=3u
 .meas tran q_gen integ i(vsup) from=300n to=1300n
-.meas tran q_cells integ i(vcells) from=300n to=1300n
 .meas tran q_ref integ i(vref_src) from=300n to=1300n
-.meas tran power_gen_uw param='-q_gen*vdd/10u*1e6'
-.meas tran power_cells_uw param='-q_cells*vdd/10u*1e6'
-.meas tran power_driver_uw param='-q_ref*vref/10u*1e6'
+.meas tran power_logic_uw param='-(q_gen-i_gen*1u)*vdd/10u*1e6'
+.meas tran power_driver_uw param='-(q_ref-i_ref*1u)*vref/10u*1e6'
 
 * idle
-.meas tran i_gen avg i(vsup) from=4u to=5u
-.meas tran i_ref avg i(vref_src) from=4u to=5u
-.meas tran v_line max v(pulse) from=2u to=5u
-.meas tran idle_gen_vdd_na param='-i_gen*1e9'
-.meas tran idle_driver_vref_na param='-i_ref*1e9'
+.meas tran v_line max v(xdut.pulse) from=2u to=3u
+.meas tran idle_vdd_na param='-i_gen*1e9'
 .meas tran idle_line_mv param='v_line*1e3'
 .end
