@@ -65,7 +65,7 @@ blocks:
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at each crossing
 CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
-CROSSING_BENCHES := sample_switch cdac ci_sequence vrst_wake pulse_gen comparator power_switch
+CROSSING_BENCHES := sample_switch cdac ci_sequence ci_wake pulse_gen comparator power_switch
 
 crossings: rtl
 	mkdir -p build/crossings
