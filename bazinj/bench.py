@@ -99,8 +99,7 @@ def dc(corner, folder):
 def sine(corner, folder):
     converter = Converter(corner, folder)
     result = run_trim(converter)
-    # one conversion ahead of the record, so that its first sample is not the wake case
-    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS + 1)]
+    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS)]
     stimulus = sim.Stimulus(trim=result.code, starts=starts, sine_amplitude=SINE_AMPLITUDE,
                             sine_frequency=SINE_FREQUENCY,
                             saves=["v(vinp)", "v(vinn)", "v(xadc.xanalog.track)"])
@@ -110,10 +109,8 @@ def sine(corner, folder):
     _, found = sim.codes(waves, corner.vdd)
     holds = sim.falling_times(waves["time"], waves["v(xadc.xanalog.track)"], corner.vdd / 2)
     holds = [time for time in holds if time > sim.FIRST_START - sim.PERIOD]
-    if len(found) != SINE_CONVERSIONS + 1 or len(holds) != SINE_CONVERSIONS + 1:
-        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS + 1} "
-                                  "starts")
-    found, holds = found[1:], holds[1:]
+    if len(found) != SINE_CONVERSIONS or len(holds) != SINE_CONVERSIONS:
+        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS} starts")
     held = [sim.value_at(waves["time"], waves["v(vinp)"], time) - sim.value_at(waves["time"], waves["v(vinn)"], time)
             for time in holds]
     errors = code_math.code_errors(found, held)
