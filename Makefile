@@ -9,9 +9,13 @@ PYTHON   ?= python3
 RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM    := build/rtl/sar_cosim.so
 
-.PHONY: all rtl macro typ corners wake trim blocks crossings layout test unit signoff clean
+.PHONY: all deps rtl macro typ corners wake trim blocks crossings layout test unit signoff clean
 
 all: rtl
+
+# Python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 # Co-simulation library
 # vlnggen names its output after the first .v file and has none here, so the result is renamed.
@@ -36,51 +40,59 @@ macro:
 # Converter runs
 # signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is
 # built), so these targets go on to print the codes, and fail only where a bench left no codes.
-typ: rtl
+typ: rtl deps
 	-$(SIGNOFF) sim $(CONFIG) dc --corner $(TYP)
 	-$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
 	$(PYTHON) -m bazinj.report build/signoff/bazinj.sim.dc/spec/dc/$(TYP) build/signoff/bazinj.sim.sine/spec/sine/$(TYP)
 
-corners: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner; \
-		$(PYTHON) -m bazinj.report build/signoff/bazinj.sim.dc/spec/dc/$$corner || exit 1; done
+corners: rtl deps
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --out build/corners/$$corner; \
+		$(PYTHON) -m bazinj.report build/corners/$$corner/spec/dc/$$corner || exit 1; done
 
-wake: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
+wake: rtl deps
+	mkdir -p build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/wake/$$corner \
+		| tee build/wake.$$corner.log; done
+	! grep -l "not measured" build/wake.*.log
 
-trim: rtl
+trim: rtl deps
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
-# Block benches, each at the corner its review finding names
-blocks:
-	$(SIGNOFF) sim $(CONFIG) standby --corner ff_1v98_70c
-	$(SIGNOFF) sim $(CONFIG) ci_cell --corner $(TYP)
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ci_sequence --corner $$corner || exit 1; done
-	for corner in ss_1v62_0c ff_1v98_70c; do $(SIGNOFF) sim $(CONFIG) pulse_gen --corner $$corner || exit 1; done
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cdac --corner $$corner || exit 1; done
-	$(SIGNOFF) sim $(CONFIG) sample_switch --corner ff_1v98_70c
-	$(SIGNOFF) sim $(CONFIG) comparator --corner ss_1v62_0c
-	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner $(TYP)
-	for corner in ss_1v62_0c ff_1v98_70c; do $(SIGNOFF) sim $(CONFIG) power_switch --corner $$corner || exit 1; done
+# Block benches, each at the corners its rows name. signoff sim exits non-zero on a row that is
+# not met, so every run goes on, and the target fails only where a bench printed no figure.
+BLOCK_RUNS := standby:ff_1v98_70c ci_cell:tt_1v8_27c ci_cell:ff_1v98_70c \
+	ci_sequence:tt_1v8_27c ci_sequence:ss_1v62_0c ci_sequence:ff_1v98_70c \
+	ci_wake:tt_1v8_27c ci_wake:ss_1v62_0c ci_wake:ff_1v98_70c pulse_gen:ss_1v62_0c pulse_gen:ff_1v98_70c \
+	cdac:tt_1v8_27c cdac:ss_1v62_0c cdac:ff_1v98_70c plate_load:tt_1v8_27c kick:tt_1v8_27c kick:ss_1v62_0c \
+	kick:ff_1v98_70c sample_switch:ff_1v98_70c comparator:ss_1v62_0c comparator_noise:tt_1v8_27c \
+	power_switch:ss_1v62_0c power_switch:ff_1v98_70c
+
+blocks: deps
+	mkdir -p build/blocks
+	printf '%s\n' $(BLOCK_RUNS) | tr ':' ' ' | xargs -P 3 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 -j 1 \
+		--out build/blocks/$$0.$$1 > build/blocks/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^row " build/blocks/*.log
+	! grep -l "not measured" build/blocks/*.log
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at each crossing
 CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
 CROSSING_BENCHES := sample_switch cdac ci_sequence ci_wake pulse_gen comparator power_switch
 
-crossings: rtl
+crossings: deps
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
 		| xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 -j 1 \
 			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
-	grep -h "^row \|not measured\|error" build/crossings/*.log
+	grep -h "^row " build/crossings/*.log
+	! grep -l "not measured" build/crossings/*.log
 
 # What CI runs
 test: unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl deps
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; done
 

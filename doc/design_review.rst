@@ -120,3 +120,104 @@ listed in ``signoff/pending``.
 Checked and found sound by the first review: the correction formula, the conversion time of
 1.19 us, the top-plate range and the comparator common mode, M4's drain headroom, the untrimmed CI
 gain spread inside the trim range, kT/C, hold droop, and SNDR near 45 dB at -1 dBFS.
+
+Review of the first cut
+-----------------------
+
+The landed first cut (netlists, benches, the CI run's waveforms and logs) was read by one reader
+who had no part in it, with three short block runs, and the changes to the plan that followed were
+read again by a second reader by arithmetic alone. Their cases are R12 to R24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - vrst settles with a 2 to 3 us time constant, and every converter bench converted while it was
+       still rising: at ss and code 0 the first code was 154 against 157 settled, and the trim read
+       a gain slope of 2.35%/code against 3.3%.
+     - breaks wake_error, threatens dac_settling
+     - A boost divider of ten parallel copies of each string segment drives vrst until ready (a
+       new logic output, boost).
+     - ``ci_wake`` block bench (vrst error at ready, codes 0, 8, 15, row ci_wake_vrst), ``wake``
+       bench at codes 0, 8 and 15, ``timing`` bench after a conversion at 100 kS/s
+   * - R13
+     - With one M4 a cell and Cy scaled, weight 1 against weight 8 moved +8.2% (ss) to -1.3% (ff),
+       and a small vy moved with its parasitics.
+     - threatens model_dnl
+     - Each weight is w identical unit slices behind one control.
+     - ``ci_sequence`` (each step against its weight times the unit step, row ci_weight_count)
+   * - R14
+     - The last capacitor was sized for an estimate of the top-plate parasitics, and each fF it
+       misses moves the code at +-1.08 V by 0.14 LSB.
+     - threatens dc_error, cdac_gain
+     - The last capacitor is one unit less the measured fixed load (``plate_load`` bench: 10.1 fF
+       from the comparator and switch) and the CI DAC's share.
+     - row cdac_gain at every corner, row comparator_plate_load
+   * - R15
+     - A code error of 1 can hide up to 2 LSB of analog error.
+     - the row cannot show margin
+     - The locked row is kept. dc prints for each input the analog error its code allows, and the
+       lowest and highest bounds over the sixteen.
+     - ``dc`` bench (analog_error_low_lsb, analog_error_high_lsb), ``tests/test_codes.py``
+   * - R16
+     - The comparator kick read as a threshold that moved with the lifted plates, about 0.2 LSB
+       at the CI strobes (0.8 to 1 LSB over the eight CDAC states).
+     - threatens model_dnl
+     - The comparator's tail is long and weak, so the pair moves little charge before deciding,
+       and each plate driver's pfet is 8.4 times its nfet, so lifted and grounded plates are
+       equally stiff. The spread is 0.01 LSB.
+     - ``kick`` block bench (rows comparator_kick_spread, comparator_kick_search)
+   * - R17
+     - The redundant step was 1.38% off the first weight-4 step at ss.
+     - open row
+     - Part was integration error of trapezoidal integration on the fast reset and gate edges, so
+       the CI benches integrate with gear. The rest follows the re-arm of the weight-4 cell (see
+       ``signoff/pending``).
+     - row ci_redundant_step
+   * - R18
+     - CI took 22.9 minutes and 123 CPU-minutes on 8 cores, with the sine on the critical path.
+     - threatens the landing
+     - The second trim code is bisected in a narrow bracket around its prediction (24
+       conversions, not 28), the DC runs take the first conversion after ready, and every
+       ngspice run is one thread.
+     - CI time in the README and ``signoff/pending``
+   * - R19
+     - Fifteen slice drains of W 2 um put about 18 fF on each top plate.
+     - threatens dc_error
+     - M4 is W 1 um, L 4 um. The CI DAC's idle load on one top plate is 10.3 fF.
+     - ``ci_wake`` (topp_cap_ff), row comparator_plate_load, row cdac_gain
+   * - R20
+     - One gate line a weight loaded the pulse by 80 to 130 fF for weight 8 against 15 to 20 fF
+       for weight 1.
+     - threatens model_dnl
+     - Every slice has its own unit gate driver on vref.
+     - ``ci_sequence`` weight figures at every corner
+   * - R21
+     - The model's fit decks could start from a failed operating point, keep the boost on, and
+       lose the draw on a trim change.
+     - threatens model_dnl, model_agreement
+     - Rules for the fit decks in ``doc/error_model.rst``.
+     - model bench (pending)
+   * - R22
+     - A boost divider cut to a tenth by shortening segments misses by up to 28 mV.
+     - threatens wake_error
+     - The boost is ten parallel copies of each of the string's own segments, with switches
+       scaled alike.
+     - ``ci_wake`` (row ci_wake_vrst)
+   * - R23
+     - Taps at fixed fractions of vref gave steps of 2.7 to 3.1% and a reach of about +-20%.
+     - misses the trim range
+     - The string hangs from a replica of M4 with its gate on vref, so the taps are fractions of
+       the level where vy stops.
+     - ``ci_sequence`` (rows ci_trim_step_min and ci_trim_step_max)
+   * - R24
+     - The kit cells of the top level came from the kit's SPICE, which has no junction areas.
+     - degrades realism
+     - Every kit cell is simulated from the kit's extracted layout.
+     - every bench (``[[cell]]`` entries with parasitics "c" in ``signoff/bazinj.toml``)
