@@ -74,8 +74,10 @@ class Pen:
 class Device:
     """A drawn device cell and its pins: {terminal: (x, y)} on met1, with room above for a stub."""
 
-    def __init__(self, cell, pins, width, height, kind):
+    def __init__(self, cell, pins, width, height, kind, span=None):
         self.cell, self.pins, self.width, self.height, self.kind = cell, pins, width, height, kind
+        xs = [x for x, _ in pins.values()]
+        self.span = span or (min(xs), max(xs))
 
 
 def contacts(length, size=0.17, space=0.19, margin=0.06):
@@ -95,7 +97,8 @@ def draw_mos(layout, kind, w, l):
 
     # active and gate
     pen.box("diff", xs - 0.145, 0, xd + 0.145, w)
-    yc = snap(w + (0.25 if kind == "pfet" else 0.19) + 0.085)
+    p_type = kind.startswith("pfet")
+    yc = snap(w + (0.25 if p_type else 0.19) + 0.085)
     pad = max(l, 0.33) / 2
     pen.box("poly", xg - l / 2, -0.13, xg + l / 2, yc + 0.165)
     pen.box("poly", xg - pad, yc - 0.165, xg + pad, yc + 0.165)
@@ -117,7 +120,7 @@ def draw_mos(layout, kind, w, l):
 
     # implants
     # Implants reach half the strip's gap, so that neighbours merge.
-    implant = "psdm" if kind == "pfet" else "nsdm"
+    implant = "psdm" if p_type else "nsdm"
     pen.box(implant, xs - 0.3, -0.125, xd + 0.3, w + 0.125)
     if kind == "lvt":
         pen.box("lvtn", xs - 0.325, -0.18, xd + 0.325, w + 0.18)
@@ -179,7 +182,180 @@ def draw_mim(layout, w, l):
     pen.box("m3", xb - 0.25, l, xb + 0.25, yt + 0.25)
     pen.stack(xb, yt, 1, 3)
     pins = {"t": (xt, yt), "b": (xb, yt)}
-    return Device(cell, pins, w + 0.2, yt + 0.25, "mim")
+    return Device(cell, pins, w + 0.2, yt + 0.25, "mim", (-0.2, w + 0.2))
+
+
+# Unit slice
+
+def draw_slice(layout, sizes, kind="active"):
+    """One slice standing on its M4 drain at y = 0, its pins at the top; the mirrored slice below shares the drain.
+
+    kind "dummy" keeps M4 and Cy with every terminal on vss, and "blank" keeps Cy alone on vss.
+    """
+    cell = layout.create_cell(f"ci_slice_{kind}")
+    pen = Pen(layout, cell)
+    w4, l4 = sizes["m4"]
+    wn, wp, lp = sizes["wn"], sizes["wp"], sizes["lp"]
+    cw, cl = sizes["cy"]
+
+    # heights
+    ys = snap(l4 + 0.28)
+    top_a = ys + 0.145
+    y_b = snap(top_a + 0.3)
+    rows_n = [y_b + y for y in contacts(wn)]
+    y_pad = snap(y_b + wn + 0.275)
+    y_mid = snap(rows_n[-1] + 0.42)
+    y_c = snap(y_b + wn + 0.52)
+    rows_p = [y_c + y for y in contacts(wp)]
+    y_drive = snap(y_c + wp + 0.335)
+    y_tap = snap(y_c + wp + 0.27)
+    y_v = snap(y_tap + 0.41 + 0.55)
+    y_cap = snap(y_v + 1.65)
+    y_pin = snap(y_cap + cl + 0.64)
+    x_cap = snap(1.5 - cw / 2)
+
+    # injection capacitor, and its plates brought down to the vy and vss columns
+    pen.box("capm", x_cap, y_cap, x_cap + cw, y_cap + cl)
+    pen.box("m3", x_cap - 0.14, y_cap - 0.14, x_cap + cw + 0.14, y_cap + cl + 0.14)
+    pen.box("m4", x_cap + 0.14, y_cap + 0.14, x_cap + cw - 0.14, y_cap + cl - 0.14)
+    for x in contacts(cw - 0.28, size=0.2, space=0.2, margin=0.14):
+        for y in contacts(cl - 0.28, size=0.2, space=0.2, margin=0.14):
+            pen.around("via3", x_cap + 0.14 + x, y_cap + 0.14 + y, 0.1)
+    pen.box("m4", 0.75, y_v - 0.25, 1.25, y_cap + 0.5)
+    pen.stack(1.0, y_v, 1, 4)
+    pen.box("m3", 1.75, y_v - 0.25, 2.25, y_cap)
+    pen.stack(2.0, y_v, 1, 3)
+
+    if kind == "blank":
+        pen.box("m1", 1.0, y_v - 0.16, 2.0, y_v + 0.16)
+        pen.box("m1", 2.0 - STUB / 2, y_v, 2.0 + STUB / 2, y_pin)
+        pen.around("m1", 2.0, y_pin, 0.145)
+        return Device(cell, {"vss": (2.0, y_pin)}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+
+    # limiting device, drain row on the axis
+    drain = contacts(w4)
+    pen.box("diff", 0, -0.145, w4, top_a)
+    for x in drain:
+        pen.around("licon", x, 0, 0.085)
+        pen.around("licon", x, ys, 0.085)
+    pen.box("li", drain[0] - 0.165, -0.085, drain[-1] + 0.165, 0.085)
+    pen.box("li", drain[0] - 0.165, ys - 0.085, max(drain[-1] + 0.165, 1.085), ys + 0.085)
+    y_gate = snap(0.14 + l4 - 0.3)
+    pen.box("poly", -0.13, 0.14, w4 + 0.13, 0.14 + l4)
+    pen.box("poly", -0.44, y_gate - 0.165, 0, y_gate + 0.165)
+    pen.around("licon", -0.275, y_gate, 0.085)
+    pen.around("npc", -0.275, y_gate, 0.185)
+    pen.around("li", -0.275, y_gate, 0.165, 0.085)
+    pen.box("nsdm", -0.125, -0.3, w4 + 0.125, top_a + 0.175)
+    pen.box("lvtn", -0.18, -0.3, w4 + 0.18, top_a + 0.18)
+
+    if kind == "dummy":
+        # every terminal, and both plates of Cy, on vss
+        pen.box("li", -0.36, -0.085, drain[0], 0.085)
+        pen.box("li", -0.36, -0.085, -0.19, ys + 0.085)
+        pen.box("li", -0.36, ys - 0.085, drain[0], ys + 0.085)
+        pen.mcon(-0.275, ys)
+        pen.box("m1", -0.275, ys - 0.1, 2.0, ys + 0.1)
+        pen.box("m1", 1.0 - STUB / 2, ys, 1.0 + STUB / 2, y_v)
+        pen.box("m1", 2.0 - STUB / 2, ys, 2.0 + STUB / 2, y_pin)
+        pen.box("tap", 1.855, y_b, 2.145, y_b + 0.41)
+        pen.around("licon", 2.0, y_b + 0.205, 0.085)
+        pen.mcon(2.0, y_b + 0.205)
+        pen.box("psdm", 1.7, top_a + 0.175, 2.3, y_b + 0.535)
+        pen.around("m1", 2.0, y_pin, 0.145)
+        return Device(cell, {"vss": (2.0, y_pin)}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+
+    pen.mcon(drain[len(drain) // 2], 0)
+    pen.via1(w4 / 2, 0)
+    pen.box("m1", min(drain[len(drain) // 2], w4 / 2) - 0.16, -0.145, max(drain[len(drain) // 2], w4 / 2) + 0.16, 0.145)
+    pen.box("li", 0.915, ys, 1.085, y_b + 0.2)
+
+    # switch and driver row: vrst, rst, vy, clr, vss, drive, gate
+    pen.box("diff", -0.145, y_b, 3.145, y_b + wn)
+    for x in (0.0, 1.0, 2.0, 3.0):
+        for y in rows_n:
+            pen.around("licon", x, y, 0.085)
+        pen.box("li", x - 0.085, rows_n[0] - 0.165, x + 0.085, rows_n[-1] + 0.165)
+    for x in (0.0, 1.0, 2.0, 3.0):
+        pen.mcon(x, rows_n[0])
+    for x in (0.5, 1.5):
+        pen.box("poly", x - 0.075, y_b - 0.13, x + 0.075, y_pad)
+        pen.around("poly", x, y_pad, 0.165)
+        pen.around("licon", x, y_pad, 0.085)
+        pen.around("npc", x, y_pad, 0.185)
+        pen.around("li", x, y_pad, 0.165, 0.085)
+        pen.around("mcon", x, y_pad, 0.085)
+        pen.around("m1", x, y_pad, 0.145)
+    pen.box("nsdm", -0.3, y_b - 0.125, 3.3, y_b + wn + 0.125)
+    pen.box("nsdm", -0.125, top_a, w4 + 0.125, y_b)
+
+    # gate line from the driver to M4
+    pen.mcon(-0.275, y_gate)
+    pen.box("m1", -0.42, y_gate, -0.13, ys + 0.1)
+    pen.box("m1", -0.42, ys - 0.1, 3.1, ys + 0.1)
+
+    # substrate tie, strapped to the vss column on met2
+    pen.box("tap", -0.705, rows_n[0] - 0.21, -0.415, rows_n[0] + 0.21)
+    pen.around("licon", -0.56, rows_n[0], 0.085)
+    pen.mcon(-0.56, rows_n[0])
+    pen.box("psdm", -0.83, y_b - 0.125, -0.3, y_b + 0.535)
+    pen.via1(-0.56, rows_n[0])
+    pen.via1(2.0, rows_n[0])
+    pen.box("m2", -0.56, rows_n[0] - 0.16, 2.0, rows_n[0] + 0.16)
+    pen.box("m1", 2.9, ys - 0.1, 3.1, rows_n[0])
+
+    # driver pfet: gate net at 2.0 on li only, so that the vss column passes over it
+    pen.box("li", 1.915, y_mid - 0.085, 3.085, y_mid + 0.085)
+    pen.box("li", 2.915, rows_n[-1], 3.085, y_mid)
+    pen.box("diff", 1.855, y_c, 3.145, y_c + wp)
+    for x in (2.0, 3.0):
+        for y in rows_p:
+            pen.around("licon", x, y, 0.085)
+    pen.box("li", 1.915, y_mid, 2.085, rows_p[-1] + 0.165)
+    pen.box("li", 2.915, rows_p[0] - 0.165, 3.085, rows_p[-1] + 0.165)
+    pen.mcon(3.0, rows_p[-1])
+    pen.box("poly", 2.5 - lp / 2, y_b - 0.13, 2.5 + lp / 2, y_drive)
+    pen.around("poly", 2.5, y_drive, max(lp / 2, 0.165), 0.165)
+    pen.around("licon", 2.5, y_drive, 0.085)
+    pen.around("npc", 2.5, y_drive, 0.185)
+    pen.around("li", 2.5, y_drive, 0.165, 0.085)
+    pen.around("mcon", 2.5, y_drive, 0.085)
+    pen.around("m1", 2.5, y_drive, 0.145)
+    pen.box("psdm", 1.7, y_b + wn + 0.125, 3.3, y_c + wp + 0.125)
+    pen.box("tap", 2.855, y_tap, 3.145, y_tap + 0.41)
+    pen.around("licon", 3.0, y_tap + 0.205, 0.085)
+    pen.mcon(3.0, y_tap + 0.205)
+    pen.box("nsdm", 2.7, y_c + wp + 0.125, 3.3, y_tap + 0.535)
+    pen.box("nwell", 1.675, y_c - 0.18, 3.325, y_tap + 0.59)
+    if sizes["hvt"]:
+        pen.box("hvtp", 1.675, y_c - 0.18, 3.325, y_c + wp + 0.18)
+
+    # columns up to the pins
+    pins = {"vrst": 0.0, "rst": 0.5, "clr": 1.5, "vss": 2.0, "drive": 2.5, "vref": 3.0}
+    starts = {"vrst": rows_n[0], "rst": y_pad, "clr": y_pad, "vss": rows_n[0], "drive": y_drive, "vref": rows_p[-1]}
+    for name, x in pins.items():
+        pen.box("m1", x - STUB / 2, starts[name], x + STUB / 2, y_pin)
+        pen.around("m1", x, y_pin, 0.145)
+    pen.box("m1", 1.0 - STUB / 2, rows_n[0], 1.0 + STUB / 2, y_v)
+    return Device(cell, {name: (x, y_pin) for name, x in pins.items()}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+
+
+def slice_sizes(subckts):
+    """Sizes of the devices of ci_slice, found by their terminals."""
+    sizes = {"hvt": False}
+    for path, model, nets, params, _ in flatten(subckts, "ci_slice"):
+        kind = MODELS[model]
+        if kind == "lvt":
+            sizes["m4"] = (params["w"], params["l"])
+        elif kind == "mim":
+            sizes["cy"] = (params["w"], params["l"])
+        elif kind.startswith("pfet"):
+            sizes["wp"], sizes["lp"], sizes["hvt"] = params["w"], params["l"], kind == "pfet"
+        else:
+            sizes.setdefault("wn", params["w"])
+            if params["w"] != sizes["wn"] or params["l"] != 0.15:
+                raise SystemExit(f"ci_slice: the row of small nfets assumes one width and l = 0.15, not {path}")
+    return sizes
 
 
 # Netlist
@@ -252,9 +428,7 @@ class Strip:
         self.height = 0.0
 
     def add(self, device, nets, gap=None, mirror=False):
-        xs = [x for x, _ in device.pins.values()]
-        if mirror:
-            xs = [-x for x in xs]
+        xs = [-x for x in device.span] if mirror else list(device.span)
         start = 0.0 if self.cursor is None else self.cursor + (self.gap if gap is None else gap)
         origin = snap(start - min(xs))
         self.items.append((device, origin, mirror))
@@ -328,6 +502,7 @@ class Strip:
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "lvt", "sky130_fd_pr__pfet_01v8_hvt": "pfet",
+    "sky130_fd_pr__pfet_01v8": "pfet_svt",
     "sky130_fd_pr__res_high_po_0p35": "res", "sky130_fd_pr__cap_mim_m3_1": "mim",
 }
 
@@ -339,7 +514,7 @@ class Library:
     def get(self, kind, *size):
         key = (kind, *size)
         if key not in self.cells:
-            if kind in ("nfet", "lvt", "pfet"):
+            if kind in ("nfet", "lvt", "pfet", "pfet_svt"):
                 self.cells[key] = draw_mos(self.layout, kind, *size)
             elif kind in ("ptap", "ntap"):
                 self.cells[key] = draw_tap(self.layout, kind)
@@ -350,25 +525,28 @@ class Library:
         return self.cells[key]
 
 
-def mos_strip(library, name, groups, substrate, taps_every=6):
+def mos_strip(library, name, groups, substrate, taps_every=4):
     """Transistors of each group: pfets in one well island per body net, then nfets with substrate ties."""
     strip = Strip(name)
     since_tap = taps_every
     for devices in groups:
         by_body = defaultdict(list)
         for path, model, nets, params, _ in devices:
-            if MODELS[model] == "pfet":
-                by_body[nets[3]].append((nets, params))
-        for body, pfets in by_body.items():
+            if MODELS[model].startswith("pfet"):
+                by_body[nets[3], MODELS[model]].append((nets, params))
+        for (body, kind), pfets in by_body.items():
             tap = library.get("ntap")
             x_tap = strip.add(tap, {"b": body}, gap=2.2)
             first = None
-            for nets, params in pfets:
-                origin = strip.add(library.get("pfet", params["w"], params["l"]), dict(zip("dgs", nets)))
+            for index, (nets, params) in enumerate(pfets):
+                if index and index % taps_every == 0:
+                    strip.add(tap, {"b": body})
+                origin = strip.add(library.get(kind, params["w"], params["l"]), dict(zip("dgs", nets)))
                 first = origin if first is None else first
             height = max(p["w"] for _, p in pfets)
             strip.islands.append(("nwell", x_tap - 0.325, strip.cursor + 0.325, -0.3, max(height, 0.41) + 0.3))
-            strip.islands.append(("hvtp", first - 0.325, strip.cursor + 0.325, -0.18, height + 0.18))
+            if kind == "pfet":
+                strip.islands.append(("hvtp", first - 0.325, strip.cursor + 0.325, -0.18, height + 0.18))
             since_tap = taps_every
         gap = 2.2 if by_body else None
         for path, model, nets, params, _ in devices:
@@ -398,63 +576,135 @@ def res_strip(library, name, devices, substrate):
 
 
 def mim_strip(library, name, devices):
-    strip = Strip(name, pitch_gap=3.0)
+    strip = Strip(name, pitch_gap=1.5)
     for path, model, nets, params, _ in devices:
         strip.add(library.get("mim", params["w"], params["l"]), {"t": nets[0], "b": nets[1]})
     return strip
 
 
-def build(strips, ports, substrate, layout, top, spine_gap=3.0):
-    """Stacks the strips, joins nets shared between strips by met3 spines on the right, and labels the ports."""
+def ruler(counts):
+    """Slots 1..16 of a side: the largest weight on every odd slot, the next on every second even one, and so on."""
+    order = sorted(counts, key=lambda net: -counts[net])
+    slots = {}
+    for slot in range(1, 17):
+        level = (slot & -slot).bit_length() - 1
+        slots[slot] = order[level] if level < len(order) else None
+    return slots
+
+
+def slice_rows(library, sizes, instances):
+    """The upper and lower slice strips, P on the left and N mirrored on the right, and each side's drain x."""
+    active = draw_slice(library.layout, sizes)
+    dummy = draw_slice(library.layout, sizes, "dummy")
+    blank = draw_slice(library.layout, sizes, "blank")
+    upper, lower = Strip("slices_upper", pitch_gap=1.6), Strip("slices_lower", pitch_gap=1.6)
+    drains = {}
+    for side, top_net in enumerate(("topp", "topn")):
+        mine = [nets for nets in instances if nets["dac"] == top_net]
+        by_drive = defaultdict(list)
+        for nets in mine:
+            by_drive[nets["drive"]].append(nets)
+        if sorted(len(v) for v in by_drive.values()) != [1, 2, 4, 8]:
+            raise SystemExit(f"{top_net}: the slice rows assume weights 8, 4, 2 and 1")
+        slots = ruler({net: len(v) for net, v in by_drive.items()})
+        placed = {}
+        for slot, net in slots.items():
+            placed[slot] = by_drive[net].pop() if net else None
+        columns = [(None, None)]
+        for column in range(1, 9):
+            first, second = placed[2 * column - 1], placed[2 * column]
+            columns.append((first, second) if column % 2 else (second, first))
+        columns.append((None, None))
+        if side:
+            columns.reverse()
+        xs = []
+        for index, (up, down) in enumerate(columns):
+            gap = 2.4 if side and index == 0 else None
+            for strip, nets in ((upper, up), (lower, down)):
+                end = index in (0, len(columns) - 1)
+                device = dummy if end else active if nets else blank
+                given = nets if nets else {"vss": "vss"}
+                origin = strip.add(device, {k: v for k, v in given.items() if k != "dac"}, gap=gap, mirror=bool(side))
+            if 0 < index < len(columns) - 1:
+                xs.append(origin + (-1 if side else 1) * sizes["m4"][0] / 2)
+        drains[top_net] = xs
+    return upper, lower, drains
+
+
+def split(items, size):
+    return [items[i:i + size] for i in range(0, len(items), size)]
+
+
+def draw_ci_dac(subckts, layout, top, substrate="vss"):
+    library = Library(layout)
+    ports = subckts["ci_dac"][0]
+    devices = flatten(subckts, "ci_dac")
+
+    # slices
+    slice_ports = subckts["ci_slice"][0]
+    instances = [dict(zip(slice_ports, [w for w in words[1:] if "=" not in w][:-1]))
+                 for words in subckts["ci_dac"][2] if words[0][0].lower() == "x" and words[-1] == "ci_slice"]
+    sizes = slice_sizes(subckts)
+    upper, lower, drains = slice_rows(library, sizes, instances)
+
+    # everything else, by the instance that holds it
+    groups = defaultdict(list)
+    for device in devices:
+        if device[4][1] != "ci_slice":
+            groups[device[4][0] or device[1]].append(device)
+    controls = [g for name, g in groups.items() if g[0][4][1] == "ci_control"]
+    others = [g for name, g in groups.items() if g[0][4][1] != "ci_control"]
+    mos = [[d for d in g if MODELS[d[1]] not in ("res", "mim")] for g in others]
+    mos = [g for g in mos if g]
+    loose = [d for g in mos if g[0][4][0] == "" for d in g]
+    mos = [g for g in mos if g[0][4][0] != ""] + split(loose, 24)
+    res = [d for d in devices if MODELS[d[1]] == "res"]
+    mim = [d for d in devices if MODELS[d[1]] == "mim" and d[4][1] != "ci_slice"]
+
+    strips = [mos_strip(library, f"controls{i}", part, substrate) for i, part in enumerate(split(controls, 4))]
+    strips += [mos_strip(library, f"logic{i}", part, substrate) for i, part in enumerate(split(mos, 6))]
+    strips += [res_strip(library, f"string{i}", part, substrate) for i, part in enumerate(split(res, 100))]
+    strips += [mim_strip(library, f"reservoir{i}", part) for i, part in enumerate(split(mim, 6))]
+
+    # nets that leave a strip run on met3 spines to the right
     count = defaultdict(set)
-    for strip in strips:
+    for strip in [upper, lower] + strips:
         for net in strip.columns:
             count[net].add(strip.name)
     shared = sorted(net for net, names in count.items() if len(names) > 1 or net in ports)
-    right = max(strip.width() for strip in strips) + spine_gap
+    right = max(strip.width() for strip in [upper, lower] + strips) + 3.0
     spines = {net: snap(right + i * SPINE) for i, net in enumerate(shared)}
-    y = 0.0
+    lower.draw(layout, top, 0.0, spines, flip=True)
+    y = upper.draw(layout, top, 0.0, spines) + 1.5
     for strip in strips:
-        y = strip.draw(layout, top, y, spines) + 1.0
+        y = strip.draw(layout, top, y, spines) + 1.5
     pen = Pen(layout, top)
+    placed = [upper, lower] + strips
     for net, x in spines.items():
-        ys = [strip.ys[net] for strip in strips if net in strip.ys]
+        ys = [strip.ys[net] for strip in placed if net in strip.ys]
         pen.box("m3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
         if net in ports:
             pen.label("m3", x, max(ys), net)
-    return spines
+
+    # top-plate lines on the drain axis
+    for net, xs in drains.items():
+        pen.box("m2", min(xs) - 0.16, -0.16, max(xs) + 0.16, 0.16)
+        pen.label("m2", sum(xs) / len(xs), 0, net)
+    missing = set(ports) - set(spines) - set(drains)
+    if missing:
+        raise SystemExit(f"ports with no wire: {sorted(missing)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--netlist", default="spice/ci_dac.spice")
-    parser.add_argument("--cell", default="ci_dac")
-    parser.add_argument("--substrate", default="vss")
     args = parser.parse_args()
-
     subckts = read_spice(args.netlist)
-    ports = subckts[args.cell][0]
-    devices = flatten(subckts, args.cell)
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(args.cell)
-    library = Library(layout)
-
-    by_group = defaultdict(list)
-    for device in devices:
-        by_group[device[4]].append(device)
-    mos = [d for d in devices if MODELS[d[1]] in ("nfet", "lvt", "pfet")]
-    strips = []
-    if mos:
-        strips.append(mos_strip(library, "mos", [mos], args.substrate))
-    res = [d for d in devices if MODELS[d[1]] == "res"]
-    if res:
-        strips.append(res_strip(library, "res", res, args.substrate))
-    mim = [d for d in devices if MODELS[d[1]] == "mim"]
-    if mim:
-        strips.append(mim_strip(library, "mim", mim))
-    build(strips, ports, args.substrate, layout, top)
+    top = layout.create_cell("ci_dac")
+    draw_ci_dac(subckts, layout, top)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
 
