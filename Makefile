@@ -73,3 +73,14 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Layout of ci_dac, drawn from its netlist
+.PHONY: layout layout-png
+
+layout: build/layout/ci_dac.gds
+
+build/layout/ci_dac.gds: layout/ci_dac.py spice/ci_dac.spice spice/ci_cell.spice spice/pulse_gen.spice
+	$(PYTHON) layout/ci_dac.py $@
+
+layout-png: build/layout/ci_dac.gds
+	klayout -zz -r layout/ci_dac_png.py -rd gds=build/layout/ci_dac.gds -rd png=doc/ci_dac_layout.png

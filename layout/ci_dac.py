@@ -486,13 +486,19 @@ class Strip:
         tracks = self.tracks(spines)
         for net, (index, x0, x1) in tracks.items():
             ty = y0 + sign * (base + index * PITCH)
-            pen.box("m2", x0 - 0.16, ty - 0.16, x1 + 0.16, ty + 0.16)
+            pen.box("m2", x0 - 0.16, ty - 0.1, x1 + 0.16, ty + 0.1)
             for x, y in self.columns[net]:
                 py = y0 + sign * y
                 pen.box("m1", x - STUB / 2, py, x + STUB / 2, ty)
                 pen.via1(x, ty)
             if net in spines:
                 pen.via2(spines[net], ty)
+            # Close the notches between via pads that sit closer than the met2 spacing.
+            pads = sorted([(x - 0.16, x + 0.16) for x, _ in self.columns[net]]
+                          + ([(spines[net] - 0.185, spines[net] + 0.185)] if net in spines else []))
+            for (_, end), (start, _) in zip(pads, pads[1:]):
+                if start - end < 0.3:
+                    pen.box("m2", end - 0.01, ty - 0.16, start + 0.01, ty + 0.16)
         count = 1 + max((index for index, _, _ in tracks.values()), default=0)
         self.ys = {net: y0 + sign * (base + index * PITCH) for net, (index, _, _) in tracks.items()}
         return y0 + sign * (base + count * PITCH + 0.3)
@@ -525,31 +531,42 @@ class Library:
         return self.cells[key]
 
 
-def mos_strip(library, name, groups, substrate, taps_every=4):
-    """Transistors of each group: pfets in one well island per body net, then nfets with substrate ties."""
+def mos_strip(library, name, groups, substrate, taps_every=4, reverse=()):
+    """Transistors of each group: pfets in one well island per body net, then nfets with substrate ties.
+
+    Groups whose index is in reverse are drawn right to left, as a mirror image of the same group unreversed.
+    """
     strip = Strip(name)
     since_tap = taps_every
-    for devices in groups:
+
+    def islands(devices, order):
         by_body = defaultdict(list)
-        for path, model, nets, params, _ in devices:
+        for path, model, nets, params, _ in devices[::order]:
             if MODELS[model].startswith("pfet"):
                 by_body[nets[3], MODELS[model]].append((nets, params))
         for (body, kind), pfets in by_body.items():
             tap = library.get("ntap")
-            x_tap = strip.add(tap, {"b": body}, gap=2.2)
+            left = strip.add(tap, {"b": body}, gap=2.2) if order > 0 else None
             first = None
             for index, (nets, params) in enumerate(pfets):
                 if index and index % taps_every == 0:
                     strip.add(tap, {"b": body})
-                origin = strip.add(library.get(kind, params["w"], params["l"]), dict(zip("dgs", nets)))
+                origin = strip.add(library.get(kind, params["w"], params["l"]), dict(zip("dgs", nets)),
+                                   gap=2.2 if first is None and order < 0 else None)
                 first = origin if first is None else first
+            last = strip.cursor
+            if order < 0:
+                strip.add(tap, {"b": body})
+                left = first
             height = max(p["w"] for _, p in pfets)
-            strip.islands.append(("nwell", x_tap - 0.325, strip.cursor + 0.325, -0.3, max(height, 0.41) + 0.3))
+            strip.islands.append(("nwell", left - 0.325, strip.cursor + 0.325, -0.3, max(height, 0.41) + 0.3))
             if kind == "pfet":
-                strip.islands.append(("hvtp", first - 0.325, strip.cursor + 0.325, -0.18, height + 0.18))
-            since_tap = taps_every
-        gap = 2.2 if by_body else None
-        for path, model, nets, params, _ in devices:
+                strip.islands.append(("hvtp", first - 0.325, last + 0.325, -0.18, height + 0.18))
+        return bool(by_body)
+
+    def nfets(devices, order, gap):
+        nonlocal since_tap
+        for path, model, nets, params, _ in devices[::order]:
             kind = MODELS[model]
             if kind not in ("nfet", "lvt"):
                 continue
@@ -558,7 +575,19 @@ def mos_strip(library, name, groups, substrate, taps_every=4):
                 gap, since_tap = None, 0
             strip.add(library.get(kind, params["w"], params["l"]), dict(zip("dgs", nets)), gap=gap)
             gap, since_tap = None, since_tap + 1
-    strip.add(library.get("ptap"), {"b": substrate})
+
+    for index, devices in enumerate(groups):
+        if index in reverse:
+            since_tap = taps_every
+            nfets(devices, -1, 2.2)
+            islands(devices, -1)
+        else:
+            if islands(devices, 1):
+                since_tap = taps_every
+                nfets(devices, 1, 2.2)
+            else:
+                nfets(devices, 1, None)
+    strip.add(library.get("ptap"), {"b": substrate}, gap=2.2)
     return strip
 
 
@@ -631,6 +660,19 @@ def slice_rows(library, sizes, instances):
     return upper, lower, drains
 
 
+def pack(make, groups, width):
+    """Strips of whole groups, each strip as wide as fits."""
+    strips, part = [], []
+    for group in groups:
+        if part and make(part + [group], len(strips)).width() > width:
+            strips.append(make(part, len(strips)))
+            part = []
+        part.append(group)
+    if part:
+        strips.append(make(part, len(strips)))
+    return strips
+
+
 def split(items, size):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
@@ -652,34 +694,67 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     for device in devices:
         if device[4][1] != "ci_slice":
             groups[device[4][0] or device[1]].append(device)
-    controls = [g for name, g in groups.items() if g[0][4][1] == "ci_control"]
     others = [g for name, g in groups.items() if g[0][4][1] != "ci_control"]
     mos = [[d for d in g if MODELS[d[1]] not in ("res", "mim")] for g in others]
-    mos = [g for g in mos if g]
-    loose = [d for g in mos if g[0][4][0] == "" for d in g]
-    mos = [g for g in mos if g[0][4][0] != ""] + split(loose, 24)
-    res = [d for d in devices if MODELS[d[1]] == "res"]
+    mos.sort(key=lambda g: not g or g[0][4][1] != "pulse_gen")
+    loose = sorted((d for g in mos if g and g[0][4][0] == "" for d in g), key=lambda d: d[1])
+    mos = [g for g in mos if g and g[0][4][0] != ""] + split(loose, 8)
+    parallel = defaultdict(list)
+    for device in devices:
+        if MODELS[device[1]] == "res":
+            parallel[tuple(sorted(device[2][:2]))].append(device)
+    res = [device for copies in parallel.values() for device in copies]
     mim = [d for d in devices if MODELS[d[1]] == "mim" and d[4][1] != "ci_slice"]
 
-    strips = [mos_strip(library, f"controls{i}", part, substrate) for i, part in enumerate(split(controls, 4))]
-    strips += [mos_strip(library, f"logic{i}", part, substrate) for i, part in enumerate(split(mos, 6))]
-    strips += [res_strip(library, f"string{i}", part, substrate) for i, part in enumerate(split(res, 100))]
-    strips += [mim_strip(library, f"reservoir{i}", part) for i, part in enumerate(split(mim, 6))]
+    # Controls in pairs, P on the left and N mirrored on the right, largest weight nearest the slices.
+    side = {nets["drive"]: nets["dac"] for nets in instances}
+    weight = defaultdict(int)
+    for nets in instances:
+        weight[nets["drive"]] += 1
+    controls = {"topp": [], "topn": []}
+    for name, group in groups.items():
+        if group[0][4][1] == "ci_control":
+            drive = next(n for d in group for n in d[2] if n in side)
+            controls[side[drive]].append((-weight[drive], name, group))
+    pairs = list(zip(sorted(controls["topp"]), sorted(controls["topn"])))
+    strips = [mos_strip(library, f"controls{i}", [p[2], n[2]], substrate, reverse={1}) for i, (p, n) in enumerate(pairs)]
 
-    # nets that leave a strip run on met3 spines to the right
-    count = defaultdict(set)
-    for strip in [upper, lower] + strips:
-        for net in strip.columns:
+    # the rest in strips no wider than the control pairs, the reservoir last
+    width = max(max(strip.width() for strip in strips), upper.width())
+    strips += pack(lambda part, i: mos_strip(library, f"logic{i}", part, substrate), mos, width)
+    strips += [res_strip(library, f"string{i}", part, substrate) for i, part in enumerate(split(res, int(width // 1.5)))]
+    strips += [mim_strip(library, f"reservoir{i}", part) for i, part in enumerate(split(mim, max(1, int(width // 24))))]
+
+    # Nets that leave a strip run on met3 spines, each near its pins. Spines of nets in the lower slice
+    # channel or among the MIMs pass outside, so that they cross no capacitor: P nets on the left, the
+    # rest on the right.
+    placed = [upper, lower] + strips
+    count, xs = defaultdict(set), defaultdict(list)
+    for strip in placed:
+        for net, pins in strip.columns.items():
             count[net].add(strip.name)
+            xs[net] += [x for x, _ in pins]
     shared = sorted(net for net, names in count.items() if len(names) > 1 or net in ports)
-    right = max(strip.width() for strip in [upper, lower] + strips) + 3.0
-    spines = {net: snap(right + i * SPINE) for i, net in enumerate(shared)}
+    reservoir = [s for s in strips if s.name.startswith("reservoir")]
+    outside = [net for net in shared if net in lower.columns or any(net in s.columns for s in reservoir)]
+    centre = (max(drains["topp"]) + min(drains["topn"])) / 2
+    left = [net for net in outside if all(x < centre for x, _ in lower.columns.get(net, [(centre, 0)]))]
+    inner = sorted(set(shared) - set(outside), key=lambda n: -len(xs[n]))
+    slots = range(0, int(max(strip.width() for strip in placed) / SPINE) + len(inner))
+    spines, taken = {}, set()
+    for net in inner:
+        want = round(sorted(xs[net])[len(xs[net]) // 2] / SPINE)
+        slot = min((k for k in slots if k not in taken), key=lambda k: abs(k - want))
+        taken.add(slot)
+        spines[net] = snap(slot * SPINE + SPINE / 2)
+    right = max([strip.width() for strip in placed] + list(spines.values())) + 3.0
+    spines.update({net: snap(-3.0 - i * SPINE) for i, net in enumerate(left)})
+    spines.update({net: snap(right + i * SPINE) for i, net in enumerate(n for n in outside if n not in left)})
     lower.draw(layout, top, 0.0, spines, flip=True)
     y = upper.draw(layout, top, 0.0, spines) + 1.5
     for strip in strips:
         y = strip.draw(layout, top, y, spines) + 1.5
     pen = Pen(layout, top)
-    placed = [upper, lower] + strips
     for net, x in spines.items():
         ys = [strip.ys[net] for strip in placed if net in strip.ys]
         pen.box("m3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
