@@ -673,6 +673,16 @@ def pack(make, groups, width):
     return strips
 
 
+def stages(group):
+    """A group's devices by the gate (subcircuit instance) that holds them, so that each gate's pfets
+    and nfets sit side by side and its internal nets stay short."""
+    parts = defaultdict(list)
+    for device in group:
+        names = device[0].split("/")
+        parts[names[1] if len(names) > 2 else ""].append(device)
+    return list(parts.values())
+
+
 def split(items, size):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
@@ -698,7 +708,7 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     mos = [[d for d in g if MODELS[d[1]] not in ("res", "mim")] for g in others]
     mos.sort(key=lambda g: not g or g[0][4][1] != "pulse_gen")
     loose = sorted((d for g in mos if g and g[0][4][0] == "" for d in g), key=lambda d: d[1])
-    mos = [g for g in mos if g and g[0][4][0] != ""] + split(loose, 8)
+    mos = [part for g in mos if g and g[0][4][0] != "" for part in stages(g)] + split(loose, 8)
     parallel = defaultdict(list)
     for device in devices:
         if MODELS[device[1]] == "res":
@@ -717,7 +727,11 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
             drive = next(n for d in group for n in d[2] if n in side)
             controls[side[drive]].append((-weight[drive], name, group))
     pairs = list(zip(sorted(controls["topp"]), sorted(controls["topn"])))
-    strips = [mos_strip(library, f"controls{i}", [p[2], n[2]], substrate, reverse={1}) for i, (p, n) in enumerate(pairs)]
+    strips = []
+    for i, (p, n) in enumerate(pairs):
+        left, right = stages(p[2]), stages(n[2])[::-1]
+        strips.append(mos_strip(library, f"controls{i}", left + right, substrate,
+                                reverse=set(range(len(left), len(left) + len(right)))))
 
     # the rest in strips no wider than the control pairs, the reservoir last
     width = max(max(strip.width() for strip in strips), upper.width())
