@@ -444,26 +444,26 @@ class Strip:
         return self.cursor or 0.0
 
     def tracks(self, spines):
-        """Left-edge track assignment: {net: (track index, x0, x1)}."""
-        spans = []
+        """Left-edge track assignment, nets within the strip nearest the devices: {net: (track, x0, x1)}."""
+        local, shared = [], []
         for net, pins in self.columns.items():
             xs = [x for x, _ in pins]
             if net in spines:
-                xs.append(spines[net])
-            elif len(xs) < 2:
-                continue
-            spans.append((min(xs), max(xs), net))
-        spans.sort()
-        ends, found = [], {}
-        for x0, x1, net in spans:
-            for index, end in enumerate(ends):
-                if x0 >= end + PITCH - 0.005:
-                    break
-            else:
-                index = len(ends)
-                ends.append(None)
-            ends[index] = x1
-            found[net] = (index, x0, x1)
+                shared.append((min(xs + [spines[net]]), max(xs + [spines[net]]), net))
+            elif len(xs) > 1:
+                local.append((min(xs), max(xs), net))
+        found = {}
+        for spans in (local, shared):
+            ends, base = [], len(set(index for index, _, _ in found.values()))
+            for x0, x1, net in sorted(spans):
+                for index, end in enumerate(ends):
+                    if x0 >= end + PITCH - 0.005:
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(None)
+                ends[index] = x1
+                found[net] = (base + index, x0, x1)
         return found
 
     def draw(self, layout, top, y0, spines, flip=False):
@@ -693,6 +693,8 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     devices = flatten(subckts, "ci_dac")
 
     # slices
+    if "ci_slice" not in subckts:
+        raise SystemExit("the netlist has no ci_slice: the layout draws the CI DAC built of unit slices")
     slice_ports = subckts["ci_slice"][0]
     instances = [dict(zip(slice_ports, [w for w in words[1:] if "=" not in w][:-1]))
                  for words in subckts["ci_dac"][2] if words[0][0].lower() == "x" and words[-1] == "ci_slice"]
@@ -752,18 +754,22 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     reservoir = [s for s in strips if s.name.startswith("reservoir")]
     outside = [net for net in shared if net in lower.columns or any(net in s.columns for s in reservoir)]
     centre = (max(drains["topp"]) + min(drains["topn"])) / 2
-    left = [net for net in outside if all(x < centre for x, _ in lower.columns.get(net, [(centre, 0)]))]
+    pins = {net: [x for x, _ in lower.columns.get(net, [])] for net in outside}
+    left = [net for net in outside if pins[net] and all(x < centre for x in pins[net])]
+    near = [net for net in outside if pins[net] and all(x > centre for x in pins[net])]
+    far = [net for net in outside if net not in left + near]
+    spines = {net: snap(-3.0 - i * SPINE) for i, net in enumerate(left)}
+    spines.update({net: snap(SPINE * round((upper.width() + 3.0) / SPINE) + SPINE / 2 + i * SPINE) for i, net in enumerate(near)})
+    taken = {round(x / SPINE - 0.5) for x in spines.values()}
     inner = sorted(set(shared) - set(outside), key=lambda n: -len(xs[n]))
-    slots = range(0, int(max(strip.width() for strip in placed) / SPINE) + len(inner))
-    spines, taken = {}, set()
+    slots = range(0, int(max(strip.width() for strip in placed) / SPINE) + len(inner) + len(near))
     for net in inner:
         want = round(sorted(xs[net])[len(xs[net]) // 2] / SPINE)
         slot = min((k for k in slots if k not in taken), key=lambda k: abs(k - want))
         taken.add(slot)
         spines[net] = snap(slot * SPINE + SPINE / 2)
     right = max([strip.width() for strip in placed] + list(spines.values())) + 3.0
-    spines.update({net: snap(-3.0 - i * SPINE) for i, net in enumerate(left)})
-    spines.update({net: snap(right + i * SPINE) for i, net in enumerate(n for n in outside if n not in left)})
+    spines.update({net: snap(right + i * SPINE) for i, net in enumerate(far)})
     lower.draw(layout, top, 0.0, spines, flip=True)
     y = upper.draw(layout, top, 0.0, spines) + 1.5
     for strip in strips:
