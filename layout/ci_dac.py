@@ -741,7 +741,8 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     strips += [res_strip(library, f"string{i}", part, substrate) for i, part in enumerate(split(res, int(width // 1.5)))]
     strips += [mim_strip(library, f"reservoir{i}", part) for i, part in enumerate(split(mim, max(1, int(width // 24))))]
 
-    # Nets that leave a strip run on met3 spines, each near its pins. Spines of nets in the lower slice
+    # Nets that leave a strip run on met3 spines, each at the median of its strips' pin centres, which
+    # puts the pulse spine on the axis of the mirrored control pairs. Spines of nets in the lower slice
     # channel or among the MIMs pass outside, so that they cross no capacitor: P nets on the left, the
     # rest on the right.
     placed = [upper, lower] + strips
@@ -749,7 +750,7 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     for strip in placed:
         for net, pins in strip.columns.items():
             count[net].add(strip.name)
-            xs[net] += [x for x, _ in pins]
+            xs[net].append((min(x for x, _ in pins) + max(x for x, _ in pins)) / 2)
     shared = sorted(net for net, names in count.items() if len(names) > 1 or net in ports)
     reservoir = [s for s in strips if s.name.startswith("reservoir")]
     outside = [net for net in shared if net in lower.columns or any(net in s.columns for s in reservoir)]
