@@ -83,30 +83,34 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .save v(topp) v(topn) v(xdut.vrst) i(vsup) i(vref_src)
 .tran 1n 22500n 0 2n
 
-* steps in LSB, each as the differential change across its pulse
+* steps in LSB, each as the differential change from one strobe to the next
+* Every step after the first starts at the previous strobe, because the comparator
+* sees all that moves the plates between strobes. The re-armed weight-4 cell is
+* cleared just after a strobe, and its slices' vy edges pull the plate through M4
+* by up to about 1 mV each way.
 .meas tran code0_same_0a find v(topp) at=3260.500n
 .meas tran code0_same_0b find v(topp) at=3323.000n
 .meas tran code0_same_0c find v(topn) at=3260.500n
 .meas tran code0_same_0d find v(topn) at=3323.000n
 .meas tran code0_same_w8_lsb param='(code0_same_0a-code0_same_0b-code0_same_0c+code0_same_0d)/0.009375'
-.meas tran code0_same_1a find v(topn) at=3385.500n
+.meas tran code0_same_1a find v(topn) at=3323.000n
 .meas tran code0_same_1b find v(topn) at=3448.000n
-.meas tran code0_same_1c find v(topp) at=3385.500n
+.meas tran code0_same_1c find v(topp) at=3323.000n
 .meas tran code0_same_1d find v(topp) at=3448.000n
 .meas tran code0_same_w4_lsb param='(code0_same_1a-code0_same_1b-code0_same_1c+code0_same_1d)/0.009375'
-.meas tran code0_same_2a find v(topn) at=3510.500n
+.meas tran code0_same_2a find v(topn) at=3448.000n
 .meas tran code0_same_2b find v(topn) at=3573.000n
-.meas tran code0_same_2c find v(topp) at=3510.500n
+.meas tran code0_same_2c find v(topp) at=3448.000n
 .meas tran code0_same_2d find v(topp) at=3573.000n
 .meas tran code0_same_w4r_lsb param='(code0_same_2a-code0_same_2b-code0_same_2c+code0_same_2d)/0.009375'
-.meas tran code0_same_3a find v(topp) at=3635.500n
+.meas tran code0_same_3a find v(topp) at=3573.000n
 .meas tran code0_same_3b find v(topp) at=3698.000n
-.meas tran code0_same_3c find v(topn) at=3635.500n
+.meas tran code0_same_3c find v(topn) at=3573.000n
 .meas tran code0_same_3d find v(topn) at=3698.000n
 .meas tran code0_same_w2_lsb param='(code0_same_3a-code0_same_3b-code0_same_3c+code0_same_3d)/0.009375'
-.meas tran code0_same_4a find v(topn) at=3760.500n
+.meas tran code0_same_4a find v(topn) at=3698.000n
 .meas tran code0_same_4b find v(topn) at=3823.000n
-.meas tran code0_same_4c find v(topp) at=3760.500n
+.meas tran code0_same_4c find v(topp) at=3698.000n
 .meas tran code0_same_4d find v(topp) at=3823.000n
 .meas tran code0_same_w1_lsb param='(code0_same_4a-code0_same_4b-code0_same_4c+code0_same_4d)/0.009375'
 .meas tran code0_same_redundant_err_pct param='100*(code0_same_w4r_lsb-code0_same_w4_lsb)/code0_same_w4_lsb'
@@ -121,24 +125,24 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code0_other_0c find v(topp) at=6110.500n
 .meas tran code0_other_0d find v(topp) at=6173.000n
 .meas tran code0_other_w8_lsb param='(code0_other_0a-code0_other_0b-code0_other_0c+code0_other_0d)/0.009375'
-.meas tran code0_other_1a find v(topn) at=6235.500n
+.meas tran code0_other_1a find v(topn) at=6173.000n
 .meas tran code0_other_1b find v(topn) at=6298.000n
-.meas tran code0_other_1c find v(topp) at=6235.500n
+.meas tran code0_other_1c find v(topp) at=6173.000n
 .meas tran code0_other_1d find v(topp) at=6298.000n
 .meas tran code0_other_w4_lsb param='(code0_other_1a-code0_other_1b-code0_other_1c+code0_other_1d)/0.009375'
-.meas tran code0_other_2a find v(topp) at=6360.500n
+.meas tran code0_other_2a find v(topp) at=6298.000n
 .meas tran code0_other_2b find v(topp) at=6423.000n
-.meas tran code0_other_2c find v(topn) at=6360.500n
+.meas tran code0_other_2c find v(topn) at=6298.000n
 .meas tran code0_other_2d find v(topn) at=6423.000n
 .meas tran code0_other_w4r_lsb param='(code0_other_2a-code0_other_2b-code0_other_2c+code0_other_2d)/0.009375'
-.meas tran code0_other_3a find v(topn) at=6485.500n
+.meas tran code0_other_3a find v(topn) at=6423.000n
 .meas tran code0_other_3b find v(topn) at=6548.000n
-.meas tran code0_other_3c find v(topp) at=6485.500n
+.meas tran code0_other_3c find v(topp) at=6423.000n
 .meas tran code0_other_3d find v(topp) at=6548.000n
 .meas tran code0_other_w2_lsb param='(code0_other_3a-code0_other_3b-code0_other_3c+code0_other_3d)/0.009375'
-.meas tran code0_other_4a find v(topp) at=6610.500n
+.meas tran code0_other_4a find v(topp) at=6548.000n
 .meas tran code0_other_4b find v(topp) at=6673.000n
-.meas tran code0_other_4c find v(topn) at=6610.500n
+.meas tran code0_other_4c find v(topn) at=6548.000n
 .meas tran code0_other_4d find v(topn) at=6673.000n
 .meas tran code0_other_w1_lsb param='(code0_other_4a-code0_other_4b-code0_other_4c+code0_other_4d)/0.009375'
 .meas tran code0_other_redundant_err_pct param='100*(code0_other_w4r_lsb-code0_other_w4_lsb)/code0_other_w4_lsb'
@@ -153,24 +157,24 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code15_same_0c find v(topn) at=9260.500n
 .meas tran code15_same_0d find v(topn) at=9323.000n
 .meas tran code15_same_w8_lsb param='(code15_same_0a-code15_same_0b-code15_same_0c+code15_same_0d)/0.009375'
-.meas tran code15_same_1a find v(topn) at=9385.500n
+.meas tran code15_same_1a find v(topn) at=9323.000n
 .meas tran code15_same_1b find v(topn) at=9448.000n
-.meas tran code15_same_1c find v(topp) at=9385.500n
+.meas tran code15_same_1c find v(topp) at=9323.000n
 .meas tran code15_same_1d find v(topp) at=9448.000n
 .meas tran code15_same_w4_lsb param='(code15_same_1a-code15_same_1b-code15_same_1c+code15_same_1d)/0.009375'
-.meas tran code15_same_2a find v(topn) at=9510.500n
+.meas tran code15_same_2a find v(topn) at=9448.000n
 .meas tran code15_same_2b find v(topn) at=9573.000n
-.meas tran code15_same_2c find v(topp) at=9510.500n
+.meas tran code15_same_2c find v(topp) at=9448.000n
 .meas tran code15_same_2d find v(topp) at=9573.000n
 .meas tran code15_same_w4r_lsb param='(code15_same_2a-code15_same_2b-code15_same_2c+code15_same_2d)/0.009375'
-.meas tran code15_same_3a find v(topp) at=9635.500n
+.meas tran code15_same_3a find v(topp) at=9573.000n
 .meas tran code15_same_3b find v(topp) at=9698.000n
-.meas tran code15_same_3c find v(topn) at=9635.500n
+.meas tran code15_same_3c find v(topn) at=9573.000n
 .meas tran code15_same_3d find v(topn) at=9698.000n
 .meas tran code15_same_w2_lsb param='(code15_same_3a-code15_same_3b-code15_same_3c+code15_same_3d)/0.009375'
-.meas tran code15_same_4a find v(topn) at=9760.500n
+.meas tran code15_same_4a find v(topn) at=9698.000n
 .meas tran code15_same_4b find v(topn) at=9823.000n
-.meas tran code15_same_4c find v(topp) at=9760.500n
+.meas tran code15_same_4c find v(topp) at=9698.000n
 .meas tran code15_same_4d find v(topp) at=9823.000n
 .meas tran code15_same_w1_lsb param='(code15_same_4a-code15_same_4b-code15_same_4c+code15_same_4d)/0.009375'
 .meas tran code15_same_redundant_err_pct param='100*(code15_same_w4r_lsb-code15_same_w4_lsb)/code15_same_w4_lsb'
@@ -185,24 +189,24 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code15_other_0c find v(topp) at=12110.500n
 .meas tran code15_other_0d find v(topp) at=12173.000n
 .meas tran code15_other_w8_lsb param='(code15_other_0a-code15_other_0b-code15_other_0c+code15_other_0d)/0.009375'
-.meas tran code15_other_1a find v(topn) at=12235.500n
+.meas tran code15_other_1a find v(topn) at=12173.000n
 .meas tran code15_other_1b find v(topn) at=12298.000n
-.meas tran code15_other_1c find v(topp) at=12235.500n
+.meas tran code15_other_1c find v(topp) at=12173.000n
 .meas tran code15_other_1d find v(topp) at=12298.000n
 .meas tran code15_other_w4_lsb param='(code15_other_1a-code15_other_1b-code15_other_1c+code15_other_1d)/0.009375'
-.meas tran code15_other_2a find v(topp) at=12360.500n
+.meas tran code15_other_2a find v(topp) at=12298.000n
 .meas tran code15_other_2b find v(topp) at=12423.000n
-.meas tran code15_other_2c find v(topn) at=12360.500n
+.meas tran code15_other_2c find v(topn) at=12298.000n
 .meas tran code15_other_2d find v(topn) at=12423.000n
 .meas tran code15_other_w4r_lsb param='(code15_other_2a-code15_other_2b-code15_other_2c+code15_other_2d)/0.009375'
-.meas tran code15_other_3a find v(topn) at=12485.500n
+.meas tran code15_other_3a find v(topn) at=12423.000n
 .meas tran code15_other_3b find v(topn) at=12548.000n
-.meas tran code15_other_3c find v(topp) at=12485.500n
+.meas tran code15_other_3c find v(topp) at=12423.000n
 .meas tran code15_other_3d find v(topp) at=12548.000n
 .meas tran code15_other_w2_lsb param='(code15_other_3a-code15_other_3b-code15_other_3c+code15_other_3d)/0.009375'
-.meas tran code15_other_4a find v(topp) at=12610.500n
+.meas tran code15_other_4a find v(topp) at=12548.000n
 .meas tran code15_other_4b find v(topp) at=12673.000n
-.meas tran code15_other_4c find v(topn) at=12610.500n
+.meas tran code15_other_4c find v(topn) at=12548.000n
 .meas tran code15_other_4d find v(topn) at=12673.000n
 .meas tran code15_other_w1_lsb param='(code15_other_4a-code15_other_4b-code15_other_4c+code15_other_4d)/0.009375'
 .meas tran code15_other_redundant_err_pct param='100*(code15_other_w4r_lsb-code15_other_w4_lsb)/code15_other_w4_lsb'
@@ -217,24 +221,24 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code8_same_0c find v(topn) at=14960.500n
 .meas tran code8_same_0d find v(topn) at=15023.000n
 .meas tran code8_same_w8_lsb param='(code8_same_0a-code8_same_0b-code8_same_0c+code8_same_0d)/0.009375'
-.meas tran code8_same_1a find v(topn) at=15085.500n
+.meas tran code8_same_1a find v(topn) at=15023.000n
 .meas tran code8_same_1b find v(topn) at=15148.000n
-.meas tran code8_same_1c find v(topp) at=15085.500n
+.meas tran code8_same_1c find v(topp) at=15023.000n
 .meas tran code8_same_1d find v(topp) at=15148.000n
 .meas tran code8_same_w4_lsb param='(code8_same_1a-code8_same_1b-code8_same_1c+code8_same_1d)/0.009375'
-.meas tran code8_same_2a find v(topn) at=15210.500n
+.meas tran code8_same_2a find v(topn) at=15148.000n
 .meas tran code8_same_2b find v(topn) at=15273.000n
-.meas tran code8_same_2c find v(topp) at=15210.500n
+.meas tran code8_same_2c find v(topp) at=15148.000n
 .meas tran code8_same_2d find v(topp) at=15273.000n
 .meas tran code8_same_w4r_lsb param='(code8_same_2a-code8_same_2b-code8_same_2c+code8_same_2d)/0.009375'
-.meas tran code8_same_3a find v(topp) at=15335.500n
+.meas tran code8_same_3a find v(topp) at=15273.000n
 .meas tran code8_same_3b find v(topp) at=15398.000n
-.meas tran code8_same_3c find v(topn) at=15335.500n
+.meas tran code8_same_3c find v(topn) at=15273.000n
 .meas tran code8_same_3d find v(topn) at=15398.000n
 .meas tran code8_same_w2_lsb param='(code8_same_3a-code8_same_3b-code8_same_3c+code8_same_3d)/0.009375'
-.meas tran code8_same_4a find v(topn) at=15460.500n
+.meas tran code8_same_4a find v(topn) at=15398.000n
 .meas tran code8_same_4b find v(topn) at=15523.000n
-.meas tran code8_same_4c find v(topp) at=15460.500n
+.meas tran code8_same_4c find v(topp) at=15398.000n
 .meas tran code8_same_4d find v(topp) at=15523.000n
 .meas tran code8_same_w1_lsb param='(code8_same_4a-code8_same_4b-code8_same_4c+code8_same_4d)/0.009375'
 .meas tran code8_same_redundant_err_pct param='100*(code8_same_w4r_lsb-code8_same_w4_lsb)/code8_same_w4_lsb'
@@ -249,24 +253,24 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 .meas tran code8_other_0c find v(topp) at=17810.500n
 .meas tran code8_other_0d find v(topp) at=17873.000n
 .meas tran code8_other_w8_lsb param='(code8_other_0a-code8_other_0b-code8_other_0c+code8_other_0d)/0.009375'
-.meas tran code8_other_1a find v(topn) at=17935.500n
+.meas tran code8_other_1a find v(topn) at=17873.000n
 .meas tran code8_other_1b find v(topn) at=17998.000n
-.meas tran code8_other_1c find v(topp) at=17935.500n
+.meas tran code8_other_1c find v(topp) at=17873.000n
 .meas tran code8_other_1d find v(topp) at=17998.000n
 .meas tran code8_other_w4_lsb param='(code8_other_1a-code8_other_1b-code8_other_1c+code8_other_1d)/0.009375'
-.meas tran code8_other_2a find v(topp) at=18060.500n
+.meas tran code8_other_2a find v(topp) at=17998.000n
 .meas tran code8_other_2b find v(topp) at=18123.000n
-.meas tran code8_other_2c find v(topn) at=18060.500n
+.meas tran code8_other_2c find v(topn) at=17998.000n
 .meas tran code8_other_2d find v(topn) at=18123.000n
 .meas tran code8_other_w4r_lsb param='(code8_other_2a-code8_other_2b-code8_other_2c+code8_other_2d)/0.009375'
-.meas tran code8_other_3a find v(topn) at=18185.500n
+.meas tran code8_other_3a find v(topn) at=18123.000n
 .meas tran code8_other_3b find v(topn) at=18248.000n
-.meas tran code8_other_3c find v(topp) at=18185.500n
+.meas tran code8_other_3c find v(topp) at=18123.000n
 .meas tran code8_other_3d find v(topp) at=18248.000n
 .meas tran code8_other_w2_lsb param='(code8_other_3a-code8_other_3b-code8_other_3c+code8_other_3d)/0.009375'
-.meas tran code8_other_4a find v(topp) at=18310.500n
+.meas tran code8_other_4a find v(topp) at=18248.000n
 .meas tran code8_other_4b find v(topp) at=18373.000n
-.meas tran code8_other_4c find v(topn) at=18310.500n
+.meas tran code8_other_4c find v(topn) at=18248.000n
 .meas tran code8_other_4d find v(topn) at=18373.000n
 .meas tran code8_other_w1_lsb param='(code8_other_4a-code8_other_4b-code8_other_4c+code8_other_4d)/0.009375'
 .meas tran code8_other_redundant_err_pct param='100*(code8_other_w4r_lsb-code8_other_w4_lsb)/code8_other_w4_lsb'
