@@ -40,22 +40,22 @@ macro:
 # Converter runs
 # signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is
 # built), so these targets go on to print the codes, and fail only where a bench left no codes.
-typ: rtl deps
+typ: rtl deps extract
 	-$(SIGNOFF) sim $(CONFIG) dc --corner $(TYP)
 	-$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
 	$(PYTHON) -m bazinj.report build/signoff/bazinj.sim.dc/spec/dc/$(TYP) build/signoff/bazinj.sim.sine/spec/sine/$(TYP)
 
-corners: rtl deps
+corners: rtl deps extract
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --out build/corners/$$corner; \
 		$(PYTHON) -m bazinj.report build/corners/$$corner/spec/dc/$$corner || exit 1; done
 
-wake: rtl deps
+wake: rtl deps extract
 	mkdir -p build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/wake/$$corner \
 		| tee build/wake.$$corner.log; done
 	! grep -l "not measured" build/wake.*.log
 
-trim: rtl deps
+trim: rtl deps extract
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
 # Block benches, each at the corners its rows name. signoff sim exits non-zero on a row that is
@@ -67,7 +67,7 @@ BLOCK_RUNS := standby:ff_1v98_70c ci_cell:tt_1v8_27c ci_cell:ff_1v98_70c \
 	kick:ff_1v98_70c sample_switch:ff_1v98_70c comparator:ss_1v62_0c comparator_noise:tt_1v8_27c \
 	power_switch:ss_1v62_0c power_switch:ff_1v98_70c
 
-blocks: deps
+blocks: deps extract
 	mkdir -p build/blocks
 	printf '%s\n' $(BLOCK_RUNS) | tr ':' ' ' | xargs -P 3 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 -j 1 \
 		--out build/blocks/$$0.$$1 > build/blocks/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
@@ -78,7 +78,7 @@ blocks: deps
 CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
 CROSSING_BENCHES := sample_switch cdac ci_sequence ci_wake pulse_gen comparator power_switch
 
-crossings: deps
+crossings: deps extract
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
 		| xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 -j 1 \
@@ -92,7 +92,7 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl deps
+signoff: rtl deps extract
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; done
 
@@ -100,9 +100,16 @@ clean:
 	rm -rf build
 
 # Layout of ci_dac, drawn from its netlist
-.PHONY: layout layout-png
+.PHONY: layout extract layout-png
 
 layout: build/layout/ci_dac.gds
+
+# Magic's extraction, reduced for the converter runs (bazinj/extraction.py)
+extract: build/extracted/ci_dac_reduced.spice
+
+build/extracted/ci_dac_reduced.spice: build/layout/ci_dac.gds bazinj/extraction.py
+	$(SIGNOFF) extract signoff/ci_dac.toml ci_dac -D reduced=
+	$(PYTHON) -m bazinj.extraction build/extracted/ci_dac.spice $@
 
 build/layout/ci_dac.gds: layout/ci_dac.py spice/ci_dac.spice spice/ci_cell.spice spice/pulse_gen.spice
 	$(PYTHON) layout/ci_dac.py $@

@@ -22,22 +22,59 @@ Pulse too short
 
 Binary Cy areas do not give binary charge
    With one M4 size in every cell, a larger Cy ends lower on M4's subthreshold tail, and the fixed
-   switch charge on vy weighs more in a small cell. Cy is tuned per weight at tt. The ratios still
-   move with the corner, by +7% (weight 1 against weight 8 over 8) at ss and -5% at ff.
+   switch charge on vy weighs more in a small cell. Cy was tuned per weight at tt, and the ratios
+   still moved with the corner, by +7% (weight 1 against weight 8 over 8) at ss and -5% at ff.
+   Every weight is now w identical unit slices (M4 W 1 um, L 4 um, its own Cy, switches and gate
+   driver on vref) behind one control, so the ratios are counts.
 
-Redundant step short after the re-arm
-   When the re-armed weight-4 cell goes back to vrst, vrst dips, and the redundant step at trim
-   code 0 came out 1.07% away from the first weight-4 step. The vrst reservoir went from 4 to
-   6 pF. At code 0 at ff, with the re-armed cell fired again, it is still 1.13%, and 10 pF only
-   brings it to 0.90%. With trapezoidal integration, as the converter runs use, the ci_sequence
-   bench reads 0.89% at tt, 1.38% at ss and 1.22% at ff. The cause is not found yet, so this stays
-   open as the ci_redundant_step row.
+Single CI steps read 2 to 5% off with trapezoidal integration
+   Trapezoidal integration rang on the fast reset and gate edges, and the ``ci_sequence`` bench
+   read single steps 2 to 5% off at its 0.5 ns step. At a 0.2 ns step the old redundant-step error
+   at ss fell from -1.85% to +0.1%. The CI block benches integrate with gear, which agrees with a
+   trapezoidal run at a 0.1 ns step to about 0.3%. The converter runs keep trapezoidal integration
+   for their CPU time (gear cost 45% more on a conversion run).
+
+CI steps measured over the wrong window
+   Each step was read from just before its fire to just before the next strobe, which left the
+   clear of the re-armed weight-4 cell out of one window and put its reset into another. The steps
+   are now read from strobe to strobe, as the comparator sees them. That alone took weights 2 and
+   1 at ff from 1.44% and 1.73% to within 1% of their counts.
+
+Redundant step off the first weight-4 step (open)
+   The redundant step reads 1.75% (tt), 1.22% (ss) and 2.49% (ff) off the first weight-4 step,
+   strobe to strobe, against 1%. Two effects cause it. First, the charge that M4 holds at its drain
+   with its gate at 0 V depends on vy: per slice at ff it is -185 aC with vy at 0, -71 aC at
+   0.115 V (code 8) and -2.5 aC where vy stops. So clearing the re-armed cell and resetting it to
+   vrst leaves 4 (Qd(vrst) - Qd(stop)) on its top plate, 0.65 fC at ff and code 15 (about 2% of the
+   step). Second, resetting the four re-armed slices from vss draws vrst down by 2.6 mV at tt and
+   code 0, and the redundant cell then starts from a lower vy (0.7 to 1.5% of the swing). A 12 pF
+   reservoir barely helped (1.72% at tt) and the boost could no longer settle it in time (6.6 mV at
+   ss), and a longer arm delay made it worse (4.43% against 4.10% at ff, before the window change).
+   Removing both effects needs a change of the plan: four more weight-4 slices a side with their
+   own control fire the redundant step, so no slice is cleared and reset between d6 and d7. That
+   change waits for its review.
+
+Trim steps that do not quite follow the overdrive (open)
+   The string hangs from a replica of M4 with its gate on vref, so its taps are fractions of the
+   level where vy stops. A DC replica cannot see that vy stops on a subthreshold tail set by the
+   pulse width (15.9 ns at ff against 33 ns at ss), so the step per code still moves with the
+   corner: 3.25 to 3.43% at tt, 3.02 to 3.10% at ss and 3.48 to 3.87% at ff, against 3.0 to 3.67%.
+   A 4-unit replica with 22 units above tap 16 gave 3.8 to 4.9%, a 16-unit replica did not move
+   the spread between corners, and 30 units above tap 16 centred it.
 
 vrst settles slowly after a trim change or a wake
    The string impedance and the 6.5 pF on vrst give a time constant of about 2.5 us at code 0, so
-   vrst needs about 15 us after enable to settle to 0.1%. The macro is ready 3 us after enable,
-   so the first conversion after a wake sees a vrst that is still rising. The wake bench measures
-   what this does to the first code.
+   on its own vrst would need about 15 us after enable to settle to 0.1%, and the first conversion
+   after a wake saw a vrst still rising. A boost divider of ten parallel copies of each string
+   segment now drives vrst until ready. With the boost ending 3.0 us after enable the worst vrst
+   error over the first conversion is 0.49 mV at ss (4.2 mV with 2.0 us), so ready stays about
+   3 us after enable.
+
+Small cells short of charge on the first drawing
+   On the first drawing the weight-4, 2 and 1 cells gave about 70% of their charge at ss. Long
+   tracks put 130 to 230 fF on the pulse and control lines and doubled pulse_gen's start delay.
+   Keeping each gate's transistors together, pairing the controls over the slice rows and routing
+   the slice lines beside the rows brought the pulse line to about 47 fF.
 
 Sampling switch and CDAC
 ------------------------

@@ -17,32 +17,6 @@ xcn2 armn2 seln2 pulse drvn2 rstn2 clrn2 vdd vss ci_control
 xcn1 armn1 seln1 pulse drvn1 rstn1 clrn1 vdd vss ci_control
 xcn0 armn0 seln0 pulse drvn0 rstn0 clrn0 vdd vss ci_control
 
-* estimated wire loads, each control line along its slice row
-cw_drvp3 drvp3 vss 10f
-cw_rstp3 rstp3 vss 10f
-cw_clrp3 clrp3 vss 10f
-cw_drvp2 drvp2 vss 10f
-cw_rstp2 rstp2 vss 10f
-cw_clrp2 clrp2 vss 10f
-cw_drvp1 drvp1 vss 10f
-cw_rstp1 rstp1 vss 10f
-cw_clrp1 clrp1 vss 10f
-cw_drvp0 drvp0 vss 10f
-cw_rstp0 rstp0 vss 10f
-cw_clrp0 clrp0 vss 10f
-cw_drvn3 drvn3 vss 10f
-cw_rstn3 rstn3 vss 10f
-cw_clrn3 clrn3 vss 10f
-cw_drvn2 drvn2 vss 10f
-cw_rstn2 rstn2 vss 10f
-cw_clrn2 clrn2 vss 10f
-cw_drvn1 drvn1 vss 10f
-cw_rstn1 rstn1 vss 10f
-cw_clrn1 clrn1 vss 10f
-cw_drvn0 drvn0 vss 10f
-cw_rstn0 rstn0 vss 10f
-cw_clrn0 clrn0 vss 10f
-
 * slices, p side
 xsp3_0 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
 xsp3_1 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
@@ -77,14 +51,8 @@ xsn1_0 topn drvn1 rstn1 clrn1 vrst vref vss ci_slice
 xsn1_1 topn drvn1 rstn1 clrn1 vrst vref vss ci_slice
 xsn0_0 topn drvn0 rstn0 clrn0 vrst vref vss ci_slice
 
-* estimated wire loads, top-plate route along the slice row
-cw_topp topp vss 3f
-cw_topn topn vss 3f
-
 * pulse
 xpulse fire pulse pgen vdd vss pulse_gen
-* estimated wire load, pulse line to eight controls
-cw_pulse pulse vss 30f
 
 * string enable
 * A pfet header is used because an nfet cannot pass vref with vdd at 1.62 V.
@@ -740,6 +708,4 @@ xcr2 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr3 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr4 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr5 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* estimated wire load, vrst to thirty slices
-cw_vrst vrst vss 30f
 .ends ci_dac

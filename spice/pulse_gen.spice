@@ -16,14 +16,15 @@ xs3 s2 s3 vdd vss pg_inv l=2.2 wp=0.42
 xs4 s3 start vdd vss pg_inv
 
 * width delay
-* Long-channel stages give about 20 ns at tt, so the pulse lasts long enough
-* for vy to settle near cutoff and ends well before the next strobe at ss.
-xw1 start w1 vdd vss pg_inv l=2.8 wp=0.42
-xw2 w1 w2 vdd vss pg_inv l=2.8 wp=0.42
-xw3 w2 w3 vdd vss pg_inv l=2.8 wp=0.42
-xw4 w3 w4 vdd vss pg_inv l=2.8 wp=0.42
-xw5 w4 w5 vdd vss pg_inv l=2.8 wp=0.42
-xw6 w5 w6 vdd vss pg_inv l=2.8 wp=0.42
+* Long-channel stages give 14 ns at ff to 33 ns at ss with the drawn wiring, so the pulse lasts
+* long enough for vy to settle near cutoff and ends 16 ns before the next strobe at ss. The
+* schematic alone gives about a third less, because each delay node carries 4 to 6 fF of wire.
+xw1 start w1 vdd vss pg_inv l=2.2 wp=0.42
+xw2 w1 w2 vdd vss pg_inv l=2.2 wp=0.42
+xw3 w2 w3 vdd vss pg_inv l=2.2 wp=0.42
+xw4 w3 w4 vdd vss pg_inv l=2.2 wp=0.42
+xw5 w4 w5 vdd vss pg_inv l=2.2 wp=0.42
+xw6 w5 w6 vdd vss pg_inv l=2.2 wp=0.42
 xw7 w6 stop_b vdd vss pg_inv
 
 * one-shot

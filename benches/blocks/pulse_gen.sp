@@ -45,24 +45,28 @@ xbseln0 seln0_src 0 0 vdd_drv vdd_drv seln0 sky130_fd_sc_hd__buf_2
 xdut top top armp3 lo armp1 lo lo armn2 lo armn0 selp3 lo selp1 lo lo seln2 lo seln0
 + fire pgen lo hi hi lo lo lo vref vdd 0 ci_dac
 
-.save v(fire) v(xdut.pulse) v(xdut.rstp3) v(xdut.xsp3_0.gate) v(xdut.rstn2) v(xdut.xsn2_0.gate) i(vsup) i(vref_src)
+* Probes sit on the weight-1 slices and on the control lines, because those keep their names in
+* the drawn block's extraction, where the slices of one weight are interchangeable.
+.save v(fire) v(xdut.pulse) v(xdut.rstn0) v(xdut.xsn0_0.gate) v(xdut.rstn2) v(xdut.drvn2) i(vsup) i(vref_src)
 .tran 0.5n 3u 0 2n
 
-* first fire, cell p3 from reset
-.meas tran t_fire when v(fire)='vdd/2' rise=1
-.meas tran t_rise when v(xdut.xsp3_0.gate)='vref/2' rise=1
-.meas tran t_fall when v(xdut.xsp3_0.gate)='vref/2' fall=1
-.meas tran t_release when v(xdut.rstp3)=0.3 fall=last from=562n to=580n
-.meas tran t_gate when v(xdut.xsp3_0.gate)=0.3 rise=1
+* fifth fire, cell n0 from reset
+.meas tran t_fire when v(fire)='vdd/2' rise=5
+.meas tran t_rise when v(xdut.xsn0_0.gate)='vref/2' rise=1
+.meas tran t_fall when v(xdut.xsn0_0.gate)='vref/2' fall=1
+.meas tran t_release when v(xdut.rstn0)=0.3 fall=last from=1062n to=1080n
+.meas tran t_gate when v(xdut.xsn0_0.gate)=0.3 rise=1
 .meas tran start_ns param='(t_rise-t_fire)*1e9'
 .meas tran width_ns param='(t_fall-t_rise)*1e9'
 .meas tran end_after_fire_ns param='(t_fall-t_fire)*1e9'
-.meas tran end_before_strobe_ns param='(625n-t_fall)*1e9'
+.meas tran end_before_strobe_ns param='(1125n-t_fall)*1e9'
 .meas tran gap_reset_ns param='(t_gate-t_release)*1e9'
 
 * third fire, cell n2 straight from clear
+* Read where the cell's drive line falls, ahead of the slices' own gate drivers, so the gap is
+* short of the one at M4's gate by a driver delay.
 .meas tran t_release_rearm when v(xdut.rstn2)=0.3 fall=last from=812n to=830n
-.meas tran t_gate_rearm when v(xdut.xsn2_0.gate)=0.3 rise=1 from=812n
+.meas tran t_gate_rearm when v(xdut.drvn2)='vdd/2' fall=1 from=812n
 .meas tran gap_rearm_ns param='(t_gate_rearm-t_release_rearm)*1e9'
 
 * power at 100 kS/s, five pulses a conversion, less the idle current
