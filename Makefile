@@ -33,9 +33,11 @@ $(COSIM): $(RTL) benches/macro.py
 		| diff - build/rtl/_obj_dir/outputs.h
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in,3,0)' | diff - build/rtl/_obj_dir/inputs.h
 
+# Typed-out netlists, which must equal their committed copies
 macro:
 	$(PYTHON) benches/macro.py
-	git diff --exit-code benches/bazinj_macro.spice
+	$(PYTHON) spice/ci_dac.py
+	git diff --exit-code benches/bazinj_macro.spice spice/ci_dac.spice
 
 # Converter runs
 # signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is

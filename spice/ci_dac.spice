@@ -1,4 +1,5 @@
 * bazinj charge-injection DAC, four LSBs, both sides
+* Typed out by spice/ci_dac.py; edit that script, not this file.
 
 .include ci_cell.spice
 .include pulse_gen.spice
