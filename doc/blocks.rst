@@ -1,24 +1,23 @@
 Blocks
 ======
 
-Each block is a hand-written subcircuit in ``spice/`` with the reason for its sizes beside the
-devices, and a bench of its own in ``benches/blocks/``. Every figure on this page is from the
-schematic with estimated wire loads, made by
-``signoff sim signoff/bazinj.toml BENCH --corner CORNER`` or by ``signoff run`` in CI (``make
-blocks`` runs them all). Budgets are the plan's.
+Each block is a subcircuit in ``spice/`` with the reason for its sizes beside the devices, and a
+bench of its own in ``benches/blocks/``. ``spice/ci_dac.spice`` is typed out by
+``spice/ci_dac.py`` because it is regular, and every other block is written by hand. The CI DAC is
+drawn (``layout/ci_dac.py``), and every bench that holds it simulates its extraction, reduced by
+``bazinj/extraction.py``. Figures on this page name the command that made them and whether they
+come from the schematic or the extraction. ``make blocks`` runs every block bench at the corners
+its rows name, and ``make crossings`` runs each block's shortest bench at the crossings of the
+specification's ranges. Budgets are the plan's.
 
-The ``ci_sequence``, ``pulse_gen`` and ``cdac`` tables, and the ss column of the ``comparator``
-table, are from runs with the current netlists and options (trapezoidal integration at the default
-tolerance). The other tables were made before two changes: gear integration at reltol 1e-4 was
-then the project's option, and the CDAC plate drivers were 24 times narrower, which the
-``sample_switch`` bench carries as its load. They have not been run again since.
+Charge-injection DAC
+--------------------
 
-Charge-injection cell and DAC
------------------------------
-
-A CI cell draws its charge through the limiting device M4 (lvt, W 2 um, L 2 um, the same in every
-cell) into Cy until M4 turns off, so the charge is Cy (vref - Vth - vrst). Its reset, clear and
-pulse steering follow the cell's two controls:
+A weight-w cell is w identical unit slices behind one control. A slice draws its charge through
+its limiting device M4 (lvt, W 1 um, L 4 um) into its own Cy (2.75 x 2.75 um MIM) until M4 turns
+off, so the charge is Cy (Vstop - vrst), where Vstop is the level at which vy stops. Each slice has
+its own gate driver on vref, so every M4 gate sees the same drive and load whatever the weight.
+The control's reset, clear and pulse steering follow the cell's two inputs:
 
 ============  =====  ===========================================================
 arm, sel      state  vy and M4's gate
@@ -29,46 +28,63 @@ arm, sel      state  vy and M4's gate
 1, 0          fired  vy released and left alone, gate on vss
 ============  =====  ===========================================================
 
-The trim string runs from vref through about 2.3 Mohm of res_high_po to vss while enable is
-high, and the tap chosen by trim is vrst, held by 6 pF of MIM. Code 8 is tap 8 (0.0996 vref).
+The trim string hangs from a replica of four M4s with their gates on vref, so its top sits where
+vy stops and each tap is a fixed fraction of that level. It has 30 units of res_high_po above tap
+16 and one a tap, draws about 0.3 uA, and the tap chosen by trim is vrst, held by 6 pF of MIM. A
+boost divider built of ten parallel copies of every string unit, hung from ten times the replica,
+drives vrst until the logic's ready.
 
-``ci_cell`` (top plate held by sources, vrst from a source):
+``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
+0, 8 and 15 on both sides, each step from strobe to strobe, gear integration), from the schematic
+with estimated wire loads before the drawing, made by ``signoff sim signoff/bazinj.toml
+ci_sequence --corner CORNER``:
 
-=======================================  ======  ======  ======
-Figure                                   tt      ss      ff
-=======================================  ======  ======  ======
-charge, weight 8 (fC)                    62.1    67.3    57.4
-charge, weight 1 (fC)                    7.82    9.00    6.84
-charge against top plate 0.9 to 1.45 V,  1.00    0.94    1.22
-worst of the weights (%, budget 1)
-=======================================  ======  ======  ======
-
-``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, five-pulse sequence), from the CI run.
-At code 8 and tt the five steps are 7.96, 3.99, 3.97, 2.01 and 1.03 LSB.
-
-=======================================  ======  ======  ======
-Figure                                   tt      ss      ff
-=======================================  ======  ======  ======
-weight-8 step at code 8 (LSB)            7.96    7.86    8.25
-redundant step against the first         0.89    1.38    1.22
+=======================================  ============  ============  ============
+Figure                                   tt            ss            ff
+=======================================  ============  ============  ============
+redundant step against the first         1.75          1.22          2.49
 weight-4 step, worst case (%, budget 1)
-CI cells and pulse_gen from vdd (uW)     0.360   0.267   0.501
-trim string (uW)                         0.618   0.563   0.687
-standby, vdd and vref (nA)               0.33    0.23    1.59
-=======================================  ======  ======  ======
+each step against its count, worst (%)   1.17          0.82          1.94
+weight 8 against its count (%)           0.66          0.31          0.79
+weight 4 against its count (%)           1.17          0.82          1.94
+weight 2 against its count (%)           0.96          0.45          0.87
+weight 1 against its count (%)           0.55          0.41          0.95
+trim step (% of the mid-range gain,      3.25 to 3.43  3.02 to 3.10  3.48 to 3.87
+3.0 to 3.67)
+CI logic and pulse_gen from vdd (uW)     0.483         0.373         0.639
+slice gate drivers from vref (uW)        0.085         0.082         0.088
+trim string (uW)                         0.380         0.343         0.434
+=======================================  ============  ============  ============
 
-``pulse_gen`` (eight cells on the line), from the CI run:
+The same bench on the first extraction of the drawn block read a redundant step of 1.51% (tt),
+2.19% (ss) and 3.57% (ff), with the earlier fire-to-strobe window.
+
+``ci_wake`` (three waking DACs at codes 0, 8 and 15 against three settled ones) reads a vrst error
+over the first conversion after ready of 0.49 mV at ss (budget 1 mV) with the boost ending 3.0 us
+after enable, and 4.2 mV with 2.0 us, from the schematic. The CI DAC's idle load on one top plate
+is 10.3 fF at tt on the schematic with 3 fF of estimated wiring, and the extraction has 3.9 fF of
+wiring on each top plate.
+
+``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire), from the
+reduced extraction after the width stages went from L 2.8 to 2.2 um, made by ``signoff sim
+signoff/bazinj.toml pulse_gen --corner CORNER``:
 
 =======================================  ======  ======
 Figure                                   ss      ff
 =======================================  ======  ======
-pulse start after fire (ns, budget 3)    9.36    4.06
-pulse width (ns)                         34.7    15.3
-pulse end before the next strobe (ns,    18.0    42.7
+pulse start after fire (ns)              12.9    5.5
+pulse width (ns, 13 at ff to 35 at ss)   32.5    14.4
+pulse end before the next strobe (ns,    16.6    42.2
 budget 15 at ss)
-vy release to pulse at M4's gate (ns)    6.74    2.70
-the same for the re-armed cell (ns)      6.67    2.50
+vy release to pulse at M4's gate (ns)    8.1     3.4
+the same for the re-armed cell, to its   7.7     3.2
+drive line (ns)
 =======================================  ======  ======
+
+The drawing (``make layout``, ``signoff run signoff/ci_dac.toml``) is 82,835 um2 and passes the
+kit's KLayout rules, Magic's full rules and netgen's match. Its 1001 devices are placed in strips,
+the 30 slices in two rows with a dummy at each end, the P and N slices of each weight mirrored
+about the centre line and spread along the row. ``doc/ci_dac_layout.png`` shows it.
 
 Sampling switch
 ---------------
@@ -90,48 +106,55 @@ standby (nA)                             0.02    0.01    0.13
 Capacitor DAC
 -------------
 
-The ``cdac`` figures were made by ``signoff sim`` after the plate drivers were widened.
-
-Per side the array is four, two and one 7 x 7 um units and a last capacitor of 6.3 x 6.3 um, one
-unit less the 19 fF expected on the top plate. Each plate is driven by two inverters on vref.
+Per side the array is four, two and one 7 x 7 um units and a last capacitor, one unit less the
+fixed capacitance on the top plate (the comparator and held switch, 10.1 fF measured by the
+``plate_load`` bench, the CI DAC and the wiring). Each plate is driven by two inverters on vref,
+whose last pfet is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when
+the comparator kicks them. The ``cdac`` bench carries the real comparator, strobed as in a
+conversion, and reads each step 1 ns before its strobe. Figures from the schematic, made by
+``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's load estimated at
+10 fF:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-4C step (LSB, ideal 64)                  64.02   64.19   63.82
-2C step (LSB, ideal 32)                  32.01   32.09   31.91
-1C step (LSB, ideal 16)                  16.01   16.05   15.96
-last step on each side (LSB)             13.03   13.10   12.95
-code error at +-1.08 V (LSB)             0.035   0.327   0.315
-standby from vref (nA)                   0.024   0.019   0.410
-unsettled 62.5 ns after a step (LSB)     0.004   0.002   0.006
-switching power at 100 kS/s (uW)         0.093   0.100   0.093
+code error at +-1.08 V (LSB, 0.5)        0.048   0.437   0.434
 =======================================  ======  ======  ======
 
-The plate drivers are wide (pfet 48 um on the 4C plate) so that the plates hold still while the
-comparator kicks the top plates. The code error at ss and ff comes from the top-plate parasitics,
-which do not move with the MIM corner.
+The code error at ss and ff comes from the fixed part, which does not move with the MIM corner,
+and each fF on a top plate moves it by about 0.14 LSB. ``cdac_mismatch`` reads the 4C step less
+twice the 2C step, the mid-scale DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
 
 Comparator
 ----------
 
-A StrongARM latch with an lvt input pair (W 8 um, L 0.5 um). Each output drives its own inverter,
-and the inverters set a NOR latch, so the latch's state never loads the StrongARM unevenly.
+A StrongARM latch with an lvt input pair (W 8 um, L 0.5 um) and a long, weak tail (W 0.42 um, L
+4 um), so that the pair turns on slowly and moves little of its gate charge onto the top plates
+before the decision. Each output drives its own inverter, and the inverters set a NOR latch, so the
+latch's state never loads the StrongARM unevenly. Figures from the schematic, made by ``signoff
+sim signoff/bazinj.toml BENCH --corner CORNER``, the offsets with ``--samples 30``:
 
 =======================================  ======  ======  ======
-Figure (``comparator``)                  tt      ss      ff
+Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
+threshold spread over the eight CDAC     0.008   0.010   0.010
+states of the CI strobes (LSB, 0.1)
+largest threshold shift from d1 (LSB)    0.008   0.040   0.009
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-strobe to output, worst (ns, budget 40)  1.49    2.60    1.00
-power at 100 kS/s (uW)                   0.112   0.088   0.140
-standby (nA)                             0.21    0.20    0.27
+slowest decision at 0.6 V (ns, 40)       15.5    24.1    14.0
+power at 100 kS/s (uW)                   0.18    0.14    0.29
+noise at 0.6 and 1.45 V (mV rms,         0.23    0.20    0.27
+.noise estimate, budget 2.34)            0.21    0.16    0.27
+offset sigma at 0.9 V (mV)               3.23    3.23    3.26
+offset sigma at 1.45 V (mV)              3.63    7.70    3.38
+change of offset from 0.9 to 1.45 V,     1.07    6.29    0.53
+sigma (mV, 0.94)
 =======================================  ======  ======  ======
 
-The input-referred noise is an estimate: ``.noise`` of the input pair and tail biased as at the
-start of integration, weighted by the integration window and integrated. It gives 0.35 mV rms at
-tt (0.29 at ss, 0.44 at ff) against 2.3 mV. A kit mismatch run at tt only, outside the benches,
-gave an offset sigma of 5.5 mV (0.6 LSB) over 20 draws.
+The noise is an estimate: ``.noise`` of the input pair and tail biased as at the start of
+integration, weighted by the integration window and integrated. The offset at 1.45 V common mode
+at ss is the open item: there the pair gains less than 2 before the latch nfets take over.
 
 Power switch
 ------------
