@@ -108,17 +108,18 @@ Capacitor DAC
 
 Per side the array is four, two and one 7 x 7 um units and a last capacitor, one unit less the
 fixed capacitance on the top plate (the comparator and held switch, 10.1 fF measured by the
-``plate_load`` bench, the CI DAC and the wiring). Each plate is driven by two inverters on vref,
+``plate_load`` bench, 11.0 fF of the CI DAC from its extraction and 4 fF of wiring between the
+blocks, 25.1 fF in all). Each plate is driven by two inverters on vref,
 whose last pfet is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when
 the comparator kicks them. The ``cdac`` bench carries the real comparator, strobed as in a
 conversion, and reads each step 1 ns before its strobe. Figures from the schematic, made by
-``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's load estimated at
-10 fF:
+``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 11 fF on
+each top plate and the last capacitor at 6.03 x 6.03 um:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-code error at +-1.08 V (LSB, 0.5)        0.048   0.437   0.434
+code error at +-1.08 V (LSB, 0.5)        0.048   0.455   0.453
 =======================================  ======  ======  ======
 
 The code error at ss and ff comes from the fixed part, which does not move with the MIM corner,
