@@ -156,8 +156,9 @@ read again by a second reader by arithmetic alone. Their cases are R12 to R24.
      - The last capacitor was sized for an estimate of the top-plate parasitics, and each fF it
        misses moves the code at +-1.08 V by 0.14 LSB.
      - threatens dc_error, cdac_gain
-     - The last capacitor is one unit less the measured fixed load (``plate_load`` bench: 10.1 fF
-       from the comparator and switch) and the CI DAC's share.
+     - The last capacitor is one unit less the measured fixed load: 10.1 fF from the comparator
+       and switch (``plate_load`` bench), 11.0 fF of the CI DAC from its extraction (``ci_wake``
+       bench) and 4 fF of wiring between the blocks.
      - row cdac_gain at every corner, row comparator_plate_load
    * - R15
      - A code error of 1 can hide up to 2 LSB of analog error.
@@ -176,16 +177,20 @@ read again by a second reader by arithmetic alone. Their cases are R12 to R24.
    * - R17
      - The redundant step was 1.38% off the first weight-4 step at ss.
      - open row
-     - Part was integration error of trapezoidal integration on the fast reset and gate edges, so
-       the CI benches integrate with gear. The rest follows the re-arm of the weight-4 cell (see
-       ``signoff/pending``).
+     - Part was integration error (trapezoidal integration on the fast reset and gate edges) and
+       part the bench's window, so the CI benches integrate with gear and read each step from
+       strobe to strobe. The rest is M4's drain charge, which depends on vy while the gate is at
+       0 V, and the vrst dip when the re-armed cell is reset. Removing it needs separate slices
+       for the redundant step, a change of the plan that waits for its review (``signoff/pending``).
      - row ci_redundant_step
    * - R18
      - CI took 22.9 minutes and 123 CPU-minutes on 8 cores, with the sine on the critical path.
      - threatens the landing
      - The second trim code is bisected in a narrow bracket around its prediction (24
-       conversions, not 28), the DC runs take the first conversion after ready, and every
-       ngspice run is one thread.
+       conversions, not 28), the DC runs and the sine take the first conversion after ready, the
+       drawn CI DAC is simulated from a reduced extraction (Magic's full one cost about three
+       times the CPU of the schematic), and every ngspice run is one thread. CI still misses its
+       budget (``signoff/pending``).
      - CI time in the README and ``signoff/pending``
    * - R19
      - Fifteen slice drains of W 2 um put about 18 fF on each top plate.
