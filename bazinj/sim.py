@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 125e-9                    # 8 MHz bit clock
 SAMPLE_PERIOD = 10e-6              # 100 kS/s
 ENABLE_AT = 50e-9
-FIRST_START = 3.5e-6               # first rising edge after the macro is ready
+FIRST_START = 3.75e-6              # first rising edge after the macro is ready
 STEADY_START = FIRST_START + SAMPLE_PERIOD
 CONVERSION_SPAN = 12 * PERIOD
 

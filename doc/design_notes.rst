@@ -67,8 +67,25 @@ vrst settles slowly after a trim change or a wake
    on its own vrst would need about 15 us after enable to settle to 0.1%, and the first conversion
    after a wake saw a vrst still rising. A boost divider of ten parallel copies of each string
    segment now drives vrst until ready. With the boost ending 3.0 us after enable the worst vrst
-   error over the first conversion is 0.49 mV at ss (4.2 mV with 2.0 us), so ready stays about
-   3 us after enable.
+   error over the first conversion was 0.49 mV at ss on the schematic (4.2 mV with 2.0 us), but
+   1.67 mV on the drawn block's extraction. Ready now comes 27 clock periods after the logic's
+   reset releases, 3.5 us after enable.
+
+Pulse too long on the drawn block
+   On the extraction the pulse lasted 47.7 ns at ss and 21.7 ns at ff, against 33.0 and 15.9 ns
+   on the schematic, and ended only 1.3 ns before the next strobe at ss. Each node of the
+   long-channel delay line carries 4 to 6 fF of wire, which is as much as the gates themselves.
+   The width stages went from L 2.8 um to 2.2 um, which gives 32.5 ns at ss (16.6 ns before the
+   strobe) and 14.4 ns at ff on the extraction.
+
+Conversion runs too slow on Magic's extraction
+   Magic's extraction of the CI DAC holds about 4,100 capacitors, 3,800 of them couplings between
+   control nets, and a conversion run on it cost more than twice the CPU of the schematic. The
+   runs now take it through ``bazinj/extraction.py``, which keeps the couplings onto the top plates
+   and splits every other coupling to ground at both of its ends, so each net keeps its
+   capacitance. A run on the reduction costs about 6% more than on the schematic. On the reduced
+   extraction the CI gain at trim code 8 came out about 15% lower than on the schematic, which the
+   trim takes up.
 
 Small cells short of charge on the first drawing
    On the first drawing the weight-4, 2 and 1 cells gave about 70% of their charge at ss. Long

@@ -30,7 +30,7 @@ module sar_ctrl (
 
   // Wake timing in clk periods after reset release
   localparam logic [4:0] WakeTrack = 5'd8;   // boot capacitor charged, tracking starts
-  localparam logic [4:0] WakeReady = 5'd23;  // vrst settled, conversions allowed
+  localparam logic [4:0] WakeReady = 5'd26;  // vrst settled by the boost, conversions allowed
 
   logic       busy;
   logic       pending;

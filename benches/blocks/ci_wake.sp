@@ -4,7 +4,7 @@
 .option method=gear
 
 .param t_boost_on=240n
-.param t_ready=3100n
+.param t_ready=3600n
 
 vsup vdd 0 {vdd}
 vdrv vdd_drv 0 {vdd}

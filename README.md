@@ -9,20 +9,26 @@ each corner. The SAR control is SystemVerilog, co-simulated in ngspice through d
 Verilator.
 
 ```
-             vref                          vdd  enable
-              |                             |     |
- vinp --[sample_switch]--+-- topp --+   [power_switch]--> vddl, rstn, iso
- vinn --[             ]--|-- topn --|--+      |
-                         |          |  |      v
-                      [cdac]    [ci_dac]  [sar_ctrl] <-- clk, start
-                       ^  ^      ^  ^        |   ^
-                       |  |      |  |  pulse_gen, trim string
-                       +--+------+--+--------+   |
-                         controls (kit gates     |
-                         on vddl, clamped)       |
-                    topp/topn --> [comparator] --+
-                                            dout[7:0], valid
+                vref                                         vdd     enable
+                 |                                            |        |
+ vinp --[sample_switch]--+------- topp -------+        [power_switch]--> vddl, rstn, iso
+ vinn --[             ]--|--+---- topn ----+  |               |
+                         |  |              |  |               v
+                      [  cdac  ]       [     ci_dac      ]  [sar_ctrl] <-- clk, start
+                      4C 2C 1C last    15 unit slices a     |   |   ^
+                      per side         side, 8 controls,    |   |   |
+                                       pulse_gen, trim      |   |   |
+                                       string, vrst boost <-+   |   |
+                       ^  ^              ^  ^  controls (kit    |   |
+                       +--+--------------+--+--gates on vddl, --+   |
+                                               clamped)             |
+                    topp, topn --> [comparator] --------------------+
+                                                        dout[7:0], valid
 ```
+
+The CI DAC is drawn (`layout/ci_dac.py`) and simulated from its extraction in every bench.
+Each weight-w cell is w identical unit slices behind one control, and a boost divider holds vrst
+at its level until the macro is ready, so the first conversion after a wake is a settled one.
 
 ## Results
 
@@ -57,7 +63,7 @@ ff against 1%.
 | vinp, vinn | in | 0 to 1.2 V each around 0.6 V, full scale +-1.2 V differential, 1 LSB = 9.375 mV |
 | clk | in | 8 MHz bit clock |
 | start | in | sampled on a rising clk edge, ends tracking and starts a conversion |
-| enable | in | low gates the macro off; a start before the macro is ready (3 us after enable) is held |
+| enable | in | low gates the macro off; a start before the macro is ready (3.5 us after enable) is held |
 | trim[3:0] | in | static CI gain trim, 0.75 to 1.25 of nominal in steps of 1/30, code 8 untrimmed |
 | dout[7:0] | out | offset binary (0 is -FS), updated with valid, held low while enable is low |
 | valid | out | high for one clk period after every conversion, seen by exactly one rising clk edge |
