@@ -84,8 +84,8 @@ Conversion runs too slow on Magic's extraction
    runs now take it through ``bazinj/extraction.py``, which keeps the couplings onto the top plates
    and splits every other coupling to ground at both of its ends, so each net keeps its
    capacitance. A run on the reduction costs about 6% more than on the schematic. On the reduced
-   extraction the CI gain at trim code 8 came out about 15% lower than on the schematic, which the
-   trim takes up.
+   extraction the unit CI step at trim code 8 is 1.125 LSB at tt against 0.995 on the schematic,
+   which the trim takes up, and the CI logic and pulse_gen draw 0.86 uW against 0.48.
 
 Small cells short of charge on the first drawing
    On the first drawing the weight-4, 2 and 1 cells gave about 70% of their charge at ss. Long
