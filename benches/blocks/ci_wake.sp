@@ -42,10 +42,10 @@ xs15 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi h
 
 * idle top-plate capacitance of one DAC
 * A 10 mV step on one settled DAC's topp, read as the charge it draws.
-vtopc topc 0 pwl(0 1.25 4000n 1.25 4010n 1.26)
+vtopc topc 0 pwl(0 1.25 5000n 1.25 5010n 1.26)
 
 .save v(xw0.vrst) v(xw8.vrst) v(xw15.vrst) v(xs0.vrst) v(xs8.vrst) v(xs15.vrst) i(vtopc)
-.tran 1n 4500n 0 5n
+.tran 1n 5300n 0 5n
 
 * vrst error over the first conversion after ready
 .meas tran err0_hi max par('v(xw0.vrst)-v(xs0.vrst)') from={t_ready+125n} to={t_ready+1250n}
@@ -63,6 +63,6 @@ vtopc topc 0 pwl(0 1.25 4000n 1.25 4010n 1.26)
 .meas tran vrst_error_mv param='max(max(vrst0_error_mv,vrst8_error_mv),vrst15_error_mv)'
 .meas tran boost_time_ns param='(t_ready-100n)*1e9'
 
-.meas tran q_topc integ i(vtopc) from=3990n to=4200n
+.meas tran q_topc integ i(vtopc) from=4990n to=5200n
 .meas tran topp_cap_ff param='-q_topc/0.01*1e15'
 .end
