@@ -173,3 +173,42 @@ enable falling to rstn low (ns)          0.79    1.17    0.78
 vddl droop, 20 buffers at 8 MHz (mV)     30.4    24.4    38.0
 standby, header and clamps (nA)          0.03    0.02    0.40
 =======================================  ======  ======  ======
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the specification's
+ranges, with the corners of ``benches/crossings.toml``: slow and cold (ss_1v62_0c), fast and hot at
+low supply (ff_1v62_70c), fast and cold at high supply (ff_1v98_0c), and tt transistors with
+resistors and capacitors both high (tt_rc_high) or both low (tt_rc_low). The CI DAC runs on its
+reduced extraction, every other block on its schematic. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
+tt_rc_low ran with the boost ending 3.0 us after enable, before ready moved to 3.5 us; the other
+figures are from the netlists as they stand.
+
+==========================================  ======  ======  ======  ======  ======
+Figure (bench)                              ss      ff      ff      tt rc   tt rc
+                                            1.62 V  1.62 V  1.98 V  high    low
+                                            0 C     70 C    0 C
+==========================================  ======  ======  ======  ======  ======
+gain error at +-1.08 V (sample_switch, LSB) -0.087  0.061   0.019   0.081   0.072
+largest voltage across a device (V)         1.91    1.61    1.96    1.80    1.77
+CDAC code error at +-1.08 V (cdac, LSB,     0.455   0.458   0.445   0.448   0.446
+0.5)
+wrong decisions (comparator, 0)             0       0       0       0       0
+slowest decision (comparator, ns, 40)       24.2    12.8    11.2    15.5    15.5
+enable to rstn released (power_switch, ns)  137     88      75      130     80
+standby, header and clamps (nA)             0.02    0.27    0.07    0.03    0.03
+pulse width (pulse_gen, ns)                 32.5    23.1    12.7    19.8    19.8
+pulse end before the strobe (ns, 15)        16.6    30.3    44.3    34.5    34.5
+vy release to pulse (ns, 1)                 8.1     5.6     3.2     4.8     4.8
+redundant step (ci_sequence, %, 1)          0.87    1.48    1.75    1.14    1.07
+steps against their counts (%, 1)           0.59    1.17    1.24    0.79    1.005
+trim step, smallest (%, 3.0)                2.91    3.27    3.41    3.16    3.25
+trim step, largest (%, 3.67)                2.99    3.55    3.59    3.32    3.45
+vrst error at ready (ci_wake, mV, 1)        0.71    0.14    0.18    TTRC    0.16
+==========================================  ======  ======  ======  ======  ======
+
+Every block works at every crossing. The misses are the CI DAC's, which stand in
+``signoff/pending`` with their rows: the redundant step and the weights against their counts
+(ci_redundant_step, ci_weight_count) and the trim step at ss (ci_trim_step_min). The pulse at
+ff_1v98_0c is 12.7 ns, just short of the plan's 13 ns, which no row holds.

@@ -70,31 +70,42 @@ ff against 1%.
 
 ## Using it
 
-From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Verilator and the
-`signoff` command:
+From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Verilator, KLayout's
+Python module, Magic, netgen and the `signoff` command:
 
     make typ     # dc and sine at tt_1v8_27c, printing the sixteen DC codes and the short sine
     make test    # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 
-`make corners`, `make wake`, `make trim CORNER=ss_1v62_0c` and `make blocks` run the other benches.
-`.ci/run` installs what the project uses, builds from source, runs `make test` and prints
-`signoff/pending`.
+Both install the Python packages they import (pytest, numpy) and build what they need: the
+co-simulated logic, the CI DAC's layout (`make layout`, into `build/layout/ci_dac.gds`) and its
+reduced extraction (`make extract`). `make corners` runs dc at every corner, `make wake` the wake
+bench at every corner, `make trim CORNER=ss_1v62_0c` the production trim at one corner, `make
+blocks` every block bench at the corners its rows name, and `make crossings` each block's shortest
+bench at the crossings of the specification's ranges. `signoff sim` exits non-zero while a row of
+its bench is open (model_agreement, until the model is built), so these targets print every code
+and fail only where a bench printed none. `.ci/run` installs what the project uses, builds from
+source, runs `make test` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command, the project's tested sign-off tool. `signoff run
-signoff/bazinj.toml` judges every row of the specification over the corners. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the
-specification not built yet, stand in `signoff/pending` with their best figure and the reason.
+signoff/bazinj.toml` judges every row of the specification over the corners, and `signoff run
+signoff/ci_dac.toml` judges the drawn CI DAC (DRC in KLayout and Magic, LVS by netgen, and its
+redundant step on the extraction). Their last line is the verdict, and only SIGNOFF PASS is signed
+off. Rows that are not met yet, and parts of the specification not built yet, stand in
+`signoff/pending` with their best figure and the reason. Two planted faults are caught: a pulse
+generator whose start delay is drawn at L 0.22 um (row ci_pulse_gap) and a slice drawn without the
+via from vy to its capacitor (LVS).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the analog top level |
+| spice/ | one subcircuit a block, the analog top level, and the script that types out the CI DAC |
+| layout/ | the CI DAC's drawing script and the script of its picture |
 | rtl/ | SAR control and its co-simulation wrapper |
-| benches/ | converter decks, block benches, and the co-simulation wrapper of the macro |
-| bazinj/ | trim procedure, converter benches and measurement code |
-| tests/ | unit tests of the measurement and trim code |
-| doc/ | design review, design notes |
-| signoff/ | sign-off configuration, locked limits, open items |
+| benches/ | converter decks, block benches, the co-simulation wrapper of the macro, the crossings' corners |
+| bazinj/ | trim procedure, converter benches, measurement code and the extraction's reduction |
+| tests/ | unit tests of the measurement, trim and reduction code, and the planted faults |
+| doc/ | design review, design notes, blocks, error model rules, the layout picture |
+| signoff/ | sign-off configurations, locked limits, open items |
