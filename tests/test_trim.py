@@ -7,6 +7,16 @@ from bazinj.codes import LSB
 from bazinj.trim import WINDOW, choose, trim
 
 
+def segment_codes(inputs, gain):
+    """Codes of a converter whose CI steps inside each 32-code CDAC segment are scaled by gain."""
+    result = []
+    for value in inputs:
+        x = value / LSB
+        centre = math.floor(x / 32) * 32 + 16
+        result.append(min(255, max(0, math.floor((x - centre) / gain) + centre + 128)))
+    return result
+
+
 def synthetic(gain_at_8, noise_free=True):
     """Converter whose CI gain follows the trim code as 0.75 + code/30 of nominal."""
     nominal = gain_at_8 / (0.75 + 8 / 30)
@@ -15,12 +25,7 @@ def synthetic(gain_at_8, noise_free=True):
     def convert(inputs, code):
         gain = nominal * (0.75 + code / 30)
         calls.append(code)
-        result = []
-        for value in inputs:
-            x = value / LSB
-            centre = math.floor(x / 32) * 32 + 16
-            result.append(min(255, max(0, math.floor((x - centre) / gain) + centre + 128)))
-        return result
+        return segment_codes(inputs, gain)
 
     return convert, nominal, calls
 
@@ -88,12 +93,7 @@ def steep(gain_at_8, step):
     def convert(inputs, code):
         gain = gain_at_8 * (1 + step * (code - 8))
         calls.append(code)
-        result = []
-        for value in inputs:
-            x = value / LSB
-            centre = math.floor(x / 32) * 32 + 16
-            result.append(min(255, max(0, math.floor((x - centre) / gain) + centre + 128)))
-        return result
+        return segment_codes(inputs, gain)
 
     return convert, calls
 
