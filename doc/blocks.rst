@@ -205,7 +205,7 @@ redundant step (ci_sequence, %, 1)          0.87    1.48    1.75    1.14    1.07
 steps against their counts (%, 1)           0.59    1.17    1.24    0.79    1.005
 trim step, smallest (%, 3.0)                2.91    3.27    3.41    3.16    3.25
 trim step, largest (%, 3.67)                2.99    3.55    3.59    3.32    3.45
-vrst error at ready (ci_wake, mV, 1)        0.71    0.14    0.18    TTRC    0.16
+vrst error at ready (ci_wake, mV, 1)        0.71    0.14    0.18    0.51    0.16
 ==========================================  ======  ======  ======  ======  ======
 
 Every block works at every crossing. The misses are the CI DAC's, which stand in
