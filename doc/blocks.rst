@@ -190,7 +190,7 @@ Figure (bench)                              ss      ff      ff      tt rc   tt r
                                             1.62 V  1.62 V  1.98 V  high    low
                                             0 C     70 C    0 C
 ==========================================  ======  ======  ======  ======  ======
-sampling gain error at +-1.08 V (LSB)      -0.087  0.061   0.019   0.081   0.072
+sampling gain error at +-1.08 V (LSB)       -0.087  0.061   0.019   0.081   0.072
 largest voltage across a device (V)         1.91    1.61    1.96    1.80    1.77
 CDAC code error at +-1.08 V (cdac, LSB,     0.455   0.458   0.445   0.448   0.446
 0.5)
