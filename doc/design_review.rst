@@ -226,3 +226,62 @@ read again by a second reader by arithmetic alone. Their cases are R12 to R24.
      - degrades realism
      - Every kit cell is simulated from the kit's extracted layout.
      - every bench (``[[cell]]`` entries with parasitics "c" in ``signoff/bazinj.toml``)
+
+Review of the sliced and drawn CI DAC
+-------------------------------------
+
+The changes above (the slices, boost and replica string, ready at 3.5 us, the comparator's slow
+tail, the drawn CI DAC and its reduced extraction, and the converter benches) were read by one
+reader who had no part in them, by arithmetic on the netlists, the extraction and the recorded
+runs, with no simulation. The cases below are open, and ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - The reduction grounds vrst's 25.5 fF of coupling to the rst lines. In the drawing each
+       cell's rst falls by vdd as it arms and pulls vrst down by 2.4 mV (weight 8) to 5.5 mV
+       (before the weight-1 step) at ff, so the later steps are 0.5 to 1.3% larger than the
+       benches read.
+     - threatens ci_weight_count, ci_redundant_step
+     - Keep vrst's couplings in the reduction, and keep vrst clear of the rst lines in the drawing.
+     - ``ci_sequence`` at ff on a reduction that keeps vrst (open)
+   * - R26
+     - The reduction counts the 0.3 to 0.5 fF couplings between successive delay nodes of
+       pulse_gen once to ground, where the nodes swing apart. The pulse at ss can grow by 2 to 5%
+       and end 15.0 to 15.9 ns before the strobe, against 15.
+     - degrades margin on ci_pulse_end
+     - Keep the couplings among pulse_gen's nets.
+     - ``pulse_gen`` at ss on that reduction (open)
+   * - R27
+     - A start that comes before rstn releases (80 to 137 ns after enable) is cleared with the
+       logic's reset, so a system that raises start with enable gets its first code about 11.4 us
+       after enable.
+     - threatens wake_time for that use
+     - Hold such a start outside the reset, or state a shortest enable-to-start time.
+     - a wake case with start one clock after enable (open)
+   * - R28
+     - The converter runs decide at the default tolerance, at which the comparator bench saw
+       wrong 0.5 LSB decisions. One wrong d8 or d9 in a bisection moves a transition by up to 0.5
+       LSB, 2.1% of CI gain, and the narrow bracket would accept it.
+     - threatens dc_error after trim
+     - Run the converter decks at reltol 1e-5 or a 20 ps step around each strobe, once CI time
+       allows.
+     - ``trim`` at tt at both tolerances (open)
+   * - R29
+     - The wake bench's codes 0 and 15 take their settled code 10 us after the first conversion,
+       when the end-of-conversion dip of vrst (10 to 12 mV at code 0) still leaves 0.9 to 1.6 mV.
+     - the figure shows less than it claims
+     - Take the settled code 15 us or more later. ``ci_wake`` carries the 1 mV check meanwhile.
+     - ``wake`` (open)
+   * - R30
+     - Row texts said schematic where the benches simulate the reduced extraction.
+     - breaks the rule that each figure says its source
+     - Relabelled.
+     - ``signoff/bazinj.toml``
