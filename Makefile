@@ -95,8 +95,8 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl deps extract
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-		$(SIGNOFF) run $$config || exit 1; done
+	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		$(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -166,7 +166,8 @@ def wake(corner, folder):
     enable = [(0.0, 0), (enable_rises[0], 1), (24e-6, 0), (enable_rises[1], 1), (54.875e-6, 0),
               (enable_rises[2], 1)]
     starts = [0.75e-6, 10.75e-6, 20.75e-6, 44.25e-6, 54.25e-6, 56.125e-6]
-    stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=60.5e-6,
+    # the last wake is ready 3.5 us after 55.875 us and converts for 1.3 us more
+    stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=62.0e-6,
                             saves=["v(clk)"])
     with ThreadPoolExecutor(WORKERS) as pool:
         long_run = pool.submit(sim.run, corner, stimulus, folder / "wake")

@@ -32,27 +32,38 @@ at its level until the macro is ready, so the first conversion after a wake is a
 
 ## Results
 
-Figures from `signoff run signoff/bazinj.toml` as `.ci/run` runs it, on the schematic: every block
-as transistors with estimated wire loads, the logic co-simulated. Nothing is drawn or extracted
-yet, and the verdict is SIGNOFF OPEN. The block figures are in `doc/blocks.rst`.
+Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone on 2026-12-24,
+at the commit before the wake bench's run was lengthened (below). Every block is transistors, the
+logic is co-simulated, and the CI DAC is its drawn layout's extraction, reduced by
+`bazinj/extraction.py`; the other blocks are schematics with estimated wire loads. The verdict is
+not a sign-off: the rows in `signoff/pending` stand open. The block figures are in
+`doc/blocks.rst`.
 
-| Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Run |
-|---|---|---|---|---|---|
-| DC error after trim (LSB) | 1 | 1 | 1 | 1 | dc |
-| Untrimmed error of the trim's inputs (LSB) | printed | 1 | 1 | 1 | dc |
-| Trim code chosen | | 7 | 8 | 6 | dc |
-| Short sine, largest code error (LSB) | 1 | 1 | | | sine |
-| Hold to last decision (ns) | 2000 | | 1188 | | timing |
-| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.147 | | timing |
-| First code after enable (LSB) | 1 | 0 | 0 | 0 | wake |
-| Enable to first valid (ns) | 10000 | 4314 | 4439 | 4313 | wake |
-| Supply plus reference power at 100 kS/s (uW) | 4 | 1.64 | | | power |
-| Standby current (nA) | 50 | | | 3.95 | standby |
+| Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Margin | Run |
+|---|---|---|---|---|---|---|
+| DC error after trim (LSB) | 1 | 1 | 1 | 1 | 0 | dc |
+| Analog error the DC codes allow (LSB) | printed | -1.16 to 1.16 | -1.20 to 1.20 | -1.16 to 1.16 | | dc |
+| Untrimmed error of the trim's inputs (LSB) | printed | 2 | 3 | 2 | | dc |
+| Trim code chosen (residual gain error) | | 5 (2.00%) | 3 (0.78%) | 6 (1.69%) | | dc |
+| Short sine, largest code error (LSB) | 1 | 1 | | | 0 | sine |
+| Hold to last decision (ns) | 2000 | | 1188 | | 812 | timing |
+| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.018 | | 0.232 | timing |
+| Supply plus reference power at 100 kS/s (uW) | 4 | 2.07 | | | 1.93 | power |
+| Standby current (nA) | 50 | | | 3.92 | 46.1 | standby |
+| First code after enable (LSB) | 1 | | | | | wake |
+| Enable to first valid (ns) | 10000 | | | | | wake |
 
-The error model, the logic bench and flow, the layout and the planted faults are not built yet,
-so the model rows, model_agreement and the logic rows stand open in `signoff/pending`. So does
-the project's own row on the redundant CI step, which is 0.89% at tt but 1.38% at ss and 1.22% at
-ff against 1%.
+The wake bench stopped at 60.5 us in that run, before the last of its three wakes had converted,
+once ready had moved to 3.5 us after enable, so its rows were not measured. The run now ends at
+62 us. The model rows, model_agreement and the logic rows are not built yet. The CI DAC's rows
+that miss (the redundant step, 1.05% at tt, 0.85% at ss and 1.85% at ff, its steps against their
+counts, and its trim step at ss and ff) and the comparator's offset change at ss stand in
+`signoff/pending` with their cause and the attempts made.
+
+CI took 59 minutes of wall time on 8 cores and 352 CPU-minutes (user and system time of the whole
+`.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. One conversion run costs 88 to 94
+s of CPU with every core busy, and the 160 us sine record 1,551 s, so dc at the three corners and
+the sine are most of it. The budget stands open in `signoff/pending`.
 
 ## Pins
 
