@@ -50,12 +50,13 @@ not a sign-off: the rows in `signoff/pending` stand open. The block figures are 
 | Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.018 | | 0.232 | timing |
 | Supply plus reference power at 100 kS/s (uW) | 4 | 2.07 | | | 1.93 | power |
 | Standby current (nA) | 50 | | | 3.92 | 46.1 | standby |
-| First code after enable (LSB) | 1 | | | | | wake |
-| Enable to first valid (ns) | 10000 | | | | | wake |
+| First code after enable, codes 0, 8 and 15 (LSB) | 1 | | 0 | | 1 | wake |
+| Enable to first valid (ns) | 10000 | | 4814 | | 5186 | wake |
 
 The wake bench stopped at 60.5 us in that run, before the last of its three wakes had converted,
 once ready had moved to 3.5 us after enable, so its rows were not measured. The run now ends at
-62 us. The model rows, model_agreement and the logic rows are not built yet. The CI DAC's rows
+62 us, and `signoff sim signoff/bazinj.toml wake --corner ss_1v62_0c` at the final commit reads the
+ss column above; tt and ff were not run again. The model rows, model_agreement and the logic rows are not built yet. The CI DAC's rows
 that miss (the redundant step, 1.05% at tt, 0.85% at ss and 1.85% at ff, its steps against their
 counts, and its trim step at ss and ff) and the comparator's offset change at ss stand in
 `signoff/pending` with their cause and the attempts made.
