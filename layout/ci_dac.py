@@ -762,7 +762,7 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
     spines = {net: snap(-3.0 - i * SPINE) for i, net in enumerate(left)}
     spines.update({net: snap(SPINE * round((upper.width() + 3.0) / SPINE) + SPINE / 2 + i * SPINE) for i, net in enumerate(near)})
     taken = {round(x / SPINE - 0.5) for x in spines.values()}
-    inner = sorted(set(shared) - set(outside), key=lambda n: -len(xs[n]))
+    inner = sorted(set(shared) - set(outside), key=lambda n: (-len(xs[n]), n))
     slots = range(0, int(max(strip.width() for strip in placed) / SPINE) + len(inner) + len(near))
     for net in inner:
         want = round(sorted(xs[net])[len(xs[net]) // 2] / SPINE)
