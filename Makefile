@@ -94,9 +94,14 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn once all have ended
 signoff: rtl deps extract
-	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-		$(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; pids=""; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@
 Each prints its figures as "name = value" lines and exits non-zero when a simulation fails.
 """
 
+import fcntl
+import hashlib
 import json
 import os
 import resource
@@ -12,12 +14,13 @@ from pathlib import Path
 
 from bazinj import codes as code_math
 from bazinj import sim
-from bazinj.trim import trim
+from bazinj.trim import TrimResult, trim
 
 WORKERS = 2
 SINE_FREQUENCY = 48.7e3
 SINE_AMPLITUDE = 1.2 * 10 ** (-1 / 20)       # differential peak at -1 dBFS
 SINE_CONVERSIONS = 16
+SINE_PART = 8                                # conversions in each of the two parallel runs
 
 
 class Converter:
@@ -61,8 +64,50 @@ def emit(name, value):
     print(f"{name} = {value}")
 
 
-def run_trim(converter):
-    result = trim(converter)
+TRIM_FOLDER = sim.ROOT / "build" / "trim"
+
+
+def netlist_key(corner):
+    """Digest of everything a conversion run simulates at this corner, comments left out."""
+    digest = hashlib.sha256()
+    for path in [corner.header, corner.netlist, *sorted((sim.ROOT / "spice").glob("*.spice")),
+                 sim.ROOT / "benches" / "bazinj_macro.spice", sim.ROOT / "build" / "rtl" / "sar_cosim.so",
+                 sim.ROOT / "bazinj" / "sim.py", sim.ROOT / "bazinj" / "trim.py"]:
+        if path.suffix == ".so":
+            digest.update(path.read_bytes())
+            continue
+        text = path.read_text(errors="replace")
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    digest.update(f"{corner.name} {corner.vdd} {corner.vref}".encode())
+    return digest.hexdigest()
+
+
+def shared_trim(converter):
+    """The trim at this corner, run once for dc and sine on the same netlists.
+
+    The bench that takes the lock first runs the trim and leaves its result; the other waits for it
+    and reads it. A result from other netlists, or none, means a trim of its own."""
+    TRIM_FOLDER.mkdir(parents=True, exist_ok=True)
+    key = netlist_key(converter.corner)
+    saved = TRIM_FOLDER / f"{converter.corner.name}.json"
+    with open(TRIM_FOLDER / f"{converter.corner.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            entry = json.loads(saved.read_text())
+            if entry.get("key") == key:
+                print(f"# trim taken from {entry['folder']}, run on the same netlists")
+                return TrimResult(entry["code"], {int(code): gain for code, gain in entry["gains"].items()},
+                                  entry["residual"], entry["untrimmed_error"], entry["conversions"])
+        result = trim(converter)
+        saved.write_text(json.dumps({"key": key, "folder": str(converter.folder), "code": result.code,
+                                     "gains": result.gains, "residual": result.residual,
+                                     "untrimmed_error": result.untrimmed_error,
+                                     "conversions": result.conversions}, indent=1))
+        return result
+
+
+def run_trim(converter, shared=False):
+    result = shared_trim(converter) if shared else trim(converter)
     emit("trim_code", result.code)
     for code, gain in sorted(result.gains.items()):
         emit(f"ci_gain_code{code}", f"{gain:.4f}")
@@ -73,7 +118,7 @@ def run_trim(converter):
 
 def dc(corner, folder):
     converter = Converter(corner, folder)
-    result = run_trim(converter)
+    result = run_trim(converter, shared=True)
     trim_runs = converter.count
     found = converter(list(code_math.DC_INPUTS), result.code)
     errors = code_math.code_errors(found, code_math.DC_INPUTS)
@@ -96,23 +141,36 @@ def dc(corner, folder):
         indent=1))
 
 
-def sine(corner, folder):
-    converter = Converter(corner, folder)
-    result = run_trim(converter)
-    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_CONVERSIONS)]
-    stimulus = sim.Stimulus(trim=result.code, starts=starts, sine_amplitude=SINE_AMPLITUDE,
-                            sine_frequency=SINE_FREQUENCY,
+def sine_part(corner, folder, trim_code, first):
+    """Conversions first to first + SINE_PART - 1 of the record, in a run of their own that begins
+    with its wake; the sine's phase makes its first start the record's sample first."""
+    starts = [sim.FIRST_START + index * sim.SAMPLE_PERIOD for index in range(SINE_PART)]
+    phase = (360 * SINE_FREQUENCY * first * sim.SAMPLE_PERIOD) % 360
+    stimulus = sim.Stimulus(trim=trim_code, starts=starts, sine_amplitude=SINE_AMPLITUDE,
+                            sine_frequency=SINE_FREQUENCY, sine_phase=phase,
                             saves=["v(vinp)", "v(vinn)", "v(xadc.xanalog.track)"])
-    before = child_cpu_seconds()
-    waves = sim.run(corner, stimulus, folder / "sine")
-    sine_cpu = child_cpu_seconds() - before
+    waves = sim.run(corner, stimulus, folder)
     _, found = sim.codes(waves, corner.vdd)
     holds = sim.falling_times(waves["time"], waves["v(xadc.xanalog.track)"], corner.vdd / 2)
     holds = [time for time in holds if time > sim.FIRST_START - sim.PERIOD]
-    if len(found) != SINE_CONVERSIONS or len(holds) != SINE_CONVERSIONS:
-        raise sim.SimulationError(f"sine: {len(found)} codes and {len(holds)} holds for {SINE_CONVERSIONS} starts")
+    if len(found) != SINE_PART or len(holds) != SINE_PART:
+        raise sim.SimulationError(f"{folder.name}: {len(found)} codes and {len(holds)} holds for {SINE_PART} starts")
     held = [sim.value_at(waves["time"], waves["v(vinp)"], time) - sim.value_at(waves["time"], waves["v(vinn)"], time)
             for time in holds]
+    return held, found
+
+
+def sine(corner, folder):
+    converter = Converter(corner, folder)
+    result = run_trim(converter, shared=True)
+    before = child_cpu_seconds()
+    firsts = range(0, SINE_CONVERSIONS, SINE_PART)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = list(pool.map(lambda first: sine_part(corner, folder / f"sine{first:02d}", result.code, first),
+                              firsts))
+    sine_cpu = child_cpu_seconds() - before
+    held = [value for values, _ in parts for value in values]
+    found = [code for _, codes in parts for code in codes]
     errors = code_math.code_errors(found, held)
     for index, (value, code, error) in enumerate(zip(held, found, errors)):
         print(f"# sample {index:2d}  held {value:+.4f} V  code {code:3d}  ideal {code_math.ideal_code(value):3d}  "
@@ -145,9 +203,11 @@ def valid_clock_edges(waves, vdd):
 
 
 def wake_at_code(corner, folder, trim_code):
-    """First code after a power-up at one trim code, and the code of the same input 10 us later."""
+    """First code after a power-up at one trim code, and the code of the same input 20 us later.
+    The settled code waits two sample periods, because vrst is still 0.9 to 1.6 mV short 10 us after
+    the first conversion's reset dip at codes 0 and 15."""
     enable_rise = 0.5e-6
-    stimulus = sim.Stimulus(trim=trim_code, starts=[0.75e-6, 10.75e-6], dc=WAKE_INPUT,
+    stimulus = sim.Stimulus(trim=trim_code, starts=[0.75e-6, 20.75e-6], dc=WAKE_INPUT,
                             enable=[(0.0, 0), (enable_rise, 1)])
     waves = sim.run(corner, stimulus, folder / f"wake_code{trim_code}")
     edges, found = sim.codes(waves, corner.vdd)

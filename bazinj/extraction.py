@@ -3,12 +3,14 @@
 Magic's extraction of ci_dac holds about 4,000 capacitors, most of them small couplings between
 control nets, and a conversion run on it costs about three times the CPU of the schematic. The
 couplings onto the nets that carry the conversion (the top plates) are kept as they are, because
-a switching line's charge lands there in the result. Every other coupling is split to ground at
-both of its ends, and the ground capacitors of each net are summed. Each net's capacitance and
-every device stay as extracted.
+a switching line's charge lands there in the result. So are those onto vrst, which the rst lines
+pull down as they fall, and those among the pulse generator's delay nodes, which swing apart.
+Every other coupling is split to ground at both of its ends, and the ground capacitors of each net
+are summed. Each net's capacitance and every device stay as extracted.
 """
 
 import argparse
+import fnmatch
 import math
 import sys
 from collections import defaultdict
@@ -34,7 +36,14 @@ def _value(word, line):
 
 
 def reduce_cell(text, cell, keep, ground="vss"):
-    """The netlist text with cell's couplings reduced; returns (text, kept couplings, ground capacitors)."""
+    """The netlist text with cell's couplings reduced; returns (text, kept couplings, ground capacitors).
+
+    keep holds net names or shell patterns (xpulse_*); a coupling with either end on one stays."""
+    patterns = list(keep)
+
+    def kept_net(net):
+        return any(fnmatch.fnmatchcase(net, pattern) for pattern in patterns)
+
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
@@ -59,7 +68,7 @@ def reduce_cell(text, cell, keep, ground="vss"):
             continue
         if ground in (first, second):
             to_ground[second if first == ground else first] += value
-        elif first in keep or second in keep:
+        elif kept_net(first) or kept_net(second):
             body.append(line)
             kept += 1
         else:
@@ -96,14 +105,15 @@ def main(argv):
     parser.add_argument("source", type=Path, help="Magic's extraction (signoff extract)")
     parser.add_argument("output", type=Path)
     parser.add_argument("--cell", default="ci_dac")
-    parser.add_argument("--keep", nargs="+", default=["topp", "topn"], help="nets whose couplings stay")
+    parser.add_argument("--keep", nargs="+", default=["topp", "topn", "vrst", "xpulse_*"],
+                        help="nets, or patterns of nets, whose couplings stay")
     options = parser.parse_args(argv)
     if not options.source.exists():
         print(f"error: {options.source} is missing: run signoff extract first", file=sys.stderr)
         return 1
     text = options.source.read_text()
     try:
-        reduced, kept, grounded = reduce_cell(text, options.cell, set(options.keep))
+        reduced, kept, grounded = reduce_cell(text, options.cell, options.keep)
         before, after = net_capacitance(text, options.cell), net_capacitance(reduced, options.cell)
     except ExtractionError as error:
         print(f"error: {error}", file=sys.stderr)

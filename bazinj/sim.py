@@ -48,6 +48,7 @@ class Stimulus:
     dc: float = 0.0
     sine_amplitude: float = 0.0                    # differential peak, V
     sine_frequency: float = 0.0
+    sine_phase: float = 0.0                        # degrees at time 0
     saves: list = field(default_factory=list)
     enable: list = field(default_factory=lambda: [(0.0, 0), (ENABLE_AT, 1)])
     clock_rises: list = field(default_factory=list)   # irregular clock, as rising-edge times
@@ -103,8 +104,9 @@ def deck(corner, stimulus, folder):
     trim_bits = [(stimulus.trim >> bit) & 1 for bit in (3, 2, 1, 0)]
     if stimulus.sine_amplitude:
         half = stimulus.sine_amplitude / 2
-        inputs = (f"Vinp vinp_src 0 sin(0.6 {half} {stimulus.sine_frequency})\n"
-                  f"Vinn vinn_src 0 sin(0.6 {-half} {stimulus.sine_frequency})")
+        sine = f"{stimulus.sine_frequency} 0 0 {stimulus.sine_phase:.6f}"
+        inputs = (f"Vinp vinp_src 0 sin(0.6 {half} {sine})\n"
+                  f"Vinn vinn_src 0 sin(0.6 {-half} {sine})")
     else:
         inputs = (f"Vinp vinp_src 0 {0.6 + stimulus.dc / 2:.6f}\n"
                   f"Vinn vinn_src 0 {0.6 - stimulus.dc / 2:.6f}")

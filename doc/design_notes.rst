@@ -200,3 +200,17 @@ Short sine driven at twice full scale
    peak-to-peak value and applied half of twice it to each side, so each input swung from -0.47 V
    to 1.67 V. The bench now applies the -1 dBFS differential peak of 1.07 V as 0.535 V on each
    side, and a unit test holds that amplitude.
+
+Conversion runs on the sparse solver
+   The converter runs spent 72 s of CPU on one conversion (one run alone on an idle machine), 47
+   s of it loading the matrix. ngspice 45 here starts with Sparse 1.3, not KLU. With ``klu`` in
+   the options a run takes 37 s and gives the same codes, and a ci_sequence run gives the same
+   redundant step to the fifth digit. The comparator noise deck keeps Sparse, because KLU breaks
+   ``.noise``.
+
+CI DAC drawn differently on each build
+   Two builds of the same commit gave redundant steps of 1.02% and 1.18% at tt, because the
+   drawing script placed the vertical spines of nets with equal use in the order of a Python set
+   of strings, which changes with the interpreter's hash seed. The trim taps then carried 22 to 27
+   fF from one build to the next. The spines are now ordered by use and then by name, and four
+   hash seeds give the same geometry on every layer.

@@ -68,3 +68,11 @@ def test_garbled_capacitor_fails():
         reduce_cell(NETLIST.replace("Cw4 vy vss 4e-15", "Cw4 vy 4e-15"), "ci_dac", {"topp"})
     with pytest.raises(ExtractionError):
         reduce_cell(NETLIST.replace(".ends ci_dac", ""), "ci_dac", {"topp"})
+
+
+def test_keep_by_pattern():
+    netlist = NETLIST.replace("Cw4 vy vss 4e-15", "Cw4 xpulse_w1 xpulse_w2 4e-15")
+    text, kept, _ = reduce_cell(netlist, "ci_dac", ["xpulse_*"])
+    assert kept == 1 and "Cw4 xpulse_w1 xpulse_w2 4e-15" in text
+    text, kept, _ = reduce_cell(netlist, "ci_dac", ["xpulse"])
+    assert kept == 0 and grounded(text)["xpulse_w1"] == pytest.approx(4e-15)

@@ -1,0 +1,63 @@
+import json
+
+import pytest
+
+from bazinj import bench, sim
+from tests.test_trim import synthetic
+
+
+class FakeConverter:
+    def __init__(self, corner, folder, gain_at_8):
+        self.corner = corner
+        self.folder = folder
+        self.convert, _, self.calls = synthetic(gain_at_8)
+
+    def __call__(self, inputs, code):
+        return self.convert(inputs, code)
+
+
+@pytest.fixture
+def shared(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "TRIM_FOLDER", tmp_path / "trim")
+    keys = {"key": "netlists-a"}
+    monkeypatch.setattr(bench, "netlist_key", lambda corner: keys["key"])
+    corner = sim.Corner("tt_1v8_27c", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+    return corner, keys, tmp_path
+
+
+def test_second_bench_reads_the_first_trim(shared):
+    corner, _, folder = shared
+    first = FakeConverter(corner, folder / "dc", 1.10)
+    result = bench.shared_trim(first)
+    second = FakeConverter(corner, folder / "sine", 0.80)
+    again = bench.shared_trim(second)
+    assert first.calls and not second.calls
+    assert again == result
+
+
+def test_other_netlists_trim_again(shared):
+    corner, keys, folder = shared
+    first = bench.shared_trim(FakeConverter(corner, folder / "dc", 1.10))
+    keys["key"] = "netlists-b"
+    other = FakeConverter(corner, folder / "sine", 0.90)
+    second = bench.shared_trim(other)
+    assert other.calls
+    assert second.code > first.code
+
+
+def test_garbled_saved_trim_fails(shared):
+    corner, _, folder = shared
+    bench.shared_trim(FakeConverter(corner, folder / "dc", 1.0))
+    (folder / "trim" / "tt_1v8_27c.json").write_text("{\"key\": ")
+    with pytest.raises(json.JSONDecodeError):
+        bench.shared_trim(FakeConverter(corner, folder / "sine", 1.0))
+
+
+def test_second_sine_run_starts_at_sample_eight(tmp_path):
+    corner = sim.Corner("tt", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+    phase = (360 * 48.7e3 * 8 * 10e-6) % 360
+    assert phase == pytest.approx(322.56)
+    text = sim.deck(corner, sim.Stimulus(trim=8, starts=[3.75e-6], sine_amplitude=1.0,
+                                         sine_frequency=48.7e3, sine_phase=phase), tmp_path)
+    assert "sin(0.6 0.5 48700.0 0 0 322.560000)" in text
+    assert "sin(0.6 -0.5 48700.0 0 0 322.560000)" in text
