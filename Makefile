@@ -29,7 +29,7 @@ $(COSIM): $(RTL) benches/macro.py
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f build/rtl/.so || { tail -20 build/rtl/vlnggen.log; exit 1; }
 	mv build/rtl/.so $@
-	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,8,0)' 'VL_DATA(,control,27,0)' \
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,8,0)' 'VL_DATA(,control,31,0)' \
 		| diff - build/rtl/_obj_dir/outputs.h
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in,3,0)' | diff - build/rtl/_obj_dir/inputs.h
 

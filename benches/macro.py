@@ -2,17 +2,17 @@
 
 from pathlib import Path
 
-CONTROLS = ["boost", "cmpclk", "pgen", "fire", "seln3", "seln2", "seln1", "seln0", "selp3", "selp2", "selp1", "selp0",
-            "armn3", "armn2", "armn1", "armn0", "armp3", "armp2", "armp1", "armp0", "last",
-            "upn2", "upn1", "upn0", "upp2", "upp1", "upp0", "track"]
+CONTROLS = (["boost", "cmpclk", "pgen", "fire"]
+            + [f"{name}{bit}" for name in ("seln", "selp", "armn", "armp") for bit in range(4, -1, -1)]
+            + ["last", "upn2", "upn1", "upn0", "upp2", "upp1", "upp0", "track"])
 RESULTS = ["valid"] + [f"dout{bit}" for bit in range(7, -1, -1)]
 PINS = ("vdd vss vref vinp vinn clk start enable trim3 trim2 trim1 trim0 "
         "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid")
 ANALOG_LOGIC = (["clk", "start", "rstn", "cmpp", "track", "upp2", "upp1", "upp0", "upn2", "upn1", "upn0", "last"]
-                + [f"{name}{bit}" for name in ("armp", "armn", "selp", "seln") for bit in (3, 2, 1, 0)]
+                + [f"{name}{bit}" for name in ("armp", "armn", "selp", "seln") for bit in range(4, -1, -1)]
                 + ["fire", "pgen", "boost", "cmpclk"] + [f"dout{bit}" for bit in range(7, -1, -1)] + ["valid"])
 
-# vlnggen writes the ports as result[8:0] then control[27:0], each from its top bit
+# vlnggen writes the ports as result[8:0] then control[31:0], each from its top bit
 OUTPUT_ORDER = RESULTS + CONTROLS
 
 

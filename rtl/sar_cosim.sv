@@ -4,13 +4,13 @@
 
 module sar_cosim (
     input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}
-    output logic [27:0] control,  // {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
+    output logic [31:0] control,  // {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
     output logic [8:0]  result    // {valid, dout}
 );
 
   logic       track, last, fire, pgen, cmpclk, valid, boost;
   logic [2:0] upp, upn;
-  logic [3:0] armp, armn, selp, seln;
+  logic [4:0] armp, armn, selp, seln;
   logic [7:0] dout;
 
   /* verilator lint_off PINCONNECTEMPTY */

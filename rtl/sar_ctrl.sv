@@ -2,7 +2,8 @@
 // The rising clk edge that sees start (or a start held during wake) opens the sampling switch, and
 // the comparator is then strobed on rising edges 1 to 9. Each decision is taken on the falling edge
 // after its strobe and moves the DAC at once: three CDAC steps, then the last capacitor and five
-// charge-injection steps (8, 4, 4, 2, 1). The code is corrected for the redundant step, valid is
+// charge-injection steps (8, 4, 4, 2, 1), the redundant weight-4 step on a cell of its own, so every
+// CI cell fires at most once a conversion. The code is corrected for the redundant step, valid is
 // high for exactly one rising edge, and the clock is gated off outside wake and conversions. While the
 // macro wakes, boost drives the CI DAC's reset level with its low-impedance divider until ready.
 
@@ -15,10 +16,10 @@ module sar_ctrl (
     output logic [2:0] upp,
     output logic [2:0] upn,
     output logic       last,
-    output logic [3:0] armp,
-    output logic [3:0] armn,
-    output logic [3:0] selp,
-    output logic [3:0] seln,
+    output logic [4:0] armp,
+    output logic [4:0] armn,
+    output logic [4:0] selp,
+    output logic [4:0] seln,
     output logic       fire,
     output logic       pgen,
     output logic       cmpclk,
@@ -41,7 +42,6 @@ module sar_ctrl (
   logic       window;
   logic       gate_latch;
   logic       gclk;
-  logic       rearm_p;        // side of the weight-4 cell fired after d5
 
   // Clock gate
   assign launch = ready && !busy && (start || pending);
@@ -95,7 +95,6 @@ module sar_ctrl (
     if (!rstn) begin
       window   <= 1'b0;
       decision <= '0;
-      rearm_p  <= 1'b0;
       upp      <= '0;
       upn      <= '0;
       last     <= 1'b0;
@@ -108,7 +107,6 @@ module sar_ctrl (
         4'd2: if (cmp_p) upn[1] <= 1'b1; else upp[1] <= 1'b1;
         4'd3: if (cmp_p) upn[0] <= 1'b1; else upp[0] <= 1'b1;
         4'd4: last <= 1'b1;
-        4'd5: rearm_p <= cmp_p;
         4'd9: begin
           window <= 1'b0;
           dout   <= corrected_code(decision, cmp_p);
@@ -129,35 +127,32 @@ module sar_ctrl (
 
   // CI cell controls, changed on both edges
   //   (arm, sel) = (0,0) reset to vrst, (0,1) clear to vss, (1,1) fire, (1,0) fired and left alone
-  logic [7:0] arm_now, sel_now;          // {n, p}
-  logic [7:0] arm_rise, arm_fall, sel_rise, sel_fall;
-  logic [7:0] arm_after_rise, sel_after_rise, arm_after_fall, sel_after_fall;
+  //   cell index 3, 2, 1, 0 for weights 8, 4, 2, 1, and 4 for the redundant weight-4 step
+  logic [9:0] arm_now, sel_now;          // {n, p}
+  logic [9:0] arm_rise, arm_fall, sel_rise, sel_fall;
+  logic [9:0] arm_after_rise, sel_after_rise, arm_after_fall, sel_after_fall;
   logic       fire_rise, fire_fall;
-  logic [1:0] weight_index;
+  logic [4:0] step_cell;
   logic       fire_step;
-  logic [7:0] chosen;
-  logic [7:0] rearm_cell;
+  logic [9:0] chosen;
 
   assign arm_now = arm_rise ^ arm_fall;
   assign sel_now = sel_rise ^ sel_fall;
   assign fire    = fire_rise ^ fire_fall;
 
   always_comb begin
-    fire_step    = busy && edge_count >= 4'd4 && edge_count <= 4'd8;
-    weight_index = 2'd0;
+    fire_step = busy && edge_count >= 4'd4 && edge_count <= 4'd8;
     case (edge_count)
-      4'd4:       weight_index = 2'd3;
-      4'd5, 4'd6: weight_index = 2'd2;
-      4'd7:       weight_index = 2'd1;
-      default:    weight_index = 2'd0;
+      4'd4:    step_cell = 5'b01000;
+      4'd5:    step_cell = 5'b00100;
+      4'd6:    step_cell = 5'b10000;
+      4'd7:    step_cell = 5'b00010;
+      default: step_cell = 5'b00001;
     endcase
     chosen = '0;
-    if (fire_step) chosen[{~cmp_p, weight_index}] = 1'b1;
-    rearm_cell = '0;
-    rearm_cell[{~rearm_p, 2'd2}] = 1'b1;
+    if (fire_step) chosen = cmp_p ? {5'b0, step_cell} : {step_cell, 5'b0};
 
-    // after a falling edge (at the redundant step the cleared weight-4 cell returns to vrst
-    // unless it is the one chosen again)
+    // after a falling edge
     arm_after_fall = arm_now | chosen;
     sel_after_fall = chosen;
     if (busy && edge_count == 4'd10) begin
@@ -168,10 +163,6 @@ module sar_ctrl (
     // after a rising edge: the pulse has ended, so every sel falls
     arm_after_rise = arm_now;
     sel_after_rise = '0;
-    if (busy && edge_count + 4'd1 == 4'd6) begin
-      arm_after_rise = arm_now & ~rearm_cell;
-      sel_after_rise = rearm_cell;
-    end
   end
 
   always_ff @(posedge gclk or negedge rstn) begin
@@ -198,10 +189,10 @@ module sar_ctrl (
     end
   end
 
-  assign armp = arm_now[3:0];
-  assign armn = arm_now[7:4];
-  assign selp = sel_now[3:0];
-  assign seln = sel_now[7:4];
+  assign armp = arm_now[4:0];
+  assign armn = arm_now[9:5];
+  assign selp = sel_now[4:0];
+  assign seln = sel_now[9:5];
 
   // Redundancy correction: code = 128 + sum(dk wk) + (d9 - 1)/2 with d = +1 for a 1
   function automatic logic [7:0] corrected_code(input logic [8:1] d, input logic d9);

@@ -22,8 +22,8 @@ Cwire pin vss 10f
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
 + lg_clk lg_start lg_rstn lg_cmpp
 + lg_track lg_upp2 lg_upp1 lg_upp0 lg_upn2 lg_upn1 lg_upn0 lg_last
-+ lg_armp3 lg_armp2 lg_armp1 lg_armp0 lg_armn3 lg_armn2 lg_armn1 lg_armn0
-+ lg_selp3 lg_selp2 lg_selp1 lg_selp0 lg_seln3 lg_seln2 lg_seln1 lg_seln0
++ lg_armp4 lg_armp3 lg_armp2 lg_armp1 lg_armp0 lg_armn4 lg_armn3 lg_armn2 lg_armn1 lg_armn0
++ lg_selp4 lg_selp3 lg_selp2 lg_selp1 lg_selp0 lg_seln4 lg_seln3 lg_seln2 lg_seln1 lg_seln0
 + lg_fire lg_pgen lg_boost lg_cmpclk
 + lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid
 
@@ -51,18 +51,22 @@ Xdr_upn0 lg_upn0 upn0 iso vddl vss bazinj_drive
 Xdr_last lg_last last iso vddl vss bazinj_drive
 
 * CI DAC controls
+Xdr_armp4 lg_armp4 armp4 iso vddl vss bazinj_drive
 Xdr_armp3 lg_armp3 armp3 iso vddl vss bazinj_drive
 Xdr_armp2 lg_armp2 armp2 iso vddl vss bazinj_drive
 Xdr_armp1 lg_armp1 armp1 iso vddl vss bazinj_drive
 Xdr_armp0 lg_armp0 armp0 iso vddl vss bazinj_drive
+Xdr_armn4 lg_armn4 armn4 iso vddl vss bazinj_drive
 Xdr_armn3 lg_armn3 armn3 iso vddl vss bazinj_drive
 Xdr_armn2 lg_armn2 armn2 iso vddl vss bazinj_drive
 Xdr_armn1 lg_armn1 armn1 iso vddl vss bazinj_drive
 Xdr_armn0 lg_armn0 armn0 iso vddl vss bazinj_drive
+Xdr_selp4 lg_selp4 selp4 iso vddl vss bazinj_drive
 Xdr_selp3 lg_selp3 selp3 iso vddl vss bazinj_drive
 Xdr_selp2 lg_selp2 selp2 iso vddl vss bazinj_drive
 Xdr_selp1 lg_selp1 selp1 iso vddl vss bazinj_drive
 Xdr_selp0 lg_selp0 selp0 iso vddl vss bazinj_drive
+Xdr_seln4 lg_seln4 seln4 iso vddl vss bazinj_drive
 Xdr_seln3 lg_seln3 seln3 iso vddl vss bazinj_drive
 Xdr_seln2 lg_seln2 seln2 iso vddl vss bazinj_drive
 Xdr_seln1 lg_seln1 seln1 iso vddl vss bazinj_drive
@@ -88,8 +92,8 @@ Xdr_valid lg_valid valid iso vddl vss bazinj_drive
 * Analog blocks
 Xsample vinp vinn topp topn track vdd vss sample_switch
 Xcdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss cdac
-Xcidac topp topn armp3 armp2 armp1 armp0 armn3 armn2 armn1 armn0
-+ selp3 selp2 selp1 selp0 seln3 seln2 seln1 seln0 fire pgen boost enable trim3 trim2 trim1 trim0
+Xcidac topp topn armp4 armp3 armp2 armp1 armp0 armn4 armn3 armn2 armn1 armn0
++ selp4 selp3 selp2 selp1 selp0 seln4 seln3 seln2 seln1 seln0 fire pgen boost enable trim3 trim2 trim1 trim0
 + vref vdd vss ci_dac
 Xcomparator topp topn cmpclk outp outn vdd vss comparator
 

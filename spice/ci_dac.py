@@ -5,27 +5,28 @@ from pathlib import Path
 NTOP = 30          # string units above tap 16
 NREP = 4           # replica M4s carrying the string current
 LU = 45            # length of a string unit, um
+CELLS = {"4": 4, "3": 8, "2": 4, "1": 2, "0": 1}   # slices per cell, cell 4 for the redundant step
 out = []
 w = out.append
-w("* bazinj charge-injection DAC, four LSBs, both sides")
+w("* bazinj charge-injection DAC, four LSBs and the redundant step, both sides")
 w("* Typed out by spice/ci_dac.py; edit that script, not this file.")
 w("")
 w(".include ci_cell.spice")
 w(".include pulse_gen.spice")
 w("")
-w(".subckt ci_dac topp topn armp3 armp2 armp1 armp0 armn3 armn2 armn1 armn0")
-w("+ selp3 selp2 selp1 selp0 seln3 seln2 seln1 seln0 fire pgen boost en")
+w(".subckt ci_dac topp topn armp4 armp3 armp2 armp1 armp0 armn4 armn3 armn2 armn1 armn0")
+w("+ selp4 selp3 selp2 selp1 selp0 seln4 seln3 seln2 seln1 seln0 fire pgen boost en")
 w("+ trim3 trim2 trim1 trim0 vref vdd vss")
 w("")
 w("* cell controls")
 for side in "pn":
-    for b in "3210":
+    for b in CELLS:
         w(f"xc{side}{b} arm{side}{b} sel{side}{b} pulse drv{side}{b} rst{side}{b} clr{side}{b} vdd vss ci_control")
 w("")
 for side, top in (("p", "topp"), ("n", "topn")):
     w(f"* slices, {side} side")
-    for b in "3210":
-        for k in range(2 ** int(b)):
+    for b, count in CELLS.items():
+        for k in range(count):
             w(f"xs{side}{b}_{k} {top} drv{side}{b} rst{side}{b} clr{side}{b} vrst vref vss ci_slice")
     w("")
 w("* pulse")
@@ -94,8 +95,8 @@ mux("bt", "bsel", "bm", 4.2)
 w("xboost_sw bsel boost_on vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
 w("")
 w("* vrst reservoir")
-w("* Six pF keeps the dip small when a cleared cell is reset to vrst during a")
-w("* redundant step.")
+w("* Six pF keeps the dip small when the fired cells are reset to vrst at the")
+w("* end of a conversion.")
 for k in range(6):
     w(f"xcr{k} vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
 w(".ends ci_dac")

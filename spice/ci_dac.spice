@@ -1,24 +1,30 @@
-* bazinj charge-injection DAC, four LSBs, both sides
+* bazinj charge-injection DAC, four LSBs and the redundant step, both sides
 * Typed out by spice/ci_dac.py; edit that script, not this file.
 
 .include ci_cell.spice
 .include pulse_gen.spice
 
-.subckt ci_dac topp topn armp3 armp2 armp1 armp0 armn3 armn2 armn1 armn0
-+ selp3 selp2 selp1 selp0 seln3 seln2 seln1 seln0 fire pgen boost en
+.subckt ci_dac topp topn armp4 armp3 armp2 armp1 armp0 armn4 armn3 armn2 armn1 armn0
++ selp4 selp3 selp2 selp1 selp0 seln4 seln3 seln2 seln1 seln0 fire pgen boost en
 + trim3 trim2 trim1 trim0 vref vdd vss
 
 * cell controls
+xcp4 armp4 selp4 pulse drvp4 rstp4 clrp4 vdd vss ci_control
 xcp3 armp3 selp3 pulse drvp3 rstp3 clrp3 vdd vss ci_control
 xcp2 armp2 selp2 pulse drvp2 rstp2 clrp2 vdd vss ci_control
 xcp1 armp1 selp1 pulse drvp1 rstp1 clrp1 vdd vss ci_control
 xcp0 armp0 selp0 pulse drvp0 rstp0 clrp0 vdd vss ci_control
+xcn4 armn4 seln4 pulse drvn4 rstn4 clrn4 vdd vss ci_control
 xcn3 armn3 seln3 pulse drvn3 rstn3 clrn3 vdd vss ci_control
 xcn2 armn2 seln2 pulse drvn2 rstn2 clrn2 vdd vss ci_control
 xcn1 armn1 seln1 pulse drvn1 rstn1 clrn1 vdd vss ci_control
 xcn0 armn0 seln0 pulse drvn0 rstn0 clrn0 vdd vss ci_control
 
 * slices, p side
+xsp4_0 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
+xsp4_1 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
+xsp4_2 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
+xsp4_3 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
 xsp3_0 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
 xsp3_1 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
 xsp3_2 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
@@ -36,6 +42,10 @@ xsp1_1 topp drvp1 rstp1 clrp1 vrst vref vss ci_slice
 xsp0_0 topp drvp0 rstp0 clrp0 vrst vref vss ci_slice
 
 * slices, n side
+xsn4_0 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
+xsn4_1 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
+xsn4_2 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
+xsn4_3 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
 xsn3_0 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
 xsn3_1 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
 xsn3_2 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
@@ -701,8 +711,8 @@ xbm3_0l bms2_0 trim3 bsel vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.
 xboost_sw bsel boost_on vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vrst reservoir
-* Six pF keeps the dip small when a cleared cell is reset to vrst during a
-* redundant step.
+* Six pF keeps the dip small when the fired cells are reset to vrst at the
+* end of a conversion.
 xcr0 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr1 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr2 vrst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
