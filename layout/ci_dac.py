@@ -611,14 +611,11 @@ def mim_strip(library, name, devices):
     return strip
 
 
-def ruler(counts):
-    """Slots 1..16 of a side: the largest weight on every odd slot, the next on every second even one, and so on."""
-    order = sorted(counts, key=lambda net: -counts[net])
-    slots = {}
-    for slot in range(1, 17):
-        level = (slot & -slot).bit_length() - 1
-        slots[slot] = order[level] if level < len(order) else None
-    return slots
+# Columns of one side from its outer end, (upper, lower), by the cell's place in COUNTS: the weight-8
+# cell, the two weight-4 cells, weight 2 and weight 1, None for Cy alone. Every cell sits symmetric
+# about the side's middle, and the two weight-4 cells take mirrored slots of the two rows.
+COUNTS = [8, 4, 4, 2, 1]
+COLUMNS = [(0, 0), (1, 2), (0, 0), (2, 1), (4, 3), (None, 3), (2, 1), (0, 0), (1, 2), (0, 0)]
 
 
 def slice_rows(library, sizes, instances):
@@ -629,20 +626,16 @@ def slice_rows(library, sizes, instances):
     upper, lower = Strip("slices_upper", pitch_gap=1.6), Strip("slices_lower", pitch_gap=1.6)
     drains = {}
     for side, top_net in enumerate(("topp", "topn")):
-        mine = [nets for nets in instances if nets["dac"] == top_net]
         by_drive = defaultdict(list)
-        for nets in mine:
-            by_drive[nets["drive"]].append(nets)
-        if sorted(len(v) for v in by_drive.values()) != [1, 2, 4, 8]:
-            raise SystemExit(f"{top_net}: the slice rows assume weights 8, 4, 2 and 1")
-        slots = ruler({net: len(v) for net, v in by_drive.items()})
-        placed = {}
-        for slot, net in slots.items():
-            placed[slot] = by_drive[net].pop() if net else None
+        for nets in instances:
+            if nets["dac"] == top_net:
+                by_drive[nets["drive"]].append(nets)
+        cells = sorted(by_drive, key=lambda net: (-len(by_drive[net]), net))
+        if [len(by_drive[net]) for net in cells] != COUNTS:
+            raise SystemExit(f"{top_net}: the slice rows assume cells of 8, 4, 4, 2 and 1 slices")
         columns = [(None, None)]
-        for column in range(1, 9):
-            first, second = placed[2 * column - 1], placed[2 * column]
-            columns.append((first, second) if column % 2 else (second, first))
+        for up, down in COLUMNS:
+            columns.append(tuple(by_drive[cells[rank]].pop() if rank is not None else None for rank in (up, down)))
         columns.append((None, None))
         if side:
             columns.reverse()
