@@ -18,13 +18,17 @@ xblo lo_src 0 0 vdd_drv vdd_drv lo sky130_fd_sc_hd__buf_2
 * control drivers
 * The string is on from the operating point at code 8, so vrst is settled, and
 * enable falls at 1.5 us for standby. Weights 8, 4, 2 and 1 of the p side fire
-* in turn.
+* in turn, then the redundant weight-4 cell.
 ven en_src 0 pwl(0 {vdd} 1500n {vdd} 1500.5n 0)
 xben en_src 0 0 vdd_drv vdd_drv en sky130_fd_sc_hd__buf_2
-vfire fire_src 0 pwl(0 0 562.5n 0 563.0n {vdd} 625.0n {vdd} 625.5n 0 687.5n 0 688.0n {vdd} 750.0n {vdd} 750.5n 0 812.5n 0 813.0n {vdd} 875.0n {vdd} 875.5n 0 937.5n 0 938.0n {vdd} 1000.0n {vdd} 1000.5n 0)
+vfire fire_src 0 pwl(0 0 562.5n 0 563.0n {vdd} 625.0n {vdd} 625.5n 0 687.5n 0 688.0n {vdd} 750.0n {vdd} 750.5n 0 812.5n 0 813.0n {vdd} 875.0n {vdd} 875.5n 0 937.5n 0 938.0n {vdd} 1000.0n {vdd} 1000.5n 0 1062.5n 0 1063.0n {vdd} 1125.0n {vdd} 1125.5n 0)
 xbfire fire_src 0 0 vdd_drv vdd_drv fire sky130_fd_sc_hd__buf_2
 vpgen pgen_src 0 pwl(0 0 375n 0 375.5n {vdd} 1125n {vdd} 1125.5n 0)
 xbpgen pgen_src 0 0 vdd_drv vdd_drv pgen sky130_fd_sc_hd__buf_2
+varm4 arm4_src 0 pwl(0 0 1062.5n 0 1063.0n {vdd} 1125n {vdd} 1125.5n 0)
+xbarm4 arm4_src 0 0 vdd_drv vdd_drv arm4 sky130_fd_sc_hd__buf_2
+vsel4 sel4_src 0 pwl(0 0 1062.5n 0 1063.0n {vdd} 1187.5n {vdd} 1188.0n 0)
+xbsel4 sel4_src 0 0 vdd_drv vdd_drv sel4 sky130_fd_sc_hd__buf_2
 varm3 arm3_src 0 pwl(0 0 562.5n 0 563.0n {vdd} 1125n {vdd} 1125.5n 0)
 xbarm3 arm3_src 0 0 vdd_drv vdd_drv arm3 sky130_fd_sc_hd__buf_2
 vsel3 sel3_src 0 pwl(0 0 562.5n 0 563.0n {vdd} 625.0n {vdd} 625.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188.0n 0)
@@ -46,15 +50,15 @@ xbsel0 sel0_src 0 0 vdd_drv vdd_drv sel0 sky130_fd_sc_hd__buf_2
 * Sources hold the top plates, so the charge is read from their current.
 vtplo tplo 0 0.9
 vtnlo tnlo 0 0.9
-xdlo tplo tnlo arm3 arm2 arm1 arm0 lo lo lo lo sel3 sel2 sel1 sel0 lo lo lo lo
+xdlo tplo tnlo arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 lo lo lo lo lo
 + fire pgen lo en hi lo lo lo vref vdd 0 ci_dac
 vtpmid tpmid 0 1.2
 vtnmid tnmid 0 1.2
-xdmid tpmid tnmid arm3 arm2 arm1 arm0 lo lo lo lo sel3 sel2 sel1 sel0 lo lo lo lo
+xdmid tpmid tnmid arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 lo lo lo lo lo
 + fire pgen lo en hi lo lo lo vref vdd 0 ci_dac
 vtphi tphi 0 1.45
 vtnhi tnhi 0 1.45
-xdhi tphi tnhi arm3 arm2 arm1 arm0 lo lo lo lo sel3 sel2 sel1 sel0 lo lo lo lo
+xdhi tphi tnhi arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 lo lo lo lo lo
 + fire pgen lo en hi lo lo lo vref vdd 0 ci_dac
 
 .save i(vtplo) i(vtpmid) i(vtphi) i(vtnlo) i(vtnmid) i(vtnhi) i(vsup) i(vref_src) v(xdmid.vrst)
@@ -89,12 +93,20 @@ xdhi tphi tnhi arm3 arm2 arm1 arm0 lo lo lo lo sel3 sel2 sel1 sel0 lo lo lo lo
 .meas tran q1_lsb param='-q1mid/7.6875e-15'
 .meas tran q1_top_dev_pct param='100*max(abs(q1lo-q1mid),abs(q1hi-q1mid))/abs(q1mid)'
 .meas tran q1_top_span_pct param='100*(q1lo-q1hi)/abs(q1mid)'
-.meas tran top_dev_max_pct param='max(max(max(q8_top_dev_pct,q4_top_dev_pct),q2_top_dev_pct),q1_top_dev_pct)'
+.meas tran q4rlo integ i(vtplo) from=1060.5n to=1123.0n
+.meas tran q4rmid integ i(vtpmid) from=1060.5n to=1123.0n
+.meas tran q4rhi integ i(vtphi) from=1060.5n to=1123.0n
+.meas tran q4r_fc param='-q4rmid*1e15'
+.meas tran q4r_lsb param='-q4rmid/7.6875e-15'
+.meas tran q4r_top_dev_pct param='100*max(abs(q4rlo-q4rmid),abs(q4rhi-q4rmid))/abs(q4rmid)'
+.meas tran q4r_top_span_pct param='100*(q4rlo-q4rhi)/abs(q4rmid)'
+.meas tran top_dev_max_pct param='max(max(max(max(q8_top_dev_pct,q4_top_dev_pct),q4r_top_dev_pct),q2_top_dev_pct),q1_top_dev_pct)'
 
 * each weight against its count, from the mid top-plate voltage
-.meas tran unit_lsb param='(q8_lsb+q4_lsb+q2_lsb+q1_lsb)/15'
+.meas tran unit_lsb param='(q8_lsb+q4_lsb+q4r_lsb+q2_lsb+q1_lsb)/19'
 .meas tran w8_count_err_pct param='100*(q8_lsb/(8*unit_lsb)-1)'
 .meas tran w4_count_err_pct param='100*(q4_lsb/(4*unit_lsb)-1)'
+.meas tran w4r_count_err_pct param='100*(q4r_lsb/(4*unit_lsb)-1)'
 .meas tran w2_count_err_pct param='100*(q2_lsb/(2*unit_lsb)-1)'
 .meas tran w1_count_err_pct param='100*(q1_lsb/(1*unit_lsb)-1)'
 

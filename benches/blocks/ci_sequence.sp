@@ -14,7 +14,8 @@ vpre_src pre_in 0 1.25
 * control drivers
 * boost is held after enable, after each code change and briefly before each
 * sequence, so that every sequence starts as the first one after a wake, from
-* a settled vrst.
+* a settled vrst. The first weight-4 step always fires cell n2 and the redundant
+* step fires n4 or p4, so cell p2 stays in reset.
 ven en_src 0 pwl(0 0 100.000n 0 100.500n {vdd} 19500.000n {vdd} 19500.500n 0)
 xben en_src 0 0 vdd_drv vdd_drv en_drv sky130_fd_sc_hd__buf_2
 vboost boost_src 0 pwl(0 0 100.000n 0 100.500n {vdd} 2600.000n {vdd} 2600.500n 0 3950.000n 0 3950.500n {vdd} 5450.000n {vdd} 5450.500n 0 6800.000n 0 6800.500n {vdd} 8600.000n {vdd} 8600.500n 0 9950.000n 0 9950.500n {vdd} 11450.000n {vdd} 11450.500n 0 12800.000n 0 12800.500n {vdd} 14300.000n {vdd} 14300.500n 0 15650.000n 0 15650.500n {vdd} 17150.000n {vdd} 17150.500n 0)
@@ -25,33 +26,41 @@ vpgen pgen_src 0 pwl(0 0 3075.000n 0 3075.500n {vdd} 3825.000n {vdd} 3825.500n 0
 xbpgen pgen_src 0 0 vdd_drv vdd_drv pgen_drv sky130_fd_sc_hd__buf_2
 vpre pre_src 0 pwl(0 0 2700.000n 0 2700.500n {vdd} 3012.500n {vdd} 3013.000n 0 5550.000n 0 5550.500n {vdd} 5862.500n {vdd} 5863.000n 0 8700.000n 0 8700.500n {vdd} 9012.500n {vdd} 9013.000n 0 11550.000n 0 11550.500n {vdd} 11862.500n {vdd} 11863.000n 0 14400.000n 0 14400.500n {vdd} 14712.500n {vdd} 14713.000n 0 17250.000n 0 17250.500n {vdd} 17562.500n {vdd} 17563.000n 0)
 xbpre pre_src 0 0 vdd_drv vdd_drv pre_drv sky130_fd_sc_hd__buf_2
+varmp4 armp4_src 0 pwl(0 0 6362.500n 0 6363.000n {vdd} 6675.000n {vdd} 6675.500n 0 12362.500n 0 12363.000n {vdd} 12675.000n {vdd} 12675.500n 0 18062.500n 0 18063.000n {vdd} 18375.000n {vdd} 18375.500n 0)
+xbarmp4 armp4_src 0 0 vdd_drv vdd_drv armp4_drv sky130_fd_sc_hd__buf_2
 varmp3 armp3_src 0 pwl(0 0 3262.500n 0 3263.000n {vdd} 3825.000n {vdd} 3825.500n 0 9262.500n 0 9263.000n {vdd} 9825.000n {vdd} 9825.500n 0 14962.500n 0 14963.000n {vdd} 15525.000n {vdd} 15525.500n 0)
 xbarmp3 armp3_src 0 0 vdd_drv vdd_drv armp3_drv sky130_fd_sc_hd__buf_2
-varmp2 armp2_src 0 pwl(0 0 6362.500n 0 6363.000n {vdd} 6675.000n {vdd} 6675.500n 0 12362.500n 0 12363.000n {vdd} 12675.000n {vdd} 12675.500n 0 18062.500n 0 18063.000n {vdd} 18375.000n {vdd} 18375.500n 0)
+varmp2 armp2_src 0 0
 xbarmp2 armp2_src 0 0 vdd_drv vdd_drv armp2_drv sky130_fd_sc_hd__buf_2
 varmp1 armp1_src 0 pwl(0 0 3637.500n 0 3638.000n {vdd} 3825.000n {vdd} 3825.500n 0 9637.500n 0 9638.000n {vdd} 9825.000n {vdd} 9825.500n 0 15337.500n 0 15338.000n {vdd} 15525.000n {vdd} 15525.500n 0)
 xbarmp1 armp1_src 0 0 vdd_drv vdd_drv armp1_drv sky130_fd_sc_hd__buf_2
 varmp0 armp0_src 0 pwl(0 0 6612.500n 0 6613.000n {vdd} 6675.000n {vdd} 6675.500n 0 12612.500n 0 12613.000n {vdd} 12675.000n {vdd} 12675.500n 0 18312.500n 0 18313.000n {vdd} 18375.000n {vdd} 18375.500n 0)
 xbarmp0 armp0_src 0 0 vdd_drv vdd_drv armp0_drv sky130_fd_sc_hd__buf_2
+varmn4 armn4_src 0 pwl(0 0 3512.500n 0 3513.000n {vdd} 3825.000n {vdd} 3825.500n 0 9512.500n 0 9513.000n {vdd} 9825.000n {vdd} 9825.500n 0 15212.500n 0 15213.000n {vdd} 15525.000n {vdd} 15525.500n 0)
+xbarmn4 armn4_src 0 0 vdd_drv vdd_drv armn4_drv sky130_fd_sc_hd__buf_2
 varmn3 armn3_src 0 pwl(0 0 6112.500n 0 6113.000n {vdd} 6675.000n {vdd} 6675.500n 0 12112.500n 0 12113.000n {vdd} 12675.000n {vdd} 12675.500n 0 17812.500n 0 17813.000n {vdd} 18375.000n {vdd} 18375.500n 0)
 xbarmn3 armn3_src 0 0 vdd_drv vdd_drv armn3_drv sky130_fd_sc_hd__buf_2
-varmn2 armn2_src 0 pwl(0 0 3387.500n 0 3388.000n {vdd} 3450.000n {vdd} 3450.500n 0 3512.500n 0 3513.000n {vdd} 3825.000n {vdd} 3825.500n 0 6237.500n 0 6238.000n {vdd} 6300.000n {vdd} 6300.500n 0 9387.500n 0 9388.000n {vdd} 9450.000n {vdd} 9450.500n 0 9512.500n 0 9513.000n {vdd} 9825.000n {vdd} 9825.500n 0 12237.500n 0 12238.000n {vdd} 12300.000n {vdd} 12300.500n 0 15087.500n 0 15088.000n {vdd} 15150.000n {vdd} 15150.500n 0 15212.500n 0 15213.000n {vdd} 15525.000n {vdd} 15525.500n 0 17937.500n 0 17938.000n {vdd} 18000.000n {vdd} 18000.500n 0)
+varmn2 armn2_src 0 pwl(0 0 3387.500n 0 3388.000n {vdd} 3825.000n {vdd} 3825.500n 0 6237.500n 0 6238.000n {vdd} 6675.000n {vdd} 6675.500n 0 9387.500n 0 9388.000n {vdd} 9825.000n {vdd} 9825.500n 0 12237.500n 0 12238.000n {vdd} 12675.000n {vdd} 12675.500n 0 15087.500n 0 15088.000n {vdd} 15525.000n {vdd} 15525.500n 0 17937.500n 0 17938.000n {vdd} 18375.000n {vdd} 18375.500n 0)
 xbarmn2 armn2_src 0 0 vdd_drv vdd_drv armn2_drv sky130_fd_sc_hd__buf_2
 varmn1 armn1_src 0 pwl(0 0 6487.500n 0 6488.000n {vdd} 6675.000n {vdd} 6675.500n 0 12487.500n 0 12488.000n {vdd} 12675.000n {vdd} 12675.500n 0 18187.500n 0 18188.000n {vdd} 18375.000n {vdd} 18375.500n 0)
 xbarmn1 armn1_src 0 0 vdd_drv vdd_drv armn1_drv sky130_fd_sc_hd__buf_2
 varmn0 armn0_src 0 pwl(0 0 3762.500n 0 3763.000n {vdd} 3825.000n {vdd} 3825.500n 0 9762.500n 0 9763.000n {vdd} 9825.000n {vdd} 9825.500n 0 15462.500n 0 15463.000n {vdd} 15525.000n {vdd} 15525.500n 0)
 xbarmn0 armn0_src 0 0 vdd_drv vdd_drv armn0_drv sky130_fd_sc_hd__buf_2
+vselp4 selp4_src 0 pwl(0 0 6362.500n 0 6363.000n {vdd} 6425.000n {vdd} 6425.500n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 12362.500n 0 12363.000n {vdd} 12425.000n {vdd} 12425.500n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 18062.500n 0 18063.000n {vdd} 18125.000n {vdd} 18125.500n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
+xbselp4 selp4_src 0 0 vdd_drv vdd_drv selp4_drv sky130_fd_sc_hd__buf_2
 vselp3 selp3_src 0 pwl(0 0 3262.500n 0 3263.000n {vdd} 3325.000n {vdd} 3325.500n 0 3825.000n 0 3825.500n {vdd} 3887.500n {vdd} 3888.000n 0 9262.500n 0 9263.000n {vdd} 9325.000n {vdd} 9325.500n 0 9825.000n 0 9825.500n {vdd} 9887.500n {vdd} 9888.000n 0 14962.500n 0 14963.000n {vdd} 15025.000n {vdd} 15025.500n 0 15525.000n 0 15525.500n {vdd} 15587.500n {vdd} 15588.000n 0)
 xbselp3 selp3_src 0 0 vdd_drv vdd_drv selp3_drv sky130_fd_sc_hd__buf_2
-vselp2 selp2_src 0 pwl(0 0 6362.500n 0 6363.000n {vdd} 6425.000n {vdd} 6425.500n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 12362.500n 0 12363.000n {vdd} 12425.000n {vdd} 12425.500n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 18062.500n 0 18063.000n {vdd} 18125.000n {vdd} 18125.500n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
+vselp2 selp2_src 0 0
 xbselp2 selp2_src 0 0 vdd_drv vdd_drv selp2_drv sky130_fd_sc_hd__buf_2
 vselp1 selp1_src 0 pwl(0 0 3637.500n 0 3638.000n {vdd} 3700.000n {vdd} 3700.500n 0 3825.000n 0 3825.500n {vdd} 3887.500n {vdd} 3888.000n 0 9637.500n 0 9638.000n {vdd} 9700.000n {vdd} 9700.500n 0 9825.000n 0 9825.500n {vdd} 9887.500n {vdd} 9888.000n 0 15337.500n 0 15338.000n {vdd} 15400.000n {vdd} 15400.500n 0 15525.000n 0 15525.500n {vdd} 15587.500n {vdd} 15588.000n 0)
 xbselp1 selp1_src 0 0 vdd_drv vdd_drv selp1_drv sky130_fd_sc_hd__buf_2
 vselp0 selp0_src 0 pwl(0 0 6612.500n 0 6613.000n {vdd} 6737.500n {vdd} 6738.000n 0 12612.500n 0 12613.000n {vdd} 12737.500n {vdd} 12738.000n 0 18312.500n 0 18313.000n {vdd} 18437.500n {vdd} 18438.000n 0)
 xbselp0 selp0_src 0 0 vdd_drv vdd_drv selp0_drv sky130_fd_sc_hd__buf_2
+vseln4 seln4_src 0 pwl(0 0 3512.500n 0 3513.000n {vdd} 3575.000n {vdd} 3575.500n 0 3825.000n 0 3825.500n {vdd} 3887.500n {vdd} 3888.000n 0 9512.500n 0 9513.000n {vdd} 9575.000n {vdd} 9575.500n 0 9825.000n 0 9825.500n {vdd} 9887.500n {vdd} 9888.000n 0 15212.500n 0 15213.000n {vdd} 15275.000n {vdd} 15275.500n 0 15525.000n 0 15525.500n {vdd} 15587.500n {vdd} 15588.000n 0)
+xbseln4 seln4_src 0 0 vdd_drv vdd_drv seln4_drv sky130_fd_sc_hd__buf_2
 vseln3 seln3_src 0 pwl(0 0 6112.500n 0 6113.000n {vdd} 6175.000n {vdd} 6175.500n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 12112.500n 0 12113.000n {vdd} 12175.000n {vdd} 12175.500n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 17812.500n 0 17813.000n {vdd} 17875.000n {vdd} 17875.500n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
 xbseln3 seln3_src 0 0 vdd_drv vdd_drv seln3_drv sky130_fd_sc_hd__buf_2
-vseln2 seln2_src 0 pwl(0 0 3387.500n 0 3388.000n {vdd} 3575.000n {vdd} 3575.500n 0 3825.000n 0 3825.500n {vdd} 3887.500n {vdd} 3888.000n 0 6237.500n 0 6238.000n {vdd} 6362.500n {vdd} 6363.000n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 9387.500n 0 9388.000n {vdd} 9575.000n {vdd} 9575.500n 0 9825.000n 0 9825.500n {vdd} 9887.500n {vdd} 9888.000n 0 12237.500n 0 12238.000n {vdd} 12362.500n {vdd} 12363.000n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 15087.500n 0 15088.000n {vdd} 15275.000n {vdd} 15275.500n 0 15525.000n 0 15525.500n {vdd} 15587.500n {vdd} 15588.000n 0 17937.500n 0 17938.000n {vdd} 18062.500n {vdd} 18063.000n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
+vseln2 seln2_src 0 pwl(0 0 3387.500n 0 3388.000n {vdd} 3450.000n {vdd} 3450.500n 0 3825.000n 0 3825.500n {vdd} 3887.500n {vdd} 3888.000n 0 6237.500n 0 6238.000n {vdd} 6300.000n {vdd} 6300.500n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 9387.500n 0 9388.000n {vdd} 9450.000n {vdd} 9450.500n 0 9825.000n 0 9825.500n {vdd} 9887.500n {vdd} 9888.000n 0 12237.500n 0 12238.000n {vdd} 12300.000n {vdd} 12300.500n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 15087.500n 0 15088.000n {vdd} 15150.000n {vdd} 15150.500n 0 15525.000n 0 15525.500n {vdd} 15587.500n {vdd} 15588.000n 0 17937.500n 0 17938.000n {vdd} 18000.000n {vdd} 18000.500n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
 xbseln2 seln2_src 0 0 vdd_drv vdd_drv seln2_drv sky130_fd_sc_hd__buf_2
 vseln1 seln1_src 0 pwl(0 0 6487.500n 0 6488.000n {vdd} 6550.000n {vdd} 6550.500n 0 6675.000n 0 6675.500n {vdd} 6737.500n {vdd} 6738.000n 0 12487.500n 0 12488.000n {vdd} 12550.000n {vdd} 12550.500n 0 12675.000n 0 12675.500n {vdd} 12737.500n {vdd} 12738.000n 0 18187.500n 0 18188.000n {vdd} 18250.000n {vdd} 18250.500n 0 18375.000n 0 18375.500n {vdd} 18437.500n {vdd} 18438.000n 0)
 xbseln1 seln1_src 0 0 vdd_drv vdd_drv seln1_drv sky130_fd_sc_hd__buf_2
@@ -76,8 +85,8 @@ xpren pre_node pre_b topn vdd_drv sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29
 xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 
-xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1_drv armn0_drv
-+ selp3_drv selp2_drv selp1_drv selp0_drv seln3_drv seln2_drv seln1_drv seln0_drv
+xdut topp topn armp4_drv armp3_drv armp2_drv armp1_drv armp0_drv armn4_drv armn3_drv armn2_drv armn1_drv armn0_drv
++ selp4_drv selp3_drv selp2_drv selp1_drv selp0_drv seln4_drv seln3_drv seln2_drv seln1_drv seln0_drv
 + fire_drv pgen_drv boost_drv en_drv trim3_drv trim2_drv trim1_drv trim0_drv vref vdd 0 ci_dac
 
 .save v(topp) v(topn) v(xdut.vrst) i(vsup) i(vref_src)
@@ -85,9 +94,7 @@ xdut topp topn armp3_drv armp2_drv armp1_drv armp0_drv armn3_drv armn2_drv armn1
 
 * steps in LSB, each as the differential change from one strobe to the next
 * Every step after the first starts at the previous strobe, because the comparator
-* sees all that moves the plates between strobes. The re-armed weight-4 cell is
-* cleared just after a strobe, and its slices' vy edges pull the plate through M4
-* by up to about 1 mV each way.
+* sees all that moves the plates between strobes.
 .meas tran code0_same_0a find v(topp) at=3260.500n
 .meas tran code0_same_0b find v(topp) at=3323.000n
 .meas tran code0_same_0c find v(topn) at=3260.500n

@@ -30,15 +30,15 @@ xbboost boost_src 0 0 vdd_drv vdd_drv boost sky130_fd_sc_hd__buf_2
 vtop top 0 1.25
 
 * waking DACs at codes 0, 8 and 15
-xw0 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en lo lo lo lo vref vdd 0 ci_dac
-xw8 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en hi lo lo lo vref vdd 0 ci_dac
-xw15 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en hi hi hi hi vref vdd 0 ci_dac
+xw0 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en lo lo lo lo vref vdd 0 ci_dac
+xw8 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en hi lo lo lo vref vdd 0 ci_dac
+xw15 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo boost en hi hi hi hi vref vdd 0 ci_dac
 
 * settled DACs at the same codes
 * Enabled from the operating point on, so their vrst is the settled level.
-xs0 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo vref vdd 0 ci_dac
-xs8 topc top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi lo lo lo vref vdd 0 ci_dac
-xs15 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi vref vdd 0 ci_dac
+xs0 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo vref vdd 0 ci_dac
+xs8 topc top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi lo lo lo vref vdd 0 ci_dac
+xs15 top top lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi vref vdd 0 ci_dac
 
 * idle top-plate capacitance of one DAC
 * A 10 mV step on one settled DAC's topp, read as the charge it draws.

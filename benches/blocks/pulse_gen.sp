@@ -18,15 +18,17 @@ vlo_src lo_src 0 0
 xblo lo_src 0 0 vdd_drv vdd_drv lo sky130_fd_sc_hd__buf_2
 
 * control drivers
-* The five fires of one conversion: p3, n2, n2 again after its re-arm, p1, n0.
+* The five fires of one conversion: p3, n2, n4, p1, n0.
 vfire fire_src 0 pwl(0 0 562.5n 0 563n {vdd} 625n {vdd} 625.5n 0 687.5n 0 688n {vdd} 750n {vdd} 750.5n 0
 + 812.5n 0 813n {vdd} 875n {vdd} 875.5n 0 937.5n 0 938n {vdd} 1000n {vdd} 1000.5n 0
 + 1062.5n 0 1063n {vdd} 1125n {vdd} 1125.5n 0)
 vpgen pgen_src 0 pwl(0 0 375n 0 375.5n {vdd} 1125n {vdd} 1125.5n 0)
 varmp3 armp3_src 0 pwl(0 0 562.5n 0 563n {vdd} 1125n {vdd} 1125.5n 0)
 vselp3 selp3_src 0 pwl(0 0 562.5n 0 563n {vdd} 625n {vdd} 625.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188n 0)
-varmn2 armn2_src 0 pwl(0 0 687.5n 0 688n {vdd} 750n {vdd} 750.5n 0 812.5n 0 813n {vdd} 1125n {vdd} 1125.5n 0)
-vseln2 seln2_src 0 pwl(0 0 687.5n 0 688n {vdd} 875n {vdd} 875.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188n 0)
+varmn2 armn2_src 0 pwl(0 0 687.5n 0 688n {vdd} 1125n {vdd} 1125.5n 0)
+vseln2 seln2_src 0 pwl(0 0 687.5n 0 688n {vdd} 750n {vdd} 750.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188n 0)
+varmn4 armn4_src 0 pwl(0 0 812.5n 0 813n {vdd} 1125n {vdd} 1125.5n 0)
+vseln4 seln4_src 0 pwl(0 0 812.5n 0 813n {vdd} 875n {vdd} 875.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188n 0)
 varmp1 armp1_src 0 pwl(0 0 937.5n 0 938n {vdd} 1125n {vdd} 1125.5n 0)
 vselp1 selp1_src 0 pwl(0 0 937.5n 0 938n {vdd} 1000n {vdd} 1000.5n 0 1125n 0 1125.5n {vdd} 1187.5n {vdd} 1188n 0)
 varmn0 armn0_src 0 pwl(0 0 1062.5n 0 1063n {vdd} 1125n {vdd} 1125.5n 0)
@@ -37,17 +39,19 @@ xbarmp3 armp3_src 0 0 vdd_drv vdd_drv armp3 sky130_fd_sc_hd__buf_2
 xbselp3 selp3_src 0 0 vdd_drv vdd_drv selp3 sky130_fd_sc_hd__buf_2
 xbarmn2 armn2_src 0 0 vdd_drv vdd_drv armn2 sky130_fd_sc_hd__buf_2
 xbseln2 seln2_src 0 0 vdd_drv vdd_drv seln2 sky130_fd_sc_hd__buf_2
+xbarmn4 armn4_src 0 0 vdd_drv vdd_drv armn4 sky130_fd_sc_hd__buf_2
+xbseln4 seln4_src 0 0 vdd_drv vdd_drv seln4 sky130_fd_sc_hd__buf_2
 xbarmp1 armp1_src 0 0 vdd_drv vdd_drv armp1 sky130_fd_sc_hd__buf_2
 xbselp1 selp1_src 0 0 vdd_drv vdd_drv selp1 sky130_fd_sc_hd__buf_2
 xbarmn0 armn0_src 0 0 vdd_drv vdd_drv armn0 sky130_fd_sc_hd__buf_2
 xbseln0 seln0_src 0 0 vdd_drv vdd_drv seln0 sky130_fd_sc_hd__buf_2
 
-xdut top top armp3 lo armp1 lo lo armn2 lo armn0 selp3 lo selp1 lo lo seln2 lo seln0
+xdut top top lo armp3 lo armp1 lo armn4 lo armn2 lo armn0 lo selp3 lo selp1 lo seln4 lo seln2 lo seln0
 + fire pgen lo hi hi lo lo lo vref vdd 0 ci_dac
 
 * Probes sit on the weight-1 slices and on the control lines, because those keep their names in
 * the drawn block's extraction, where the slices of one weight are interchangeable.
-.save v(fire) v(xdut.pulse) v(xdut.rstn0) v(xdut.xsn0_0.gate) v(xdut.rstn2) v(xdut.drvn2) i(vsup) i(vref_src)
+.save v(fire) v(xdut.pulse) v(xdut.rstn0) v(xdut.xsn0_0.gate) v(xdut.rstn4) v(xdut.drvn4) i(vsup) i(vref_src)
 .tran 0.5n 3u 0 2n
 
 * fifth fire, cell n0 from reset
@@ -62,11 +66,11 @@ xdut top top armp3 lo armp1 lo lo armn2 lo armn0 selp3 lo selp1 lo lo seln2 lo s
 .meas tran end_before_strobe_ns param='(1125n-t_fall)*1e9'
 .meas tran gap_reset_ns param='(t_gate-t_release)*1e9'
 
-* third fire, cell n2 straight from clear
+* third fire, the redundant cell n4 from reset
 * Read where the cell's drive line falls, ahead of the slices' own gate drivers, so the gap is
 * short of the one at M4's gate by a driver delay.
-.meas tran t_release_rearm when v(xdut.rstn2)=0.3 fall=last from=812n to=830n
-.meas tran t_gate_rearm when v(xdut.drvn2)='vdd/2' fall=1 from=812n
+.meas tran t_release_rearm when v(xdut.rstn4)=0.3 fall=last from=812n to=830n
+.meas tran t_gate_rearm when v(xdut.drvn4)='vdd/2' fall=1 from=812n
 .meas tran gap_rearm_ns param='(t_gate_rearm-t_release_rearm)*1e9'
 
 * power at 100 kS/s, five pulses a conversion, less the idle current
