@@ -13,17 +13,19 @@ specification's ranges. Budgets are the plan's.
 Charge-injection DAC
 --------------------
 
-A weight-w cell is w identical unit slices behind one control. A slice draws its charge through
-its limiting device M4 (lvt, W 1 um, L 4 um) into its own Cy (2.75 x 2.75 um MIM) until M4 turns
-off, so the charge is Cy (Vstop - vrst), where Vstop is the level at which vy stops. Each slice has
-its own gate driver on vref, so every M4 gate sees the same drive and load whatever the weight.
-The control's reset, clear and pulse steering follow the cell's two inputs:
+Each side has five cells: weights 8, 4, 2 and 1 and a second weight-4 cell that only the redundant
+step fires, so no cell fires twice in a conversion. A weight-w cell is w identical unit slices
+behind one control. A slice draws its charge through its limiting device M4 (lvt, W 1 um, L 4 um)
+into its own Cy (2.75 x 2.75 um MIM) until M4 turns off, so the charge is Cy (Vstop - vrst), where
+Vstop is the level at which vy stops. Each slice has its own gate driver on vref, so every M4 gate
+sees the same drive and load whatever the weight. The control's reset, clear and pulse steering
+follow the cell's two inputs:
 
 ============  =====  ===========================================================
 arm, sel      state  vy and M4's gate
 ============  =====  ===========================================================
 0, 0          reset  vy on vrst, gate on vss (idle and standby)
-0, 1          clear  vy on vss, gate on vss (the re-armed weight-4 cell)
+0, 1          clear  vy on vss, gate on vss (fired cells, at the end of a conversion)
 1, 1          fire   vy on vrst for about 1.5 ns, then released; the pulse reaches the gate
 1, 0          fired  vy released and left alone, gate on vss
 ============  =====  ===========================================================
@@ -34,57 +36,67 @@ vy stops and each tap is a fixed fraction of that level. It has 30 units of res_
 boost divider built of ten parallel copies of every string unit, hung from ten times the replica,
 drives vrst until the logic's ready.
 
+Every cell fires from its settled reset state, and vrst sees no reset load during a conversion. At
+the end of a conversion the fired cells are cleared to vss and, half a clock period later, reset to
+vrst.
+
 ``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
-0, 8 and 15 on both sides, each step from strobe to strobe, gear integration), from the schematic
-with estimated wire loads before the drawing, made by ``signoff sim signoff/bazinj.toml
-ci_sequence --corner CORNER``:
+0, 8 and 15 on both sides, each step from strobe to strobe, gear integration), on the reduced
+extraction of the drawn block, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner
+CORNER``. A run costs about 2 CPU-minutes:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss            ff
 =======================================  ============  ============  ============
-redundant step against the first         1.75          1.22          2.49
+redundant step against the first         0.24          0.32          0.39
 weight-4 step, worst case (%, budget 1)
-each step against its count, worst (%)   1.17          0.82          1.94
-weight 8 against its count (%)           0.66          0.31          0.79
-weight 4 against its count (%)           1.17          0.82          1.94
-weight 2 against its count (%)           0.96          0.45          0.87
-weight 1 against its count (%)           0.55          0.41          0.95
-trim step (% of the mid-range gain,      3.25 to 3.43  3.02 to 3.10  3.48 to 3.87
+each step against its count, worst (%)   0.61          0.46          1.22
+weight 8 against its count (%)           0.30          0.23          0.32
+weight 4, both cells (%)                 0.36          0.30          0.39
+weight 2 against its count (%)           0.28          0.21          0.26
+weight 1 against its count (%)           0.61          0.46          1.22
+trim step (% of the mid-range gain,      3.24 to 3.39  2.92 to 3.00  3.49 to 3.85
 3.0 to 3.67)
-CI logic and pulse_gen from vdd (uW)     0.483         0.373         0.639
-slice gate drivers from vref (uW)        0.085         0.082         0.088
-trim string (uW)                         0.380         0.343         0.434
+CI logic and pulse_gen from vdd (uW)     0.877         0.690         1.119
+slice gate drivers from vref (uW)        0.084         0.079         0.091
+trim string (uW)                         0.423         0.389         0.471
 =======================================  ============  ============  ============
 
-The same bench on the first extraction of the drawn block read a redundant step of 1.51% (tt),
-2.19% (ss) and 3.57% (ff), with the earlier fire-to-strobe window.
+Weight 1 at ff is the one step over its count. Its single slice has the lightest reset line (26 fF
+against 48 to 63 fF for the weight-4 and weight-8 cells), so its reset switch turns off fastest and
+leaves the most channel charge on vy. In a trial run at ff on the reduced extraction with 14 fF
+added to that line, the step came within 0.2% of its count at code 0.
 
-``ci_wake`` (three waking DACs at codes 0, 8 and 15 against three settled ones) reads a vrst error
-over the first conversion after ready of 0.49 mV at ss (budget 1 mV) with the boost ending 3.0 us
-after enable, and 4.2 mV with 2.0 us, from the schematic. The CI DAC's idle load on one top plate
-is 10.3 fF at tt on the schematic with 3 fF of estimated wiring, and the extraction has 3.9 fF of
-wiring on each top plate.
+``ci_cell`` (the p cells fired in turn into top plates held at 0.9, 1.2 and 1.45 V, code 8) reads
+the charge against the top-plate voltage at 0.72% (tt), 0.68% (ss) and 0.84% (ff) for the worst
+cell, budget 1%, on the reduced extraction.
 
-``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire), from the
-reduced extraction after the width stages went from L 2.8 to 2.2 um, made by ``signoff sim
+``ci_wake`` (three waking DACs at codes 0, 8 and 15 against three settled ones), on the reduced
+extraction, reads a vrst error over the first conversion after ready of 0.20 mV at tt and 0.78 mV
+at ss (budget 1 mV), with ready 3.5 us after enable. The CI DAC's idle load on one top plate is
+13.9 fF at tt and 14.3 fF at ss, of which 4.9 fF is wiring.
+
+``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire, and the gap
+of the redundant cell on the third), on the reduced extraction, made by ``signoff sim
 signoff/bazinj.toml pulse_gen --corner CORNER``:
 
 =======================================  ======  ======
 Figure                                   ss      ff
 =======================================  ======  ======
-pulse start after fire (ns)              12.9    5.5
-pulse width (ns, 13 at ff to 35 at ss)   32.5    14.4
+pulse start after fire (ns)              13.0    5.5
+pulse width (ns, 13 at ff to 35 at ss)   32.4    14.4
 pulse end before the next strobe (ns,    16.6    42.2
 budget 15 at ss)
-vy release to pulse at M4's gate (ns)    8.1     3.4
-the same for the re-armed cell, to its   7.7     3.2
+vy release to pulse at M4's gate (ns)    8.2     3.4
+the same for the redundant cell, to its  7.8     3.2
 drive line (ns)
 =======================================  ======  ======
 
-The drawing (``make layout``, ``signoff run signoff/ci_dac.toml``) is 82,835 um2 and passes the
-kit's KLayout rules, Magic's full rules and netgen's match. Its 1001 devices are placed in strips,
-the 30 slices in two rows with a dummy at each end, the P and N slices of each weight mirrored
-about the centre line and spread along the row. ``doc/ci_dac_layout.png`` shows it.
+The drawing (``make layout``, ``signoff run signoff/ci_dac.toml``) is 88,022 um2 and passes the
+kit's KLayout rules, Magic's full rules and netgen's match. Its devices are placed in strips, the
+38 slices in two rows with a dummy at each end, the P and N slices of each cell mirrored about the
+centre line and each cell symmetric about the middle of its side. ``doc/ci_dac_layout.png`` shows
+it.
 
 Sampling switch
 ---------------
@@ -108,23 +120,25 @@ Capacitor DAC
 
 Per side the array is four, two and one 7 x 7 um units and a last capacitor, one unit less the
 fixed capacitance on the top plate (the comparator and held switch, 10.1 fF measured by the
-``plate_load`` bench, 11.0 fF of the CI DAC from its extraction and 4 fF of wiring between the
-blocks, 25.1 fF in all). Each plate is driven by two inverters on vref,
+``plate_load`` bench, 13.9 fF of the CI DAC from its extraction and 4 fF of wiring between the
+blocks, 28.0 fF in all). Each plate is driven by two inverters on vref,
 whose last pfet is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when
 the comparator kicks them. The ``cdac`` bench carries the real comparator, strobed as in a
 conversion, and reads each step 1 ns before its strobe. Figures from the schematic, made by
-``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 11 fF on
-each top plate and the last capacitor at 6.03 x 6.03 um:
+``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.9 fF on
+each top plate and the last capacitor at 5.91 x 5.91 um:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-code error at +-1.08 V (LSB, 0.5)        0.048   0.455   0.453
+code error at +-1.08 V (LSB, 0.5)        0.053   0.507   0.504
 =======================================  ======  ======  ======
 
-The code error at ss and ff comes from the fixed part, which does not move with the MIM corner,
-and each fF on a top plate moves it by about 0.14 LSB. ``cdac_mismatch`` reads the 4C step less
-twice the 2C step, the mid-scale DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
+The code error at ss and ff comes from the fixed part, which does not move with the MIM corner, and
+each fF on a top plate moves it by about 0.14 LSB. The spread between ss and ff grows by about
+0.017 LSB for each fF of fixed part, so since the CI DAC gained its fifth cell a side both corners
+are just over the budget. ``cdac_mismatch`` reads the 4C step less twice the 2C step, the mid-scale
+DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
 
 Comparator
 ----------
@@ -181,7 +195,8 @@ Crossings
 ranges, with the corners of ``benches/crossings.toml``: slow and cold (ss_1v62_0c), fast and hot at
 low supply (ff_1v62_70c), fast and cold at high supply (ff_1v98_0c), and tt transistors with
 resistors and capacitors both high (tt_rc_high) or both low (tt_rc_low). The CI DAC runs on its
-reduced extraction, every other block on its schematic. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
+reduced extraction, every other block on its schematic. The CDAC and CI DAC rows were run
+before the CI DAC gained its redundant cell and have not been run again since. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
 tt_rc_low ran with the boost ending 3.0 us after enable, before ready moved to 3.5 us; the other
 figures are from the netlists as they stand.
 

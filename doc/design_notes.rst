@@ -40,19 +40,37 @@ CI steps measured over the wrong window
    are now read from strobe to strobe, as the comparator sees them. That alone took weights 2 and
    1 at ff from 1.44% and 1.73% to within 1% of their counts.
 
-Redundant step off the first weight-4 step (open)
-   The redundant step reads 1.75% (tt), 1.22% (ss) and 2.49% (ff) off the first weight-4 step,
-   strobe to strobe, against 1%. Two effects cause it. First, the charge that M4 holds at its drain
+Redundant step off the first weight-4 step
+   The redundant step used to re-arm the weight-4 cell that fired after d5. That cell was
+   cleared to vss and reset to vrst on the rising edge before the sixth step, then fired again.
+   On the reduced extraction the step read 1.05% (tt), 0.85% (ss) and 1.85% (ff) off the first
+   weight-4 step, against 1%. Two effects caused it. First, the charge that M4 holds at its drain
    with its gate at 0 V depends on vy: per slice at ff it is -185 aC with vy at 0, -71 aC at
-   0.115 V (code 8) and -2.5 aC where vy stops. So clearing the re-armed cell and resetting it to
-   vrst leaves 4 (Qd(vrst) - Qd(stop)) on its top plate, 0.65 fC at ff and code 15 (about 2% of the
-   step). Second, resetting the four re-armed slices from vss draws vrst down by 2.6 mV at tt and
-   code 0, and the redundant cell then starts from a lower vy (0.7 to 1.5% of the swing). A 12 pF
-   reservoir barely helped (1.72% at tt) and the boost could no longer settle it in time (6.6 mV at
-   ss), and a longer arm delay made it worse (4.43% against 4.10% at ff, before the window change).
-   Removing both effects needs a change of the plan: four more weight-4 slices a side with their
-   own control fire the redundant step, so no slice is cleared and reset between d6 and d7. That
-   change waits for its review.
+   0.115 V (code 8) and -2.5 aC where vy stops. So clearing and resetting the re-armed cell left
+   4 (Qd(vrst) - Qd(stop)) on its top plate, 0.65 fC at ff and code 15. Second, resetting its
+   four slices from vss drew vrst down by 2.6 mV at tt and code 0, so the cell started from a
+   lower vy. A 6 pF and a 12 pF vrst reservoir and a longer arm delay did not bring it within 1%.
+   Each side now has a fifth cell of four slices that only the redundant step fires, so every
+   cell fires at most once a conversion from its settled reset state, and vrst sees no reset
+   until the conversion ends. ``ci_sequence`` on the reduced extraction now reads 0.24% (tt),
+   0.32% (ss) and 0.39% (ff). The extra slices add 2.9 fF to each top plate (13.9 fF at tt,
+   ``ci_wake``), so the last CDAC capacitor went from 6.03 to 5.91 um.
+
+Weight 1 over its count at ff (open)
+   On the reduced extraction the weight-1 step reads 1.22% over its count at ff and code 0
+   (``ci_sequence``), against 1%, and the other weights stay within 0.4%. The reset line of the
+   weight-1 cell carries one switch and 26 fF, against 48 to 63 fF for the weight-4 and weight-8
+   cells, so its reset switch turns off fastest and leaves the most channel charge on vy, which
+   starts the slice lower. With 14 fF added to that line in a trial run, the step came to 0.18%
+   over its count. A reset edge that does not depend on the weight, for example a release buffer
+   in each slice, would remove it.
+
+CDAC code error at ss and ff with the larger CI DAC (open)
+   With the CI DAC's 13.9 fF on each top plate the fixed part is 28.0 fF, and the ``cdac`` bench
+   reads 0.053 (tt), 0.507 (ss) and 0.504 (ff) LSB against 0.5 with the last capacitor
+   resized. The fixed part does not follow the MIM corner, and each fF of it widens the spread
+   between ss and ff by about 0.017 LSB. A narrower met2 top-plate line in the CI DAC took only
+   0.08 fF off, because most of the load is the M4 drains (about 0.47 fF a slice).
 
 Trim steps that do not quite follow the overdrive (open)
    The string hangs from a replica of M4 with its gate on vref, so its taps are fractions of the
