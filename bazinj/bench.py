@@ -20,7 +20,7 @@ WORKERS = 2
 SINE_FREQUENCY = 48.7e3
 SINE_AMPLITUDE = 1.2 * 10 ** (-1 / 20)       # differential peak at -1 dBFS
 SINE_CONVERSIONS = 16
-SINE_PART = 8                                # conversions in each of the two parallel runs
+SINE_PART = 4                                # conversions in each of the four parallel runs
 
 
 class Converter:
@@ -31,6 +31,7 @@ class Converter:
         self.folder = folder
         self.count = 0
         self.log = []
+        self.niceness = 0
 
     def _one(self, job):
         # Each input is the first conversion after ready. The boost has vrst within 1 mV of its
@@ -38,7 +39,7 @@ class Converter:
         # at trim codes 0, 8 and 15, so the first conversion stands for steady state here.
         number, value, trim_code = job
         stimulus = sim.Stimulus(trim=trim_code, starts=[sim.FIRST_START], dc=value)
-        waves = sim.run(self.corner, stimulus, self.folder / f"run{number:03d}")
+        waves = sim.run(self.corner, stimulus, self.folder / f"run{number:03d}", self.niceness)
         _, found = sim.codes(waves, self.corner.vdd)
         if len(found) != 1:
             raise sim.SimulationError(f"run{number:03d}: {len(found)} valid pulses for one conversion")
@@ -120,6 +121,7 @@ def dc(corner, folder):
     converter = Converter(corner, folder)
     result = run_trim(converter, shared=True)
     trim_runs = converter.count
+    converter.niceness = sim.BACKGROUND
     found = converter(list(code_math.DC_INPUTS), result.code)
     errors = code_math.code_errors(found, code_math.DC_INPUTS)
     intervals = [code_math.error_interval(code, value) for code, value in zip(found, code_math.DC_INPUTS)]
@@ -165,7 +167,7 @@ def sine(corner, folder):
     result = run_trim(converter, shared=True)
     before = child_cpu_seconds()
     firsts = range(0, SINE_CONVERSIONS, SINE_PART)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(len(firsts)) as pool:
         parts = list(pool.map(lambda first: sine_part(corner, folder / f"sine{first:02d}", result.code, first),
                               firsts))
     sine_cpu = child_cpu_seconds() - before
@@ -209,7 +211,7 @@ def wake_at_code(corner, folder, trim_code):
     enable_rise = 0.5e-6
     stimulus = sim.Stimulus(trim=trim_code, starts=[0.75e-6, 20.75e-6], dc=WAKE_INPUT,
                             enable=[(0.0, 0), (enable_rise, 1)])
-    waves = sim.run(corner, stimulus, folder / f"wake_code{trim_code}")
+    waves = sim.run(corner, stimulus, folder / f"wake_code{trim_code}", sim.BACKGROUND)
     edges, found = sim.codes(waves, corner.vdd)
     if len(found) != 2:
         raise sim.SimulationError(f"wake at code {trim_code}: {len(found)} valid pulses for two conversions")
@@ -230,7 +232,7 @@ def wake(corner, folder):
     stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=62.0e-6,
                             saves=["v(clk)"])
     with ThreadPoolExecutor(WORKERS) as pool:
-        long_run = pool.submit(sim.run, corner, stimulus, folder / "wake")
+        long_run = pool.submit(sim.run, corner, stimulus, folder / "wake", sim.BACKGROUND)
         ends = [pool.submit(wake_at_code, corner, folder, trim_code) for trim_code in (0, 15)]
         waves = long_run.result()
         end_codes = [job.result() for job in ends]
@@ -279,7 +281,7 @@ def timing(corner, folder):
                         clock_rises=rises, end=sim.STEADY_START + 13 * slow_period)
     results = {}
     for name, stimulus in (("fast", fast), ("slow", slow)):
-        waves = sim.run(corner, stimulus, folder / name)
+        waves = sim.run(corner, stimulus, folder / name, sim.BACKGROUND)
         time = waves["time"]
         strobes = [edge for edge in sim.rising_times(time, waves["v(xadc.xanalog.cmpclk)"], corner.vdd / 2)
                    if edge > sim.STEADY_START]

@@ -172,13 +172,18 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
                    re.IGNORECASE | re.MULTILINE)
 
 
-def run(corner, stimulus, folder):
+# Runs off the path that decides CI's length (the trims, then the sine) yield the cores to it
+BACKGROUND = 10
+
+
+def run(corner, stimulus, folder, niceness=0):
     """Runs one deck in its own folder and returns its waveforms by name."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(corner, stimulus, folder))
     log = folder / "run.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or ERROR.search(text):
         found = ERROR.search(text)

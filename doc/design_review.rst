@@ -180,8 +180,10 @@ read again by a second reader by arithmetic alone. Their cases are R12 to R24.
      - Part was integration error (trapezoidal integration on the fast reset and gate edges) and
        part the bench's window, so the CI benches integrate with gear and read each step from
        strobe to strobe. The rest is M4's drain charge, which depends on vy while the gate is at
-       0 V, and the vrst dip when the re-armed cell is reset. Removing it needs separate slices
-       for the redundant step, a change of the plan that waits for its review (``signoff/pending``).
+       0 V, and the vrst dip when the re-armed cell is reset. The redundant step now has a cell
+       of its own (four slices a side), so no cell is re-armed inside a conversion. ci_sequence
+       reads 0.71% (tt) and 0.62% (ff) on the reduction that keeps vrst's couplings, and 0.32% at
+       ss on the one before it.
      - row ci_redundant_step
    * - R18
      - CI took 22.9 minutes and 123 CPU-minutes on 8 cores, with the sine on the critical path.
@@ -189,8 +191,9 @@ read again by a second reader by arithmetic alone. Their cases are R12 to R24.
      - The second trim code is bisected in a narrow bracket around its prediction (24
        conversions, not 28), the DC runs and the sine take the first conversion after ready, the
        drawn CI DAC is simulated from a reduced extraction (Magic's full one cost about three
-       times the CPU of the schematic), and every ngspice run is one thread. CI still misses its
-       budget (``signoff/pending``).
+       times the CPU of the schematic), and every ngspice run is one thread. The runs now use KLU
+       (half the CPU of Sparse 1.3), dc and sine share the trim at tt, the sine runs as two
+       parallel halves, and runs off the trim-then-sine path are niced.
      - CI time in the README and ``signoff/pending``
    * - R19
      - Fifteen slice drains of W 2 um put about 18 fF on each top plate.
@@ -250,36 +253,40 @@ runs, with no simulation. The cases below are open, and ``signoff/pending`` list
        (before the weight-1 step) at ff, so the later steps are 0.5 to 1.3% larger than the
        benches read.
      - threatens ci_weight_count, ci_redundant_step
-     - Keep vrst's couplings in the reduction, and keep vrst clear of the rst lines in the drawing.
-     - ``ci_sequence`` at ff on a reduction that keeps vrst (open)
+     - The reduction keeps vrst's couplings. On it ci_sequence at ff reads weight 1 2.29% above
+       its count (1.22% with them grounded), so the finding stands. Keeping vrst clear of the rst
+       lines in the drawing is not done yet.
+     - ``ci_sequence`` at ff, rows ci_weight_count and ci_redundant_step (open)
    * - R26
      - The reduction counts the 0.3 to 0.5 fF couplings between successive delay nodes of
        pulse_gen once to ground, where the nodes swing apart. The pulse at ss can grow by 2 to 5%
        and end 15.0 to 15.9 ns before the strobe, against 15.
      - degrades margin on ci_pulse_end
-     - Keep the couplings among pulse_gen's nets.
-     - ``pulse_gen`` at ss on that reduction (open)
+     - The reduction keeps every coupling of pulse_gen's nets. The pulse at ss then ends 15.09 ns
+       before the strobe, against 15, so the row holds with little margin.
+     - ``pulse_gen`` at ss, row ci_pulse_end
    * - R27
      - A start that comes before rstn releases (80 to 137 ns after enable) is cleared with the
        logic's reset, so a system that raises start with enable gets its first code about 11.4 us
        after enable.
      - threatens wake_time for that use
-     - Hold such a start outside the reset, or state a shortest enable-to-start time.
-     - a wake case with start one clock after enable (open)
+     - Stated in the pin table: a start is held if it rises 0.25 us or more after enable.
+     - ``wake`` bench (start 0.25 us after enable)
    * - R28
      - The converter runs decide at the default tolerance, at which the comparator bench saw
        wrong 0.5 LSB decisions. One wrong d8 or d9 in a bisection moves a transition by up to 0.5
        LSB, 2.1% of CI gain, and the narrow bracket would accept it.
      - threatens dc_error after trim
-     - Run the converter decks at reltol 1e-5 or a 20 ps step around each strobe, once CI time
-       allows.
-     - ``trim`` at tt at both tolerances (open)
+     - The trim at tt was run at reltol 1e-5 and at the default: the same code 5, gains 0.9829
+       and 1.1289 against 0.9829 and 1.1313, at 4.5 times the CPU. The default stays. ss and ff
+       were not run (``signoff/pending``).
+     - ``trim`` at tt at both tolerances
    * - R29
      - The wake bench's codes 0 and 15 take their settled code 10 us after the first conversion,
        when the end-of-conversion dip of vrst (10 to 12 mV at code 0) still leaves 0.9 to 1.6 mV.
      - the figure shows less than it claims
-     - Take the settled code 15 us or more later. ``ci_wake`` carries the 1 mV check meanwhile.
-     - ``wake`` (open)
+     - The settled code of codes 0 and 15 is now taken 20 us after the first conversion.
+     - ``wake``, row wake_error
    * - R30
      - Row texts said schematic where the benches simulate the reduced extraction.
      - breaks the rule that each figure says its source

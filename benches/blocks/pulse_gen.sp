@@ -69,9 +69,9 @@ xdut top top lo armp3 lo armp1 lo armn4 lo armn2 lo armn0 lo selp3 lo selp1 lo s
 * third fire, the redundant cell n4 from reset
 * Read where the cell's drive line falls, ahead of the slices' own gate drivers, so the gap is
 * short of the one at M4's gate by a driver delay.
-.meas tran t_release_rearm when v(xdut.rstn4)=0.3 fall=last from=812n to=830n
-.meas tran t_gate_rearm when v(xdut.drvn4)='vdd/2' fall=1 from=812n
-.meas tran gap_rearm_ns param='(t_gate_rearm-t_release_rearm)*1e9'
+.meas tran t_release_redundant when v(xdut.rstn4)=0.3 fall=last from=812n to=830n
+.meas tran t_gate_redundant when v(xdut.drvn4)='vdd/2' fall=1 from=812n
+.meas tran gap_redundant_ns param='(t_gate_redundant-t_release_redundant)*1e9'
 
 * power at 100 kS/s, five pulses a conversion, less the idle current
 .meas tran i_gen avg i(vsup) from=2u to=3u

@@ -2,7 +2,8 @@
 
 bazinj is an 8-bit, 100 kS/s differential SAR ADC hard macro for SKY130. A 4-bit capacitor DAC of
 cap_mim_m3_1 units resolves the MSBs by modified monotonic switching, and a charge-injection DAC of
-eight cells resolves the LSBs in five steps (8, 4, 4, 2, 1 LSB), one of them redundant. Each CI cell
+ten cells resolves the LSBs in five steps (8, 4, 4, 2, 1 LSB), one of them redundant with a cell of
+its own. Each CI cell
 draws a charge set by the overdrive of its limiting transistor, so the LSB DAC needs no unit
 capacitor array and no bridge capacitor. A static 4-bit trim matches the CI gain to the CDAC at
 each corner. The SAR control is SystemVerilog, co-simulated in ngspice through d_cosim and
@@ -15,8 +16,8 @@ Verilator.
  vinn --[             ]--|--+---- topn ----+  |               |
                          |  |              |  |               v
                       [  cdac  ]       [     ci_dac      ]  [sar_ctrl] <-- clk, start
-                      4C 2C 1C last    15 unit slices a     |   |   ^
-                      per side         side, 8 controls,    |   |   |
+                      4C 2C 1C last    19 unit slices a     |   |   ^
+                      per side         side, 10 controls,   |   |   |
                                        pulse_gen, trim      |   |   |
                                        string, vrst boost <-+   |   |
                        ^  ^              ^  ^  controls (kit    |   |
@@ -75,7 +76,7 @@ the sine are most of it. The budget stands open in `signoff/pending`.
 | vinp, vinn | in | 0 to 1.2 V each around 0.6 V, full scale +-1.2 V differential, 1 LSB = 9.375 mV |
 | clk | in | 8 MHz bit clock |
 | start | in | sampled on a rising clk edge, ends tracking and starts a conversion |
-| enable | in | low gates the macro off; a start before the macro is ready (3.5 us after enable) is held |
+| enable | in | low gates the macro off; a start before the macro is ready (3.5 us after enable) is held, if it rises 0.25 us or more after enable (an earlier one falls inside the logic's reset and is lost) |
 | trim[3:0] | in | static CI gain trim, 0.75 to 1.25 of nominal in steps of 1/30, code 8 untrimmed |
 | dout[7:0] | out | offset binary (0 is -FS), updated with valid, held low while enable is low |
 | valid | out | high for one clk period after every conversion, seen by exactly one rising clk edge |
