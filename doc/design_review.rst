@@ -292,3 +292,84 @@ runs, with no simulation. The cases below are open, and ``signoff/pending`` list
      - breaks the rule that each figure says its source
      - Relabelled.
      - ``signoff/bazinj.toml``
+
+Review of the redundant step's own cell
+---------------------------------------
+
+The redundant weight-4 step moved from a re-armed cell to a fifth cell a side of its own (four
+more slices a side, five arm and sel lines a side, no re-arm in the logic). One reader went
+through the change's netlists, logic, drawing, benches and documents, ran an Icarus bench of
+sar_ctrl (1,601 conversions with an ideal comparator, some with a threshold error on the early
+strobes, and a reset in mid-conversion) and ci_sequence at ss. Each cell fired exactly once a
+conversion, the codes and the correction were right, the 32-bit control vector matches the
+wrapper, and vrst now takes one reset of 19 slices after every conversion and none inside one.
+The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - On the reduction that keeps vrst's couplings, weight 1 reads 1.24% (tt) and 2.29% (ff)
+       over its count, at trim code 0 on the side opposite the redundant step; the redundant step
+       reads 0.71%, 0.18% and 0.62% (tt, ss, ff). The rst lines that fall as cells arm pull vrst
+       down (R25), and the weight-1 cell's lightly loaded rst line opens its reset fastest.
+     - breaks a row
+     - Open: keep vrst clear of the rst lines in the drawing, and give every slice a release
+       edge that does not depend on its cell's weight.
+     - ``ci_sequence``, row ci_weight_count (``signoff/pending``)
+   * - R32
+     - The fixed top-plate load is 28.0 fF (CI DAC 13.9 fF), and cdac_gain reads 0.507 LSB at ss
+       and 0.504 at ff. The benches lump 13.9 fF at every corner where ci_wake reads 14.26 fF at
+       ss, about 0.003 LSB on the optimistic side.
+     - breaks a row
+     - Open: less M4 drain on the top plates, or larger CDAC units with Cy scaled alike (about
+       7.3 um units and 2.86 um Cy give about 0.47 LSB by estimate), with the CI DAC load taken
+       per corner.
+     - ``cdac`` at ss and ff, row cdac_gain (``signoff/pending``)
+   * - R33
+     - signoff/pending still held the redundant-step rows, which now pass, and lacked cdac_gain.
+     - breaks CI
+     - Brought up to date.
+     - ``signoff run``
+   * - R34
+     - The pulse at ss ends 15.03 ns before the strobe on the reduction that keeps pulse_gen's
+       couplings, against 15. The longer pulse line of ten columns loads the pulse.
+     - degrades margin
+     - Open: buffer the pulse line on each side rather than shorten the pulse.
+     - ``pulse_gen`` at ss, row ci_pulse_end
+   * - R35
+     - The re-arm gap row measured the redundant cell fired from reset, and the arm delay's
+       comment spoke of a cell fired from clear.
+     - documentation
+     - The row is now ci_pulse_gap_redundant, and the comment gives the delay's present purpose.
+     - ``pulse_gen``
+   * - R36
+     - The README spoke of eight cells, and R17 said that the fix waited for its review. The plan
+       still describes the re-arm, 30 slices and the 25 fF budget.
+     - documentation
+     - README and R17 corrected. The plan's text is not ours to change; this table and
+       doc/blocks.rst describe the design as built.
+     - reading
+   * - R37
+     - ci_sequence never fires cell p2, and the redundant cell always fires after the first
+       weight-4 cell, so order and placement are not told apart.
+     - degrades margin
+     - Open: a sequence that fires p2 first, and one with the two weight-4 cells swapped.
+     - ``ci_sequence`` (``signoff/pending``)
+   * - R38
+     - The crossings were not run again after the change; before it, the redundant step missed at
+       ff_1v62_70c and ff_1v98_0c.
+     - threatens ci_weight_count at the crossings
+     - Open: ``make crossings`` after R31's fix.
+     - crossings (``signoff/pending``)
+   * - R39
+     - The co-simulation control vector now uses all 32 bits that the shim reads.
+     - documentation
+     - Noted in the wrapper.
+     - ``make rtl``

@@ -1,6 +1,7 @@
 // ngspice co-simulation wrapper around sar_ctrl.
 // vlnggen reorders ports and its shim reads at most 32 bits of a vector, so the inputs are one
 // vector and the outputs two, whose order in the generated outputs.h the Makefile checks.
+// control uses all 32 bits, so a further control output needs a third vector.
 
 module sar_cosim (
     input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}

@@ -43,8 +43,8 @@ xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .subckt ci_control arm sel pulse drive rst clr vdd vss
 
 * arm delay
-* Long-channel inverters hold vy on vrst for about 1.5 ns after arm rises, so a
-* cell fired straight from the clear state still starts from vrst.
+* Long-channel inverters hold vy on vrst for about 1.5 ns after arm rises, so the
+* reset has released before the pulse reaches the gate.
 xd1 arm arm_b vdd vss ci_inv l=0.15
 xd2 arm_b d2 vdd vss ci_inv l=1 wp=0.42
 xd3 d2 armd_b vdd vss ci_inv l=1 wp=0.42
