@@ -42,30 +42,33 @@ vrst.
 
 ``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
 0, 8 and 15 on both sides, each step from strobe to strobe, gear integration), on the reduced
-extraction of the drawn block, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner
-CORNER``. A run costs about 2 CPU-minutes:
+extraction of the drawn block that keeps the couplings onto the top plates, vrst and the pulse
+generator's nets, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner CORNER`` on the
+commit that gave the redundant step its own cell. A run costs about 2 CPU-minutes:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss            ff
 =======================================  ============  ============  ============
-redundant step against the first         0.24          0.32          0.39
+redundant step against the first         0.71          0.18          0.62
 weight-4 step, worst case (%, budget 1)
-each step against its count, worst (%)   0.61          0.46          1.22
-weight 8 against its count (%)           0.30          0.23          0.32
-weight 4, both cells (%)                 0.36          0.30          0.39
-weight 2 against its count (%)           0.28          0.21          0.26
-weight 1 against its count (%)           0.61          0.46          1.22
-trim step (% of the mid-range gain,      3.24 to 3.39  2.92 to 3.00  3.49 to 3.85
+each step against its count, worst (%)   1.24          0.77          2.29
+weight 8 against its count (%)           0.71          0.49          1.14
+weight 4 against its count (%)           0.60          0.30          0.65
+weight 2 against its count (%)           0.70          0.56          1.37
+weight 1 against its count (%)           1.24          0.77          2.29
+trim step (% of the mid-range gain,      3.21 to 3.36  2.91 to 2.98  3.47 to 3.78
 3.0 to 3.67)
-CI logic and pulse_gen from vdd (uW)     0.877         0.690         1.119
-slice gate drivers from vref (uW)        0.084         0.079         0.091
-trim string (uW)                         0.423         0.389         0.471
+CI logic and pulse_gen from vdd (uW)     0.888         0.699         1.149
+slice gate drivers from vref (uW)        0.085         0.079         0.091
+trim string (uW)                         0.422         0.389         0.470
 =======================================  ============  ============  ============
 
-Weight 1 at ff is the one step over its count. Its single slice has the lightest reset line (26 fF
-against 48 to 63 fF for the weight-4 and weight-8 cells), so its reset switch turns off fastest and
-leaves the most channel charge on vy. In a trial run at ff on the reduced extraction with 14 fF
-added to that line, the step came within 0.2% of its count at code 0.
+Weight 1 is over its count at tt and ff, worst at trim code 0. Two causes add up. Each rst line
+that falls as its cell arms pulls vrst down through the wiring, so the later steps grow; with those
+couplings grounded in the reduction the same bench read 0.61% (tt) and 1.22% (ff). And the single
+weight-1 slice has the lightest reset line (26 fF against 48 to 63 fF for the weight-4 and weight-8
+cells), so its reset switch turns off fastest and leaves the most channel charge on vy. In a trial
+run at ff with 14 fF added to that line, the step came within 0.2% of its count at code 0.
 
 ``ci_cell`` (the p cells fired in turn into top plates held at 0.9, 1.2 and 1.45 V, code 8) reads
 the charge against the top-plate voltage at 0.72% (tt), 0.68% (ss) and 0.84% (ff) for the worst
@@ -78,17 +81,18 @@ at ss (budget 1 mV), with ready 3.5 us after enable. The CI DAC's idle load on o
 
 ``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire, and the gap
 of the redundant cell on the third), on the reduced extraction, made by ``signoff sim
-signoff/bazinj.toml pulse_gen --corner CORNER``:
+signoff/bazinj.toml pulse_gen --corner CORNER``. The ss column is from the reduction that keeps
+the pulse generator's couplings, the ff column from the one before it:
 
 =======================================  ======  ======
 Figure                                   ss      ff
 =======================================  ======  ======
-pulse start after fire (ns)              13.0    5.5
-pulse width (ns, 13 at ff to 35 at ss)   32.4    14.4
-pulse end before the next strobe (ns,    16.6    42.2
+pulse start after fire (ns)              13.7    5.5
+pulse width (ns, 13 at ff to 35 at ss)   33.3    14.4
+pulse end before the next strobe (ns,    15.0    42.2
 budget 15 at ss)
-vy release to pulse at M4's gate (ns)    8.2     3.4
-the same for the redundant cell, to its  7.8     3.2
+vy release to pulse at M4's gate (ns)    8.9     3.4
+the same for the redundant cell, to its  8.5     3.2
 drive line (ns)
 =======================================  ======  ======
 

@@ -33,39 +33,39 @@ at its level until the macro is ready, so the first conversion after a wake is a
 
 ## Results
 
-Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone on 2026-12-24,
-at the commit before the wake bench's run was lengthened (below). Every block is transistors, the
-logic is co-simulated, and the CI DAC is its drawn layout's extraction, reduced by
-`bazinj/extraction.py`; the other blocks are schematics with estimated wire loads. The verdict is
-not a sign-off: the rows in `signoff/pending` stand open. The block figures are in
-`doc/blocks.rst`.
+Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone of commit
+07b8334 on 2026-12-24. Every block is transistors, the logic is co-simulated, and the CI DAC is its
+drawn layout's extraction, reduced by `bazinj/extraction.py`; the other blocks are schematics with
+estimated wire loads. The verdict is not a sign-off: the rows in `signoff/pending` stand open. The
+block figures are in `doc/blocks.rst`.
 
 | Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Margin | Run |
 |---|---|---|---|---|---|---|
-| DC error after trim (LSB) | 1 | 1 | 1 | 1 | 0 | dc |
-| Analog error the DC codes allow (LSB) | printed | -1.16 to 1.16 | -1.20 to 1.20 | -1.16 to 1.16 | | dc |
+| DC error after trim (LSB) | 1 | 0 | 1 | 1 | 0 | dc |
+| Analog error the DC codes allow (LSB) | printed | -0.96 to 0.96 | -1.20 to 1.20 | -1.16 to 1.16 | | dc |
 | Untrimmed error of the trim's inputs (LSB) | printed | 2 | 3 | 2 | | dc |
-| Trim code chosen (residual gain error) | | 5 (2.00%) | 3 (0.78%) | 6 (1.69%) | | dc |
+| Trim code chosen | | 4 | 3 | 5 | | dc |
 | Short sine, largest code error (LSB) | 1 | 1 | | | 0 | sine |
 | Hold to last decision (ns) | 2000 | | 1188 | | 812 | timing |
 | Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.018 | | 0.232 | timing |
-| Supply plus reference power at 100 kS/s (uW) | 4 | 2.07 | | | 1.93 | power |
-| Standby current (nA) | 50 | | | 3.92 | 46.1 | standby |
-| First code after enable, codes 0, 8 and 15 (LSB) | 1 | | 0 | | 1 | wake |
-| Enable to first valid (ns) | 10000 | | 4814 | | 5186 | wake |
+| Supply plus reference power at 100 kS/s (uW) | 4 | 2.14 | | | 1.86 | power |
+| Standby current (nA) | 50 | | | 4.78 | 45.2 | standby |
+| First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 0 | 0 | 1 | wake |
+| Enable to first valid (ns) | 10000 | 4689 | 4814 | 4688 | 5186 | wake |
 
-The wake bench stopped at 60.5 us in that run, before the last of its three wakes had converted,
-once ready had moved to 3.5 us after enable, so its rows were not measured. The run now ends at
-62 us, and `signoff sim signoff/bazinj.toml wake --corner ss_1v62_0c` at the final commit reads the
-ss column above; tt and ff were not run again. The model rows, model_agreement and the logic rows are not built yet. The CI DAC's rows
-that miss (the redundant step, 1.05% at tt, 0.85% at ss and 1.85% at ff, its steps against their
-counts, and its trim step at ss and ff) and the comparator's offset change at ss stand in
-`signoff/pending` with their cause and the attempts made.
+The model rows, model_agreement and the logic rows are not built yet. The CI DAC's redundant step
+now has a cell of its own and reads 0.71%, 0.18% and 0.62% (budget 1%). Its weight 1 against its
+count (1.24% at tt, 2.29% at ff), its trim step at ss and ff, the CDAC's gain at ss and ff (0.507
+and 0.504 LSB against 0.5, with the CI DAC's larger load) and the comparator's offset change at ss
+stand in `signoff/pending` with their cause and the attempts made. `signoff run
+signoff/ci_dac.toml` passes (DRC, LVS, extraction, the redundant step and its planted fault); the
+CI DAC covers 88,022 um2 and puts 13.9 fF on each top plate.
 
-CI took 59 minutes of wall time on 8 cores and 352 CPU-minutes (user and system time of the whole
-`.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. One conversion run costs 88 to 94
-s of CPU with every core busy, and the 160 us sine record 1,551 s, so dc at the three corners and
-the sine are most of it. The budget stands open in `signoff/pending`.
+CI took 48.5 minutes of wall time on 8 cores and 370 CPU-minutes (user and system time of the
+whole `.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. A conversion run costs 37 s
+of CPU alone on the machine but 97 to 105 s with every core busy, because the runs then contend for
+memory, so dc at the three corners (120 runs) and the sine (1,849 s in four parallel runs) are most
+of it. The budget stands open in `signoff/pending`.
 
 ## Pins
 
@@ -94,7 +94,9 @@ co-simulated logic, the CI DAC's layout (`make layout`, into `build/layout/ci_da
 reduced extraction (`make extract`). `make corners` runs dc at every corner, `make wake` the wake
 bench at every corner, `make trim CORNER=ss_1v62_0c` the production trim at one corner, `make
 blocks` every block bench at the corners its rows name, and `make crossings` each block's shortest
-bench at the crossings of the specification's ranges. `signoff sim` exits non-zero while a row of
+bench at the crossings of the specification's ranges. dc and sine at one corner share one run of
+the trim (kept in `build/trim/` with a digest of the netlists, so any change to them starts a new
+one), and the sine takes its sixteen conversions as four parallel runs of four. `signoff sim` exits non-zero while a row of
 its bench is open (model_agreement, until the model is built), so these targets print every code
 and fail only where a bench printed none. `.ci/run` installs what the project uses, builds from
 source, runs `make test` and prints `signoff/pending`.
