@@ -224,7 +224,8 @@ Conversion runs on the sparse solver
    s of it loading the matrix. ngspice 45 here starts with Sparse 1.3, not KLU. With ``klu`` in
    the options a run takes 37 s and gives the same codes, and a ci_sequence run gives the same
    redundant step to the fifth digit. The comparator noise deck keeps Sparse, because KLU breaks
-   ``.noise``.
+   ``.noise``. With every core busy, as in CI, a run still costs 97 to 105 s of CPU, because the
+   runs then contend for memory, so CI's CPU did not fall (370 CPU-minutes against 339).
 
 CI DAC drawn differently on each build
    Two builds of the same commit gave redundant steps of 1.02% and 1.18% at tt, because the
