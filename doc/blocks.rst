@@ -71,13 +71,14 @@ cells), so its reset switch turns off fastest and leaves the most channel charge
 run at ff with 14 fF added to that line, the step came within 0.2% of its count at code 0.
 
 ``ci_cell`` (the p cells fired in turn into top plates held at 0.9, 1.2 and 1.45 V, code 8) reads
-the charge against the top-plate voltage at 0.72% (tt), 0.68% (ss) and 0.84% (ff) for the worst
-cell, budget 1%, on the reduced extraction.
+the charge against the top-plate voltage at 0.74% (tt), 0.67% (ss) and 0.84% (ff) for the worst
+cell, budget 1%, on the reduced extraction, in the CI run of commit 07b8334.
 
 ``ci_wake`` (three waking DACs at codes 0, 8 and 15 against three settled ones), on the reduced
-extraction, reads a vrst error over the first conversion after ready of 0.20 mV at tt and 0.78 mV
-at ss (budget 1 mV), with ready 3.5 us after enable. The CI DAC's idle load on one top plate is
-13.9 fF at tt and 14.3 fF at ss, of which 4.9 fF is wiring.
+extraction in the same CI run, reads a vrst error over the first conversion after ready of 0.34
+mV (tt), 0.89 mV (ss) and 0.28 mV (ff), budget 1 mV, with ready 3.5 us after enable. The CI DAC's
+idle load on one top plate is 13.9 fF (tt), 14.3 fF (ss) and 13.4 fF (ff), of which about 4.9 fF
+is wiring.
 
 ``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire, and the gap
 of the redundant cell on the third), on the reduced extraction, made by ``signoff sim

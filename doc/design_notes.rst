@@ -52,13 +52,17 @@ Redundant step off the first weight-4 step
    lower vy. A 6 pF and a 12 pF vrst reservoir and a longer arm delay did not bring it within 1%.
    Each side now has a fifth cell of four slices that only the redundant step fires, so every
    cell fires at most once a conversion from its settled reset state, and vrst sees no reset
-   until the conversion ends. ``ci_sequence`` on the reduced extraction now reads 0.24% (tt),
-   0.32% (ss) and 0.39% (ff). The extra slices add 2.9 fF to each top plate (13.9 fF at tt,
+   until the conversion ends. ``ci_sequence`` read 0.24% (tt), 0.32% (ss) and 0.39% (ff) on the
+   reduction that grounded vrst's couplings, and 0.71%, 0.18% and 0.62% in the CI run of commit
+   07b8334 on the reduction that keeps them. The extra slices add 2.9 fF to each top plate (13.9 fF at tt,
    ``ci_wake``), so the last CDAC capacitor went from 6.03 to 5.91 um.
 
-Weight 1 over its count at ff (open)
-   On the reduced extraction the weight-1 step reads 1.22% over its count at ff and code 0
-   (``ci_sequence``), against 1%, and the other weights stay within 0.4%. The reset line of the
+Weight 1 over its count at tt and ff (open)
+   On the reduction that grounded vrst's couplings the weight-1 step read 1.22% over its count at
+   ff and code 0 (``ci_sequence``), against 1%, and the other weights stayed within 0.4%. In the CI
+   run of commit 07b8334, on the reduction that keeps those couplings, it reads 1.24% (tt) and
+   2.29% (ff), because each rst line that falls as its cell arms also pulls vrst down, so the later
+   steps grow. The reset line of the
    weight-1 cell carries one switch and 26 fF, against 48 to 63 fF for the weight-4 and weight-8
    cells, so its reset switch turns off fastest and leaves the most channel charge on vy, which
    starts the slice lower. With 14 fF added to that line in a trial run, the step came to 0.18%
