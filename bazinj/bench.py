@@ -7,8 +7,10 @@ import fcntl
 import hashlib
 import json
 import os
+import queue
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +19,7 @@ from bazinj import sim
 from bazinj.trim import TrimResult, trim
 
 WORKERS = 2
+DC_WORKERS = 4                               # the sixteen inputs, once the trim is known
 SINE_FREQUENCY = 48.7e3
 SINE_AMPLITUDE = 1.2 * 10 ** (-1 / 20)       # differential peak at -1 dBFS
 SINE_CONVERSIONS = 16
@@ -24,14 +27,34 @@ SINE_PART = 4                                # conversions in each of the four p
 
 
 class Converter:
-    """The transistor converter at one corner; every conversion is its own short run."""
+    """The transistor converter at one corner. Each conversion is the first after enable, run in one
+    of a few ngspice sessions that keep the circuit loaded."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, workers=WORKERS):
         self.corner = corner
         self.folder = folder
+        self.workers = workers
         self.count = 0
         self.log = []
         self.niceness = 0
+        self.template = sim.Stimulus(trim=8, starts=[sim.FIRST_START])
+        self.sessions = []
+        self.idle = queue.SimpleQueue()
+        self.lock = threading.Lock()
+        self.opened = 0
+
+    def _session(self):
+        try:
+            return self.idle.get_nowait()
+        except queue.Empty:
+            pass
+        with self.lock:
+            folder = self.folder / f"session{self.opened}"
+            self.opened += 1
+        session = sim.Session(self.corner, folder, self.template, self.niceness)
+        with self.lock:
+            self.sessions.append(session)
+        return session
 
     def _one(self, job):
         # Each input is the first conversion after ready. The boost has vrst within 1 mV of its
@@ -39,7 +62,11 @@ class Converter:
         # at trim codes 0, 8 and 15, so the first conversion stands for steady state here.
         number, value, trim_code = job
         stimulus = sim.Stimulus(trim=trim_code, starts=[sim.FIRST_START], dc=value)
-        waves = sim.run(self.corner, stimulus, self.folder / f"run{number:03d}", self.niceness)
+        session = self._session()
+        try:
+            waves = session.run(stimulus, self.folder / f"run{number:03d}")
+        finally:
+            self.idle.put(session)
         _, found = sim.codes(waves, self.corner.vdd)
         if len(found) != 1:
             raise sim.SimulationError(f"run{number:03d}: {len(found)} valid pulses for one conversion")
@@ -50,10 +77,20 @@ class Converter:
         for value in inputs:
             jobs.append((self.count, value, trim_code))
             self.count += 1
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(self.workers) as pool:
             results = list(pool.map(self._one, jobs))
         self.log += [(trim_code, value, result) for value, result in zip(inputs, results)]
         return results
+
+    def renice(self, niceness):
+        """Later sessions, and those open now, run at this niceness."""
+        self.niceness = niceness
+        for session in self.sessions:
+            os.setpriority(os.PRIO_PROCESS, session.process.pid, niceness)
+
+    def close(self):
+        for session in self.sessions:
+            session.close()
 
 
 def child_cpu_seconds():
@@ -119,10 +156,14 @@ def run_trim(converter, shared=False):
 
 def dc(corner, folder):
     converter = Converter(corner, folder)
-    result = run_trim(converter, shared=True)
-    trim_runs = converter.count
-    converter.niceness = sim.BACKGROUND
-    found = converter(list(code_math.DC_INPUTS), result.code)
+    try:
+        result = run_trim(converter, shared=True)
+        trim_runs = converter.count
+        converter.renice(sim.BACKGROUND)
+        converter.workers = DC_WORKERS
+        found = converter(list(code_math.DC_INPUTS), result.code)
+    finally:
+        converter.close()
     errors = code_math.code_errors(found, code_math.DC_INPUTS)
     intervals = [code_math.error_interval(code, value) for code, value in zip(found, code_math.DC_INPUTS)]
     for index, (value, code, error, (low, high)) in enumerate(zip(code_math.DC_INPUTS, found, errors, intervals)):
@@ -164,7 +205,10 @@ def sine_part(corner, folder, trim_code, first):
 
 def sine(corner, folder):
     converter = Converter(corner, folder)
-    result = run_trim(converter, shared=True)
+    try:
+        result = run_trim(converter, shared=True)
+    finally:
+        converter.close()
     before = child_cpu_seconds()
     firsts = range(0, SINE_CONVERSIONS, SINE_PART)
     with ThreadPoolExecutor(len(firsts)) as pool:
@@ -185,6 +229,7 @@ def sine(corner, folder):
 
 
 WAKE_INPUT = 25.3 * code_math.LSB     # 9.3 LSB of residue for the CI DAC after the CDAC steps
+WAKE_TAIL = 12 * sim.PERIOD             # past the fall of the last valid
 
 
 def valid_clock_edges(waves, vdd):
@@ -222,30 +267,44 @@ def wake(corner, folder):
     """Wakes from gated off three times at trim code 8: from the first power-up, after 20 us off
     while idle, and after 1 us off cut into a conversion. Each start comes 0.25 us after enable and
     is held until the macro is ready. Each first code is held against the settled code of the same
-    input. The first code after a power-up is also taken at trim codes 0 and 15, where vrst has the
-    furthest to go."""
-    enable_rises = [0.5e-6, 44e-6, 55.875e-6]
-    enable = [(0.0, 0), (enable_rises[0], 1), (24e-6, 0), (enable_rises[1], 1), (54.875e-6, 0),
-              (enable_rises[2], 1)]
-    starts = [0.75e-6, 10.75e-6, 20.75e-6, 44.25e-6, 54.25e-6, 56.125e-6]
-    # the last wake is ready 3.5 us after 55.875 us and converts for 1.3 us more
-    stimulus = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=62.0e-6,
-                            saves=["v(clk)"])
-    with ThreadPoolExecutor(WORKERS) as pool:
-        long_run = pool.submit(sim.run, corner, stimulus, folder / "wake", sim.BACKGROUND)
-        ends = [pool.submit(wake_at_code, corner, folder, trim_code) for trim_code in (0, 15)]
-        waves = long_run.result()
-        end_codes = [job.result() for job in ends]
-    edges, found = sim.codes(waves, corner.vdd)
-    clock_edges = valid_clock_edges(waves, corner.vdd)
-    for edge, code in zip(edges, found):
-        print(f"# valid at {edge * 1e6:7.3f} us  code {code:3d}")
+    input, the third conversion after power-up. The two wakes after an off time run beside the
+    power-up, from a power-up of their own. The first code after a power-up is also taken at trim
+    codes 0 and 15, where vrst has the furthest to go."""
+    power_up = sim.Stimulus(trim=8, starts=[0.75e-6, 10.75e-6, 20.75e-6], dc=WAKE_INPUT,
+                            enable=[(0.0, 0), (0.5e-6, 1)], end=20.75e-6 + WAKE_TAIL, saves=["v(clk)"])
 
-    # five conversions finish: the one at 54.25 us is cut by enable
-    if len(found) != 5:
-        raise sim.SimulationError(f"{len(found)} valid pulses where five conversions should finish")
+    # one conversion, 20 us off, a held start, then a conversion cut by 1 us off and a held start
+    enable_rises = [27e-6, 38.875e-6]
+    enable = [(0.0, 0), (0.5e-6, 1), (7e-6, 0), (enable_rises[0], 1), (37.875e-6, 0), (enable_rises[1], 1)]
+    starts = [0.75e-6, 27.25e-6, 37.25e-6, 39.125e-6]
+    # the last wake is ready 3.5 us after 38.875 us and converts for 1.3 us more
+    off_and_on = sim.Stimulus(trim=8, starts=starts, dc=WAKE_INPUT, enable=enable, end=45.0e-6,
+                              saves=["v(clk)"])
+    with ThreadPoolExecutor(4) as pool:
+        first = pool.submit(sim.run, corner, power_up, folder / "wake", sim.BACKGROUND)
+        second = pool.submit(sim.run, corner, off_and_on, folder / "wake_off", sim.BACKGROUND)
+        ends = [pool.submit(wake_at_code, corner, folder, trim_code) for trim_code in (0, 15)]
+        runs = [first.result(), second.result()]
+        end_codes = [job.result() for job in ends]
+
+    clock_edges = []
+    for waves in runs:
+        clock_edges += valid_clock_edges(waves, corner.vdd)
+    edges, found = sim.codes(runs[0], corner.vdd)
+    for edge, code in zip(edges, found):
+        print(f"# power-up run: valid at {edge * 1e6:7.3f} us  code {code:3d}")
+    if len(found) != 3:
+        raise sim.SimulationError(f"{len(found)} valid pulses where the power-up run should finish three")
     settled = found[2]
-    errors, ready = [], []
+    errors = [abs(found[0] - settled)]
+    ready = [(edges[0] - 0.5e-6) * 1e9]
+
+    # the conversion cut by enable gives no code, so three finish
+    edges, found = sim.codes(runs[1], corner.vdd)
+    for edge, code in zip(edges, found):
+        print(f"# off-and-on run: valid at {edge * 1e6:7.3f} us  code {code:3d}")
+    if len(found) != 3:
+        raise sim.SimulationError(f"{len(found)} valid pulses where the off-and-on run should finish three")
     for rise in enable_rises:
         edge, code = next((edge, code) for edge, code in zip(edges, found) if edge > rise)
         errors.append(abs(code - settled))
@@ -254,11 +313,11 @@ def wake(corner, folder):
         emit(f"error_{label}_lsb", error)
         emit(f"ready_{label}_ns", f"{time:.0f}")
     emit("settled_code", settled)
-    for trim_code, (first, steady, time) in zip((0, 15), end_codes):
-        print(f"# trim code {trim_code}: first code {first}, settled code {steady}")
-        errors.append(abs(first - steady))
+    for trim_code, (first_code, steady, time) in zip((0, 15), end_codes):
+        print(f"# trim code {trim_code}: first code {first_code}, settled code {steady}")
+        errors.append(abs(first_code - steady))
         ready.append(time * 1e9)
-        emit(f"error_code{trim_code}_lsb", abs(first - steady))
+        emit(f"error_code{trim_code}_lsb", abs(first_code - steady))
         emit(f"ready_code{trim_code}_ns", f"{time * 1e9:.0f}")
     emit("valid_edges_min", min(clock_edges))
     emit("valid_edges_max", max(clock_edges))
@@ -280,8 +339,11 @@ def timing(corner, folder):
     slow = sim.Stimulus(trim=8, starts=starts, dc=input_lsb * code_math.LSB, saves=saves,
                         clock_rises=rises, end=sim.STEADY_START + 13 * slow_period)
     results = {}
-    for name, stimulus in (("fast", fast), ("slow", slow)):
-        waves = sim.run(corner, stimulus, folder / name, sim.BACKGROUND)
+    with ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(sim.run, corner, stimulus, folder / name, sim.BACKGROUND)
+                for name, stimulus in (("fast", fast), ("slow", slow))}
+    for name, job in runs.items():
+        waves = job.result()
         time = waves["time"]
         strobes = [edge for edge in sim.rising_times(time, waves["v(xadc.xanalog.cmpclk)"], corner.vdd / 2)
                    if edge > sim.STEADY_START]
@@ -306,7 +368,11 @@ def timing(corner, folder):
 
 
 def trim_only(corner, folder):
-    run_trim(Converter(corner, folder))
+    converter = Converter(corner, folder)
+    try:
+        run_trim(converter)
+    finally:
+        converter.close()
 
 
 def main(argv):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +16,10 @@ ENABLE_AT = 50e-9
 FIRST_START = 3.75e-6              # first rising edge after the macro is ready
 STEADY_START = FIRST_START + SAMPLE_PERIOD
 CONVERSION_SPAN = 12 * PERIOD
+
+# valid rises half a period after the ninth clock edge of a conversion, and dout is read 30 ns
+# later, so a run may end 10.5 periods after its last start
+VALID_TAIL = 10.5 * PERIOD
 
 
 class SimulationError(RuntimeError):
@@ -56,7 +61,7 @@ class Stimulus:
 
     @property
     def stop(self):
-        return max(self.end, self.starts[-1] + CONVERSION_SPAN + 2 * PERIOD)
+        return max(self.end, self.starts[-1] + VALID_TAIL)
 
 
 def macro_text():
@@ -97,7 +102,7 @@ def clock_source(stimulus, vdd):
     return f"pwl({' '.join(points)})"
 
 
-def deck(corner, stimulus, folder):
+def deck(corner, stimulus, folder, session=False):
     if not 0 <= stimulus.trim <= 15:
         raise ValueError(f"trim code {stimulus.trim} outside 0..15")
     vdd, vref = corner.vdd, corner.vref
@@ -161,11 +166,17 @@ Cdout0 dout0 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
-wrdata {folder / 'waves.txt'} {' '.join(saves)}
+{SESSION_CONTROL if session else run_control(folder, saves)}
 .endc
 .end
 """
+
+
+SESSION_CONTROL = "set noaskquit"
+
+
+def run_control(folder, saves):
+    return f"run\nwrdata {folder / 'waves.txt'} {' '.join(saves)}"
 
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix",
@@ -189,6 +200,86 @@ def run(corner, stimulus, folder, niceness=0):
         found = ERROR.search(text)
         raise SimulationError(f"{folder}: ngspice failed ({found.group(0) if found else result.returncode})")
     return read_waves(folder / "waves.txt")
+
+
+class Session:
+    """One ngspice process that holds the converter at a corner and converts again and again.
+
+    Each conversion alters the DC input and the trim sources and runs the transient from time 0,
+    as a fresh run would, so the kit's models are read and expanded once (about 17 s of CPU a
+    run). The co-simulated logic is reset by enable at the start of every transient, and each run
+    gives the codes and edge times of a run of its own."""
+
+    def __init__(self, corner, folder, template, niceness=0):
+        if template.sine_amplitude:
+            raise ValueError("a session converts DC inputs only")
+        self.corner = corner
+        self.folder = folder
+        self.template = template
+        self.saves = ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + template.saves
+        self.commands = 0
+        self.lock = threading.Lock()
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "session.sp").write_text(deck(corner, template, folder, session=True))
+        self.log = open(folder / "session.log", "w")
+        self.process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-i", "session.sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        loaded = self._command([])
+        if ERROR.search(loaded):
+            self.close()
+            raise SimulationError(f"{folder}: ngspice failed to load ({ERROR.search(loaded).group(0)})")
+
+    def _command(self, lines):
+        self.commands += 1
+        tag = f"@@session-{self.commands}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {tag}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.folder}: ngspice has ended ({self.process.wait()})") from None
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.rstrip().endswith(tag) and "echo" not in line:
+                self.log.flush()
+                return "".join(text)
+            text.append(line)
+        raise SimulationError(f"{self.folder}: ngspice ended ({self.process.wait()}) during a run")
+
+    def run(self, stimulus, folder):
+        """Converts one stimulus that differs from the template only in its DC input and trim code."""
+        if not 0 <= stimulus.trim <= 15:
+            raise ValueError(f"trim code {stimulus.trim} outside 0..15")
+        same = {name: value for name, value in vars(stimulus).items() if name not in ("dc", "trim")}
+        if same != {name: value for name, value in vars(self.template).items() if name not in ("dc", "trim")}:
+            raise ValueError("a session changes only the DC input and the trim code")
+        folder.mkdir(parents=True, exist_ok=True)
+        waves = folder / "waves.txt"
+        waves.unlink(missing_ok=True)
+        vdd = self.corner.vdd
+        lines = [f"alter vinp = {0.6 + stimulus.dc / 2:.6f}", f"alter vinn = {0.6 - stimulus.dc / 2:.6f}"]
+        lines += [f"alter vtrim{bit} = {((stimulus.trim >> bit) & 1) * vdd}" for bit in (3, 2, 1, 0)]
+        # destroy would free the event-driven nodes, after which the co-simulated logic stays still
+        lines += [f"tran 20n {stimulus.stop:.4e}", f"wrdata {waves} {' '.join(self.saves)}"]
+        with self.lock:
+            text = self._command(lines)
+        (folder / "run.log").write_text(text)
+        found = ERROR.search(text)
+        if found:
+            raise SimulationError(f"{folder}: ngspice failed ({found.group(0)})")
+        return read_waves(waves)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
 
 
 def read_waves(path):

@@ -231,6 +231,26 @@ Conversion runs on the sparse solver
    ``.noise``. With every core busy, as in CI, a run still costs 97 to 105 s of CPU, because the
    runs then contend for memory, so CI's CPU did not fall (370 CPU-minutes against 339).
 
+Converter runs at XSPICE's time-step tolerance
+   A converter run spends most of its CPU on small steps. With any XSPICE device in the circuit,
+   ngspice lowers trtol from 7 to 1 for the whole run, so it takes about 4,700 time points for one
+   conversion, 42 to every idle clock period. ``set xtrtol=7`` halves the points and the CPU (47 s
+   against 96 s a conversion with the machine loaded), but it moves the CI steps. On one
+   conversion at tt the weight-8 step read 0.10 LSB (1.1%) smaller than with reltol 1e-4, where
+   trtol 1 at the default reltol agreed to 0.007 LSB on every step. The dc bench at tt then gave
+   gains of 1.1313 and 0.9933 at codes 8 and 4 against 1.1430 and 0.9952, and two codes moved by
+   one. The runs keep trtol 1. ``xtrtol`` takes only whole numbers, so 0.25 became 0 and the run
+   stopped at its first step.
+
+Conversion runs sharing one ngspice
+   Each conversion run read and expanded the kit's models again, which costs about 17 s of CPU
+   before the first time point. The dc and trim runs now keep one ngspice process per worker and
+   change only the input and trim sources between runs (``alter``, then ``tran`` from time 0).
+   The codes, the trim's gains and the edge times are the same as those of separate runs. Clearing
+   the old results with ``destroy all`` between runs also cleared the event-driven nodes, so the
+   logic never started again and every later run gave no valid pulse. The results are now left in
+   memory, which costs a few kilobytes a run.
+
 CI DAC drawn differently on each build
    Two builds of the same commit gave redundant steps of 1.02% and 1.18% at tt, because the
    drawing script placed the vertical spines of nets with equal use in the order of a Python set

@@ -3,6 +3,7 @@ import json
 import pytest
 
 from bazinj import bench, sim
+from tests.test_sim import fake_ngspice  # noqa: F401
 from tests.test_trim import synthetic
 
 
@@ -61,3 +62,18 @@ def test_second_sine_run_starts_at_sample_eight(tmp_path):
                                          sine_frequency=48.7e3, sine_phase=phase), tmp_path)
     assert "sin(0.6 0.5 48700.0 0 0 322.560000)" in text
     assert "sin(0.6 -0.5 48700.0 0 0 322.560000)" in text
+
+
+def test_converter_shares_its_sessions(tmp_path, fake_ngspice):
+    inputs = [0.1, -0.1, 0.3, -0.3, 0.0, 1.0]
+    converter = bench.Converter(fake_ngspice, tmp_path / "dc", workers=2)
+    try:
+        found = converter(inputs, 8)
+        found += converter(inputs[::-1], 3)
+    finally:
+        converter.close()
+    assert found == [138, 117, 160, 96, 128, 234, 234, 128, 96, 160, 117, 138]
+    assert len(converter.sessions) == 2
+    assert converter.count == 12
+    assert [entry[0] for entry in converter.log] == [8] * 6 + [3] * 6
+    assert all(session.process.poll() is not None for session in converter.sessions)

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -92,3 +95,72 @@ def test_sine_is_minus_one_dbfs_differential(tmp_path):
                                          sine_frequency=48.7e3), tmp_path)
     assert "Vinp vinp_src 0 sin(0.6 0.5347" in text
     assert "Vinn vinn_src 0 sin(0.6 -0.5347" in text
+
+
+def test_run_ends_after_valid():
+    stimulus = sim.Stimulus(trim=8, starts=[3.75e-6])
+    assert stimulus.stop == pytest.approx(3.75e-6 + 10.5 * 125e-9)
+    assert sim.Stimulus(trim=8, starts=[3.75e-6], end=20e-6).stop == 20e-6
+
+
+def test_session_deck_waits_for_commands(tmp_path):
+    corner = sim.Corner("tt", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+    text = sim.deck(corner, sim.Stimulus(trim=8, starts=[3.75e-6]), tmp_path, session=True)
+    control = text[text.index(".control"):]
+    assert "noaskquit" in control
+    assert "\nrun\n" not in control and "wrdata" not in control
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(Path(__file__).parent / "cases" / "fake_ngspice.py")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+    return sim.Corner("tt", 1.8, 1.2, tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+@pytest.mark.parametrize("volts, code, mirrored", [(0.1, 138, 117), (-0.1, 117, 138), (0.0, 128, 128)])
+def test_session_converts_what_it_is_given(tmp_path, fake_ngspice, volts, code, mirrored):
+    template = sim.Stimulus(trim=8, starts=[3.75e-6])
+    session = sim.Session(fake_ngspice, tmp_path / "session", template)
+    try:
+        first = session.run(sim.Stimulus(trim=3, starts=[3.75e-6], dc=volts), tmp_path / "run000")
+        second = session.run(sim.Stimulus(trim=3, starts=[3.75e-6], dc=-volts), tmp_path / "run001")
+    finally:
+        session.close()
+    assert sim.codes(first, 1.8)[1] == [code]
+    assert sim.codes(second, 1.8)[1] == [mirrored]
+
+
+def test_session_rejects_other_stimuli(tmp_path, fake_ngspice):
+    session = sim.Session(fake_ngspice, tmp_path / "session", sim.Stimulus(trim=8, starts=[3.75e-6]))
+    try:
+        with pytest.raises(ValueError):
+            session.run(sim.Stimulus(trim=8, starts=[4.0e-6]), tmp_path / "run000")
+        with pytest.raises(ValueError):
+            session.run(sim.Stimulus(trim=16, starts=[3.75e-6]), tmp_path / "run001")
+    finally:
+        session.close()
+
+
+def test_session_failure_is_an_error(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_FAIL", "1")
+    session = sim.Session(fake_ngspice, tmp_path / "session", sim.Stimulus(trim=8, starts=[3.75e-6]))
+    try:
+        with pytest.raises(sim.SimulationError):
+            session.run(sim.Stimulus(trim=8, starts=[3.75e-6], dc=0.1), tmp_path / "run000")
+    finally:
+        session.close()
+
+
+def test_ended_session_is_an_error(tmp_path, fake_ngspice):
+    session = sim.Session(fake_ngspice, tmp_path / "session", sim.Stimulus(trim=8, starts=[3.75e-6]))
+    session.process.stdin.write("quit\n")
+    session.process.stdin.flush()
+    session.process.wait()
+    with pytest.raises(sim.SimulationError):
+        session.run(sim.Stimulus(trim=8, starts=[3.75e-6], dc=0.1), tmp_path / "run000")
+    session.close()

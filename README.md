@@ -96,7 +96,9 @@ bench at every corner, `make trim CORNER=ss_1v62_0c` the production trim at one 
 blocks` every block bench at the corners its rows name, and `make crossings` each block's shortest
 bench at the crossings of the specification's ranges. dc and sine at one corner share one run of
 the trim (kept in `build/trim/` with a digest of the netlists, so any change to them starts a new
-one), and the sine takes its sixteen conversions as four parallel runs of four. `signoff sim` exits non-zero while a row of
+one). Each DC input and each step of the trim is its own transient from time 0, and a few ngspice
+processes at a corner keep the circuit loaded and run one after another, so the kit's models are
+read once a process. The sine takes its sixteen conversions as four parallel runs of four. `signoff sim` exits non-zero while a row of
 its bench is open (model_agreement, until the model is built), so these targets print every code
 and fail only where a bench printed none. `.ci/run` installs what the project uses, builds from
 source, runs `make test` and prints `signoff/pending`.
