@@ -198,6 +198,8 @@ def draw_slice(layout, sizes, kind="active"):
     wn, wp, lp = sizes["wn"], sizes["wp"], sizes["lp"]
     cw, cl = sizes["cy"]
 
+    span, width = 3.5, 3.6
+
     # heights
     ys = snap(l4 + 0.28)
     top_a = ys + 0.145
@@ -230,7 +232,7 @@ def draw_slice(layout, sizes, kind="active"):
         pen.box("m1", 1.0, y_v - 0.16, 2.0, y_v + 0.16)
         pen.box("m1", 2.0 - STUB / 2, y_v, 2.0 + STUB / 2, y_pin)
         pen.around("m1", 2.0, y_pin, 0.145)
-        return Device(cell, {"vss": (2.0, y_pin)}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+        return Device(cell, {"vss": (2.0, y_pin)}, width, y_pin + 0.145, "slice", (0.0, span))
 
     # limiting device, drain row on the axis
     drain = contacts(w4)
@@ -263,7 +265,7 @@ def draw_slice(layout, sizes, kind="active"):
         pen.mcon(2.0, y_b + 0.205)
         pen.box("psdm", 1.7, top_a + 0.175, 2.3, y_b + 0.535)
         pen.around("m1", 2.0, y_pin, 0.145)
-        return Device(cell, {"vss": (2.0, y_pin)}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+        return Device(cell, {"vss": (2.0, y_pin)}, width, y_pin + 0.145, "slice", (0.0, span))
 
     pen.mcon(drain[len(drain) // 2], 0)
     pen.via1(w4 / 2, 0)
@@ -294,14 +296,6 @@ def draw_slice(layout, sizes, kind="active"):
     pen.box("m1", -0.42, y_gate, -0.13, ys + 0.1)
     pen.box("m1", -0.42, ys - 0.1, 3.1, ys + 0.1)
 
-    # substrate tie, strapped to the vss column on met2
-    pen.box("tap", -0.705, rows_n[0] - 0.21, -0.415, rows_n[0] + 0.21)
-    pen.around("licon", -0.56, rows_n[0], 0.085)
-    pen.mcon(-0.56, rows_n[0])
-    pen.box("psdm", -0.83, y_b - 0.125, -0.3, y_b + 0.535)
-    pen.via1(-0.56, rows_n[0])
-    pen.via1(2.0, rows_n[0])
-    pen.box("m2", -0.56, rows_n[0] - 0.16, 2.0, rows_n[0] + 0.16)
     pen.box("m1", 2.9, ys - 0.1, 3.1, rows_n[0])
 
     # driver pfet: gate net at 2.0 on li only, so that the vss column passes over it
@@ -330,14 +324,81 @@ def draw_slice(layout, sizes, kind="active"):
     if sizes["hvt"]:
         pen.box("hvtp", 1.675, y_c - 0.18, 3.325, y_c + wp + 0.18)
 
+    # reset gate driver, right of M4
+    # The same inverter as the gate driver, drawn beside M4 so that the slice keeps its width and the
+    # top-plate line its length. It stands clear of the axis, whose line it would load.
+    y_rn = 1.1
+    rows_rn = [y_rn + y for y in contacts(wn)]
+    y_rmid = snap(rows_rn[-1] + 0.42)
+    y_rc = snap(y_rn + wn + 0.52)
+    rows_rp = [y_rc + y for y in contacts(wp)]
+    y_rpad = snap(y_rc + wp + 0.335)
+    y_rtap = snap(y_rc + wp + 0.27)
+    pen.box("diff", 1.855, y_rn, 3.145, y_rn + wn)
+    pen.box("diff", 1.855, y_rc, 3.145, y_rc + wp)
+    for x in (2.0, 3.0):
+        for y in rows_rn:
+            pen.around("licon", x, y, 0.085)
+        for y in rows_rp:
+            pen.around("licon", x, y, 0.085)
+    pen.box("li", 1.915, -0.165, 2.085, rows_rn[-1] + 0.165)
+    pen.box("li", 2.915, rows_rn[0] - 0.165, 3.085, y_rmid)
+    pen.box("li", 1.915, y_rmid - 0.085, 3.085, y_rmid + 0.085)
+    pen.box("li", 1.915, y_rmid, 2.085, rows_rp[-1] + 0.165)
+    pen.box("li", 2.915, rows_rp[0] - 0.165, 3.085, y_rtap + 0.375)
+    pen.box("poly", 2.5 - lp / 2, y_rn - 0.13, 2.5 + lp / 2, y_rpad)
+    pen.around("poly", 2.5, y_rpad, max(lp / 2, 0.165), 0.165)
+    pen.around("licon", 2.5, y_rpad, 0.085)
+    pen.around("npc", 2.5, y_rpad, 0.185)
+    pen.around("li", 2.5, y_rpad, 0.165, 0.085)
+    pen.around("mcon", 2.5, y_rpad, 0.085)
+    pen.around("m1", 2.5, y_rpad, 0.145)
+    pen.box("nsdm", 1.7, y_rn - 0.125, 3.3, y_rn + wn + 0.125)
+    pen.box("psdm", 1.7, y_rn + wn + 0.125, 3.3, y_rc + wp + 0.125)
+    pen.box("tap", 2.855, y_rtap, 3.145, y_rtap + 0.41)
+    pen.around("licon", 3.0, y_rtap + 0.205, 0.085)
+    pen.box("nsdm", 2.7, y_rc + wp + 0.125, 3.3, y_rtap + 0.535)
+    pen.box("nwell", 1.675, y_rc - 0.18, 3.325, y_rtap + 0.59)
+    if sizes["hvt"]:
+        pen.box("hvtp", 1.675, y_rc - 0.18, 3.325, y_rc + wp + 0.18)
+
+    # substrate tie on the axis, shared with the mirrored slice
+    pen.box("tap", 1.855, -0.205, 2.145, 0.205)
+    pen.around("licon", 2.0, 0, 0.085)
+    pen.box("psdm", 1.73, -0.33, 2.27, 0.33)
+
+    # its vss to the vss column, vref to the gate driver's, and the reset gate over M4 on met2
+    pen.mcon(2.0, rows_rn[0])
+    pen.box("m1", 1.5, rows_rn[0] - 0.1, 2.0, rows_rn[0] + 0.1)
+    pen.via1(1.5, rows_rn[0])
+    pen.box("m2", 1.4, rows_rn[0], 1.6, rows_n[0])
+    pen.via1(1.5, rows_n[0])
+    pen.via1(2.0, rows_n[0])
+    pen.box("m2", 1.5, rows_n[0] - 0.16, 2.0, rows_n[0] + 0.16)
+    pen.mcon(3.0, rows_rp[-1])
+    pen.via1(3.0, rows_rp[-1])
+    pen.box("m2", 2.9, rows_rp[-1], 3.1, rows_p[-1])
+    pen.via1(3.0, rows_p[-1])
+    pen.mcon(2.0, rows_rp[-1])
+    pen.box("m1", 1.0, rows_rp[-1] - 0.1, 2.0, rows_rp[-1] + 0.1)
+    pen.via1(1.0, rows_rp[-1])
+    pen.box("m2", 0.9, rows_rp[-1], 1.1, y_pad)
+    pen.box("m2", 0.5, y_pad - 0.1, 1.0, y_pad + 0.1)
+    pen.via1(0.5, y_pad)
+    pen.box("m1", 2.5, y_rpad - 0.1, 3.5, y_rpad + 0.1)
+
     # columns up to the pins
-    pins = {"vrst": 0.0, "rst": 0.5, "clr": 1.5, "vss": 2.0, "drive": 2.5, "vref": 3.0}
-    starts = {"vrst": rows_n[0], "rst": y_pad, "clr": y_pad, "vss": rows_n[0], "drive": y_drive, "vref": rows_p[-1]}
+    # vrst steps over to x = 0.5 above the reset pad, away from the release column of the slice on its left
+    y_jog = snap(y_pad + 0.43)
+    pen.box("m1", -STUB / 2, rows_n[0], STUB / 2, y_jog + STUB / 2)
+    pen.box("m1", -STUB / 2, y_jog - STUB / 2, 0.5 + STUB / 2, y_jog + STUB / 2)
+    pins = {"vrst": 0.5, "clr": 1.5, "vss": 2.0, "drive": 2.5, "vref": 3.0, "release": 3.5}
+    starts = {"vrst": y_jog, "clr": y_pad, "vss": rows_n[0], "drive": y_drive, "vref": rows_p[-1], "release": y_rpad}
     for name, x in pins.items():
         pen.box("m1", x - STUB / 2, starts[name], x + STUB / 2, y_pin)
         pen.around("m1", x, y_pin, 0.145)
     pen.box("m1", 1.0 - STUB / 2, rows_n[0], 1.0 + STUB / 2, y_v)
-    return Device(cell, {name: (x, y_pin) for name, x in pins.items()}, 3.3, y_pin + 0.145, "slice", (0.0, 3.0))
+    return Device(cell, {name: (x, y_pin) for name, x in pins.items()}, width, y_pin + 0.145, "slice", (0.0, span))
 
 
 def slice_sizes(subckts):
@@ -350,7 +411,10 @@ def slice_sizes(subckts):
         elif kind == "mim":
             sizes["cy"] = (params["w"], params["l"])
         elif kind.startswith("pfet"):
-            sizes["wp"], sizes["lp"], sizes["hvt"] = params["w"], params["l"], kind == "pfet"
+            found = (params["w"], params["l"], kind == "pfet")
+            if "wp" in sizes and found != (sizes["wp"], sizes["lp"], sizes["hvt"]):
+                raise SystemExit(f"ci_slice: the two pfets share one diffusion and need one size and kind, not {path}")
+            sizes["wp"], sizes["lp"], sizes["hvt"] = found
         else:
             sizes.setdefault("wn", params["w"])
             if params["w"] != sizes["wn"] or params["l"] != 0.15:
@@ -421,8 +485,9 @@ def flatten(subckts, name, prefix="", nets=None, scope=None, group=None):
 # Strips: a line of devices with a channel of met2 tracks above it
 
 class Strip:
-    def __init__(self, name, pitch_gap=0.6):
+    def __init__(self, name, pitch_gap=0.6, leading=()):
         self.name, self.items, self.cursor, self.gap = name, [], None, pitch_gap
+        self.leading = list(leading)         # shared nets on the first tracks, in this order
         self.columns = defaultdict(list)     # net: [(x, y)] of pins
         self.islands = []                    # (layers, x0, x1, y0, y1)
         self.height = 0.0
@@ -444,7 +509,8 @@ class Strip:
         return self.cursor or 0.0
 
     def tracks(self, spines):
-        """Left-edge track assignment, nets within the strip nearest the devices: {net: (track, x0, x1)}."""
+        """Track assignment: the leading nets, then by the left-edge rule nets within the strip nearest the
+        devices: {net: (track, x0, x1)}."""
         local, shared = [], []
         for net, pins in self.columns.items():
             xs = [x for x, _ in pins]
@@ -453,6 +519,10 @@ class Strip:
             elif len(xs) > 1:
                 local.append((min(xs), max(xs), net))
         found = {}
+        for x0, x1, net in sorted(shared):
+            if net in self.leading:
+                found[net] = (self.leading.index(net), x0, x1)
+        shared = [span for span in shared if span[2] not in found]
         for spans in (local, shared):
             ends, base = [], len(set(index for index, _, _ in found.values()))
             for x0, x1, net in sorted(spans):
@@ -623,7 +693,8 @@ def slice_rows(library, sizes, instances):
     active = draw_slice(library.layout, sizes)
     dummy = draw_slice(library.layout, sizes, "dummy")
     blank = draw_slice(library.layout, sizes, "blank")
-    upper, lower = Strip("slices_upper", pitch_gap=1.6), Strip("slices_lower", pitch_gap=1.6)
+    # vrst takes the track between those of vss and vref, which shield it from the switching lines.
+    upper, lower = (Strip(name, pitch_gap=0.8, leading=["vss", "vrst", "vref"]) for name in ("slices_upper", "slices_lower"))
     drains = {}
     for side, top_net in enumerate(("topp", "topn")):
         by_drive = defaultdict(list)
@@ -777,7 +848,7 @@ def draw_ci_dac(subckts, layout, top, substrate="vss"):
 
     # top-plate lines on the drain axis
     for net, xs in drains.items():
-        pen.box("m2", min(xs) - 0.16, -0.16, max(xs) + 0.16, 0.16)
+        pen.box("m2", min(xs) - 0.16, -0.07, max(xs) + 0.16, 0.07)
         pen.label("m2", sum(xs) / len(xs), 0, net)
     missing = set(ports) - set(spines) - set(drains)
     if missing:

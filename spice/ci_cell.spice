@@ -39,8 +39,8 @@ xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .ends ci_nor3
 
 * Cell control
-* One per cell. rst, clr and drive each run to every slice of the cell.
-.subckt ci_control arm sel pulse drive rst clr vdd vss
+* One per cell. release, clr and drive each run to every slice of the cell.
+.subckt ci_control arm sel pulse drive release clr vdd vss
 
 * arm delay
 * Long-channel inverters hold vy on vrst for about 1.5 ns after arm rises, so the
@@ -57,13 +57,18 @@ xclr_req_i clear_b clear vdd vss ci_inv
 xrst_on clear armd clr rst vdd vss ci_nor3
 xclr_on clear_b rst clr vdd vss ci_nor2
 
+* release line
+* Each slice turns it into its own reset gate, so the release edge at every reset switch is the
+* same whatever the weight of the cell.
+xrelease rst release vdd vss ci_inv
+
 * pulse steering, active low
 xsteer sel armd pulse drive vdd vss ci_nand3
 .ends ci_control
 
 * Unit slice
 * A weight-w cell is w of these on its control's lines.
-.subckt ci_slice dac drive rst clr vrst vref vss
+.subckt ci_slice dac drive release clr vrst vref vss
 
 * gate driver on vref
 * drive swings to vdd, above vref, so the pfet is firmly off between pulses and
@@ -76,6 +81,12 @@ xdn gate drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * capacitance on the top plate. The drain is shared with the mirrored neighbour,
 * so ad and pd are half of one shared drain.
 xm4 dac gate vy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
+
+* reset gate driver on vref
+* One a slice, so each reset switch turns off on the same edge, which sets the channel charge left
+* on vy. vref is enough to reset vy, because vrst stays below 0.3 V.
+xrp rst release vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn rst release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * switches on vy
 xmrst vy rst vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -21,13 +21,13 @@ w("")
 w("* cell controls")
 for side in "pn":
     for b in CELLS:
-        w(f"xc{side}{b} arm{side}{b} sel{side}{b} pulse drv{side}{b} rst{side}{b} clr{side}{b} vdd vss ci_control")
+        w(f"xc{side}{b} arm{side}{b} sel{side}{b} pulse drv{side}{b} release{side}{b} clr{side}{b} vdd vss ci_control")
 w("")
 for side, top in (("p", "topp"), ("n", "topn")):
     w(f"* slices, {side} side")
     for b, count in CELLS.items():
         for k in range(count):
-            w(f"xs{side}{b}_{k} {top} drv{side}{b} rst{side}{b} clr{side}{b} vrst vref vss ci_slice")
+            w(f"xs{side}{b}_{k} {top} drv{side}{b} release{side}{b} clr{side}{b} vrst vref vss ci_slice")
     w("")
 w("* pulse")
 w("xpulse fire pulse pgen vdd vss pulse_gen")

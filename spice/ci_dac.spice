@@ -9,58 +9,58 @@
 + trim3 trim2 trim1 trim0 vref vdd vss
 
 * cell controls
-xcp4 armp4 selp4 pulse drvp4 rstp4 clrp4 vdd vss ci_control
-xcp3 armp3 selp3 pulse drvp3 rstp3 clrp3 vdd vss ci_control
-xcp2 armp2 selp2 pulse drvp2 rstp2 clrp2 vdd vss ci_control
-xcp1 armp1 selp1 pulse drvp1 rstp1 clrp1 vdd vss ci_control
-xcp0 armp0 selp0 pulse drvp0 rstp0 clrp0 vdd vss ci_control
-xcn4 armn4 seln4 pulse drvn4 rstn4 clrn4 vdd vss ci_control
-xcn3 armn3 seln3 pulse drvn3 rstn3 clrn3 vdd vss ci_control
-xcn2 armn2 seln2 pulse drvn2 rstn2 clrn2 vdd vss ci_control
-xcn1 armn1 seln1 pulse drvn1 rstn1 clrn1 vdd vss ci_control
-xcn0 armn0 seln0 pulse drvn0 rstn0 clrn0 vdd vss ci_control
+xcp4 armp4 selp4 pulse drvp4 releasep4 clrp4 vdd vss ci_control
+xcp3 armp3 selp3 pulse drvp3 releasep3 clrp3 vdd vss ci_control
+xcp2 armp2 selp2 pulse drvp2 releasep2 clrp2 vdd vss ci_control
+xcp1 armp1 selp1 pulse drvp1 releasep1 clrp1 vdd vss ci_control
+xcp0 armp0 selp0 pulse drvp0 releasep0 clrp0 vdd vss ci_control
+xcn4 armn4 seln4 pulse drvn4 releasen4 clrn4 vdd vss ci_control
+xcn3 armn3 seln3 pulse drvn3 releasen3 clrn3 vdd vss ci_control
+xcn2 armn2 seln2 pulse drvn2 releasen2 clrn2 vdd vss ci_control
+xcn1 armn1 seln1 pulse drvn1 releasen1 clrn1 vdd vss ci_control
+xcn0 armn0 seln0 pulse drvn0 releasen0 clrn0 vdd vss ci_control
 
 * slices, p side
-xsp4_0 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
-xsp4_1 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
-xsp4_2 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
-xsp4_3 topp drvp4 rstp4 clrp4 vrst vref vss ci_slice
-xsp3_0 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_1 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_2 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_3 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_4 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_5 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_6 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp3_7 topp drvp3 rstp3 clrp3 vrst vref vss ci_slice
-xsp2_0 topp drvp2 rstp2 clrp2 vrst vref vss ci_slice
-xsp2_1 topp drvp2 rstp2 clrp2 vrst vref vss ci_slice
-xsp2_2 topp drvp2 rstp2 clrp2 vrst vref vss ci_slice
-xsp2_3 topp drvp2 rstp2 clrp2 vrst vref vss ci_slice
-xsp1_0 topp drvp1 rstp1 clrp1 vrst vref vss ci_slice
-xsp1_1 topp drvp1 rstp1 clrp1 vrst vref vss ci_slice
-xsp0_0 topp drvp0 rstp0 clrp0 vrst vref vss ci_slice
+xsp4_0 topp drvp4 releasep4 clrp4 vrst vref vss ci_slice
+xsp4_1 topp drvp4 releasep4 clrp4 vrst vref vss ci_slice
+xsp4_2 topp drvp4 releasep4 clrp4 vrst vref vss ci_slice
+xsp4_3 topp drvp4 releasep4 clrp4 vrst vref vss ci_slice
+xsp3_0 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_1 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_2 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_3 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_4 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_5 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_6 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp3_7 topp drvp3 releasep3 clrp3 vrst vref vss ci_slice
+xsp2_0 topp drvp2 releasep2 clrp2 vrst vref vss ci_slice
+xsp2_1 topp drvp2 releasep2 clrp2 vrst vref vss ci_slice
+xsp2_2 topp drvp2 releasep2 clrp2 vrst vref vss ci_slice
+xsp2_3 topp drvp2 releasep2 clrp2 vrst vref vss ci_slice
+xsp1_0 topp drvp1 releasep1 clrp1 vrst vref vss ci_slice
+xsp1_1 topp drvp1 releasep1 clrp1 vrst vref vss ci_slice
+xsp0_0 topp drvp0 releasep0 clrp0 vrst vref vss ci_slice
 
 * slices, n side
-xsn4_0 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
-xsn4_1 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
-xsn4_2 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
-xsn4_3 topn drvn4 rstn4 clrn4 vrst vref vss ci_slice
-xsn3_0 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_1 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_2 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_3 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_4 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_5 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_6 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn3_7 topn drvn3 rstn3 clrn3 vrst vref vss ci_slice
-xsn2_0 topn drvn2 rstn2 clrn2 vrst vref vss ci_slice
-xsn2_1 topn drvn2 rstn2 clrn2 vrst vref vss ci_slice
-xsn2_2 topn drvn2 rstn2 clrn2 vrst vref vss ci_slice
-xsn2_3 topn drvn2 rstn2 clrn2 vrst vref vss ci_slice
-xsn1_0 topn drvn1 rstn1 clrn1 vrst vref vss ci_slice
-xsn1_1 topn drvn1 rstn1 clrn1 vrst vref vss ci_slice
-xsn0_0 topn drvn0 rstn0 clrn0 vrst vref vss ci_slice
+xsn4_0 topn drvn4 releasen4 clrn4 vrst vref vss ci_slice
+xsn4_1 topn drvn4 releasen4 clrn4 vrst vref vss ci_slice
+xsn4_2 topn drvn4 releasen4 clrn4 vrst vref vss ci_slice
+xsn4_3 topn drvn4 releasen4 clrn4 vrst vref vss ci_slice
+xsn3_0 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_1 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_2 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_3 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_4 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_5 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_6 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn3_7 topn drvn3 releasen3 clrn3 vrst vref vss ci_slice
+xsn2_0 topn drvn2 releasen2 clrn2 vrst vref vss ci_slice
+xsn2_1 topn drvn2 releasen2 clrn2 vrst vref vss ci_slice
+xsn2_2 topn drvn2 releasen2 clrn2 vrst vref vss ci_slice
+xsn2_3 topn drvn2 releasen2 clrn2 vrst vref vss ci_slice
+xsn1_0 topn drvn1 releasen1 clrn1 vrst vref vss ci_slice
+xsn1_1 topn drvn1 releasen1 clrn1 vrst vref vss ci_slice
+xsn0_0 topn drvn0 releasen0 clrn0 vrst vref vss ci_slice
 
 * pulse
 xpulse fire pulse pgen vdd vss pulse_gen

@@ -50,15 +50,16 @@ xdut top top lo armp3 lo armp1 lo armn4 lo armn2 lo armn0 lo selp3 lo selp1 lo s
 + fire pgen lo hi hi lo lo lo vref vdd 0 ci_dac
 
 * Probes sit on the weight-1 slices and on the control lines, because those keep their names in
-* the drawn block's extraction, where the slices of one weight are interchangeable.
-.save v(fire) v(xdut.pulse) v(xdut.rstn0) v(xdut.xsn0_0.gate) v(xdut.rstn4) v(xdut.drvn4) i(vsup) i(vref_src)
+* the drawn block's extraction, where the slices of one weight are interchangeable. Each slice
+* drives its own reset gate, so the release of cell n0 is read there.
+.save v(fire) v(xdut.pulse) v(xdut.xsn0_0.rst) v(xdut.xsn0_0.gate) v(xdut.releasen4) v(xdut.drvn4) i(vsup) i(vref_src)
 .tran 0.5n 3u 0 2n
 
 * fifth fire, cell n0 from reset
 .meas tran t_fire when v(fire)='vdd/2' rise=5
 .meas tran t_rise when v(xdut.xsn0_0.gate)='vref/2' rise=1
 .meas tran t_fall when v(xdut.xsn0_0.gate)='vref/2' fall=1
-.meas tran t_release when v(xdut.rstn0)=0.3 fall=last from=1062n to=1080n
+.meas tran t_release when v(xdut.xsn0_0.rst)=0.3 fall=last from=1062n to=1080n
 .meas tran t_gate when v(xdut.xsn0_0.gate)=0.3 rise=1
 .meas tran start_ns param='(t_rise-t_fire)*1e9'
 .meas tran width_ns param='(t_fall-t_rise)*1e9'
@@ -67,9 +68,10 @@ xdut top top lo armp3 lo armp1 lo armn4 lo armn2 lo armn0 lo selp3 lo selp1 lo s
 .meas tran gap_reset_ns param='(t_gate-t_release)*1e9'
 
 * third fire, the redundant cell n4 from reset
-* Read where the cell's drive line falls, ahead of the slices' own gate drivers, so the gap is
-* short of the one at M4's gate by a driver delay.
-.meas tran t_release_redundant when v(xdut.rstn4)=0.3 fall=last from=812n to=830n
+* Read where the cell's release line rises and its drive line falls, ahead of the slices' own
+* reset and gate drivers. The gate driver carries M4's gate and is the slower of the two, so the
+* gap is short of the one at the slice.
+.meas tran t_release_redundant when v(xdut.releasen4)='vdd/2' rise=last from=812n to=830n
 .meas tran t_gate_redundant when v(xdut.drvn4)='vdd/2' fall=1 from=812n
 .meas tran gap_redundant_ns param='(t_gate_redundant-t_release_redundant)*1e9'
 
