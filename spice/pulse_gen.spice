@@ -9,10 +9,11 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd
 .subckt pulse_gen fire pulse pgen vdd vss
 
 * start delay
-* Sets the pulse start well after the cells release vy (about 1.5 ns at tt).
+* Sets the pulse start well after the cells release vy (about 1.5 ns at tt). L 1.9 um ends the
+* pulse 16.6 ns before the next strobe at ss and still starts it 2.7 ns after the release at ff.
 xs1 fire s1 vdd vss pg_inv
-xs2 s1 s2 vdd vss pg_inv l=2.2 wp=0.42
-xs3 s2 s3 vdd vss pg_inv l=2.2 wp=0.42
+xs2 s1 s2 vdd vss pg_inv l=1.9 wp=0.42
+xs3 s2 s3 vdd vss pg_inv l=1.9 wp=0.42
 xs4 s3 start vdd vss pg_inv
 
 * width delay
