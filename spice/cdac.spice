@@ -48,15 +48,15 @@ xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * One unit less the fixed capacitance on the top plate, so the array totals 8C:
 *   unit 7 x 7 um at tt                                   102.2 fF
 *   comparator and sampling switch (plate_load bench)      10.1 fF
-*   CI DAC from its extraction (ci_wake bench, tt)         13.9 fF
+*   CI DAC from its extraction (ci_wake bench, tt)         13.8 fF
 *   top-plate wiring between the blocks, estimate           4.0 fF
-*   last capacitor at tt, 102.2 - 28.0                     74.2 fF
+*   last capacitor at tt, 102.2 - 27.9                     74.3 fF
 * The fixed part does not follow the MIM corners, so it pulls the code error at +-1.08 V up at ss
 * and down at ff. The capacitor is 0.7 fF smaller than one unit less the fixed part, which centres
-* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 73.5 fF is 5.91 x
-* 5.91 um. When a fixed part changes by some amount, change the last capacitor by as much the
+* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 73.6 fF is 5.915 x
+* 5.915 um. When a fixed part changes by some amount, change the last capacitor by as much the
 * other way.
-xcl top platel sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xcl top platel sky130_fd_pr__cap_mim_m3_1 w=5.915 l=5.915
 .ends cdac_side
 
 .subckt cdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss

@@ -69,9 +69,9 @@ xloadp outp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_1
 xloadn outn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 
 * top-plate loads not yet drawn
-* The CI DAC's 13.9 fF on each top plate is from its extraction (ci_wake bench at tt).
-cci_p topp 0 13.9f
-cci_n topn 0 13.9f
+* The CI DAC's 13.8 fF on each top plate is from its extraction (ci_wake bench at tt).
+cci_p topp 0 13.8f
+cci_n topn 0 13.8f
 cwiring_p topp 0 4f
 cwiring_n topn 0 4f
 

@@ -46,9 +46,9 @@ xlast last_in 0 0 vdd vdd last sky130_fd_sc_hd__buf_2
 xcdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref 0 cdac
 
 * top-plate loads of the other blocks
-* The CI DAC's 13.9 fF on each top plate is from its extraction (ci_wake bench at tt).
-cci_p topp 0 13.9f
-cci_n topn 0 13.9f
+* The CI DAC's 13.8 fF on each top plate is from its extraction (ci_wake bench at tt).
+cci_p topp 0 13.8f
+cci_n topn 0 13.8f
 * routing estimate, as in the top level
 cwire_p topp 0 4f
 cwire_n topn 0 4f
