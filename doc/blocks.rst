@@ -18,8 +18,9 @@ step fires, so no cell fires twice in a conversion. A weight-w cell is w identic
 behind one control. A slice draws its charge through its limiting device M4 (lvt, W 1 um, L 4 um)
 into its own Cy (2.75 x 2.75 um MIM) until M4 turns off, so the charge is Cy (Vstop - vrst), where
 Vstop is the level at which vy stops. Each slice has its own gate driver on vref, so every M4 gate
-sees the same drive and load whatever the weight. The control's reset, clear and pulse steering
-follow the cell's two inputs:
+sees the same drive and load whatever the weight, and its own reset gate driver on vref, fed by the
+cell's release line, so every reset switch turns off on the same edge. The control's reset, clear
+and pulse steering follow the cell's two inputs:
 
 ============  =====  ===========================================================
 arm, sel      state  vy and M4's gate
@@ -41,65 +42,76 @@ the end of a conversion the fired cells are cleared to vss and, half a clock per
 vrst.
 
 ``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
-0, 8 and 15 on both sides, each step from strobe to strobe, gear integration), on the reduced
-extraction of the drawn block that keeps the couplings onto the top plates, vrst and the pulse
-generator's nets, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner CORNER`` on the
-commit that gave the redundant step its own cell. A run costs about 2 CPU-minutes:
+0, 8 and 15 on both sides, each step from strobe to strobe, gear integration) also fires two more
+sequences at code 8, one with p2 as the first weight-4 cell and one with the redundant cell ahead of
+the first, and counts them in the redundant step and the weights. Figures on the reduced extraction
+of the drawn block that keeps the couplings onto the top plates, vrst and the pulse generator's
+nets, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner CORNER``. A run costs about 7
+CPU-minutes:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss            ff
 =======================================  ============  ============  ============
-redundant step against the first         0.71          0.18          0.62
+redundant step against the first         0.51          0.27          0.37
 weight-4 step, worst case (%, budget 1)
-each step against its count, worst (%)   1.24          0.77          2.29
-weight 8 against its count (%)           0.71          0.49          1.14
-weight 4 against its count (%)           0.60          0.30          0.65
-weight 2 against its count (%)           0.70          0.56          1.37
-weight 1 against its count (%)           1.24          0.77          2.29
-trim step (% of the mid-range gain,      3.21 to 3.36  2.91 to 2.98  3.47 to 3.78
+each step against its count, worst (%)   0.52          0.44          0.49
+weight 8 against its count (%)           0.13          0.12          0.19
+weight 4 against its count (%)           0.32          0.29          0.29
+weight 2 against its count (%)           0.48          0.32          0.31
+weight 1 against its count (%)           0.52          0.44          0.49
+trim step (% of the mid-range gain,      3.26 to 3.42  2.95 to 3.03  3.50 to 3.87
 3.0 to 3.67)
-CI logic and pulse_gen from vdd (uW)     0.888         0.699         1.149
-slice gate drivers from vref (uW)        0.085         0.079         0.091
-trim string (uW)                         0.422         0.389         0.470
+CI logic and pulse_gen from vdd (uW)     0.903         0.711         1.163
+slice gate and reset drivers from vref   0.093         0.088         0.099
+(uW)
+trim string (uW)                         0.424         0.391         0.473
 =======================================  ============  ============  ============
 
-Weight 1 is over its count at tt and ff, worst at trim code 0. Two causes add up. Each rst line
-that falls as its cell arms pulls vrst down through the wiring, so the later steps grow; with those
-couplings grounded in the reduction the same bench read 0.61% (tt) and 1.22% (ff). And the single
-weight-1 slice has the lightest reset line (26 fF against 48 to 63 fF for the weight-4 and weight-8
-cells), so its reset switch turns off fastest and leaves the most channel charge on vy. In a trial
-run at ff with 14 fF added to that line, the step came within 0.2% of its count at code 0.
+The later steps of a sequence read a little short of their counts, because the release lines
+couple 12.5 fF onto vrst and lift it as their cells arm. With the same cells at code 8 the
+redundant step reads -0.37% and +0.25% at tt in the two orders, so the difference between the two
+weight-4 steps follows their order more than their placement.
 
 ``ci_cell`` (the p cells fired in turn into top plates held at 0.9, 1.2 and 1.45 V, code 8) reads
-the charge against the top-plate voltage at 0.74% (tt), 0.67% (ss) and 0.84% (ff) for the worst
-cell, budget 1%, on the reduced extraction, in the CI run of commit 07b8334.
+the charge against the top-plate voltage at 0.76% (tt), 0.68% (ss) and 0.85% (ff) for the worst
+cell, budget 1%, on the reduced extraction (``signoff sim signoff/bazinj.toml ci_cell --corner
+CORNER``).
+
+``ci_mismatch`` (every weight fired once on each side at code 8) reads the weight-8 step against
+eight unit steps of its side at 0.144% sigma over 30 mismatch draws at ss, budget 0.2%, on the
+reduced extraction (``signoff sim signoff/bazinj.toml ci_mismatch --corner ss_1v62_0c --samples
+30``).
 
 ``ci_wake`` (three waking DACs at codes 0, 8 and 15 against three settled ones), on the reduced
-extraction in the same CI run, reads a vrst error over the first conversion after ready of 0.34
-mV (tt), 0.89 mV (ss) and 0.28 mV (ff), budget 1 mV, with ready 3.5 us after enable. The CI DAC's
-idle load on one top plate is 13.9 fF (tt), 14.3 fF (ss) and 13.4 fF (ff), of which about 4.9 fF
-is wiring.
+extraction, made by ``signoff sim signoff/bazinj.toml ci_wake --corner CORNER``, reads a vrst error
+over the first conversion after ready of 0.37 mV (tt), 0.89 mV (ss) and 0.33 mV (ff), budget 1
+mV, with ready 3.5 us after enable. The CI DAC's idle load on one top plate is 13.8 fF (tt), 14.2
+fF (ss) and 13.4 fF (ff), of which about 4.9 fF is wiring and 8.4 fF the M4 drains.
 
 ``pulse_gen`` (the pulse timing seen at a weight-1 slice's M4 gate on the fifth fire, and the gap
-of the redundant cell on the third), on the reduced extraction, made by ``signoff sim
-signoff/bazinj.toml pulse_gen --corner CORNER``. The ss column is from the reduction that keeps
-the pulse generator's couplings, the ff column from the one before it:
+of the redundant cell on the third), on the reduced extraction that keeps the pulse generator's
+couplings, made by ``signoff sim signoff/bazinj.toml pulse_gen --corner CORNER``:
 
 =======================================  ======  ======
 Figure                                   ss      ff
 =======================================  ======  ======
-pulse start after fire (ns)              13.7    5.5
-pulse width (ns, 13 at ff to 35 at ss)   33.3    14.4
-pulse end before the next strobe (ns,    15.0    42.2
+pulse start after fire (ns)              11.7    4.8
+pulse width (ns, 13 at ff to 35 at ss)   33.8    14.8
+pulse end before the next strobe (ns,    16.6    42.5
 budget 15 at ss)
-vy release to pulse at M4's gate (ns)    8.9     3.4
-the same for the redundant cell, to its  8.5     3.2
-drive line (ns)
+vy release to pulse at M4's gate (ns)    6.4     2.7
+the same for the redundant cell, from    6.0     2.4
+its release line to its drive line (ns)
 =======================================  ======  ======
 
-The drawing (``make layout``, ``signoff run signoff/ci_dac.toml``) is 88,022 um2 and passes the
+The release is read where the weight-1 slice's own reset gate falls to 0.3 V. For the redundant
+cell, whose slices lose their names in the extraction, the gap runs from its release line to its
+drive line, and the slices' gate drivers are slower than their reset gate drivers, so the gap at
+M4 is longer.
+
+The drawing (``make layout``, ``signoff run signoff/ci_dac.toml``) is 82,312 um2 and passes the
 kit's KLayout rules, Magic's full rules and netgen's match. Its devices are placed in strips, the
-38 slices in two rows with a dummy at each end, the P and N slices of each cell mirrored about the
+38 slices in two rows at a pitch of 4.3 um with a dummy at each end, the P and N slices of each cell mirrored about the
 centre line and each cell symmetric about the middle of its side. ``doc/ci_dac_layout.png`` shows
 it.
 
@@ -125,24 +137,25 @@ Capacitor DAC
 
 Per side the array is four, two and one 7 x 7 um units and a last capacitor, one unit less the
 fixed capacitance on the top plate (the comparator and held switch, 10.1 fF measured by the
-``plate_load`` bench, 13.9 fF of the CI DAC from its extraction and 4 fF of wiring between the
-blocks, 28.0 fF in all). Each plate is driven by two inverters on vref,
+``plate_load`` bench, 13.8 fF of the CI DAC from its extraction and 4 fF of wiring between the
+blocks, 27.9 fF in all). Each plate is driven by two inverters on vref,
 whose last pfet is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when
 the comparator kicks them. The ``cdac`` bench carries the real comparator, strobed as in a
 conversion, and reads each step 1 ns before its strobe. Figures from the schematic, made by
-``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.9 fF on
-each top plate and the last capacitor at 5.91 x 5.91 um:
+``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.8 fF on
+each top plate and the last capacitor at 5.915 x 5.915 um:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-code error at +-1.08 V (LSB, 0.5)        0.053   0.507   0.504
+code error at +-1.08 V (LSB, 0.5)        0.050   0.502   0.505
 =======================================  ======  ======  ======
 
 The code error at ss and ff comes from the fixed part, which does not move with the MIM corner, and
 each fF on a top plate moves it by about 0.14 LSB. The spread between ss and ff grows by about
 0.017 LSB for each fF of fixed part, so since the CI DAC gained its fifth cell a side both corners
-are just over the budget. ``cdac_mismatch`` reads the 4C step less twice the 2C step, the mid-scale
+are just over the budget. About 8.4 fF of the CI DAC's share is its M4 drains, which no drawing
+removes. ``cdac_mismatch`` reads the 4C step less twice the 2C step, the mid-scale
 DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
 
 Comparator
@@ -201,7 +214,8 @@ ranges, with the corners of ``benches/crossings.toml``: slow and cold (ss_1v62_0
 low supply (ff_1v62_70c), fast and cold at high supply (ff_1v98_0c), and tt transistors with
 resistors and capacitors both high (tt_rc_high) or both low (tt_rc_low). The CI DAC runs on its
 reduced extraction, every other block on its schematic. The CDAC and CI DAC rows were run
-before the CI DAC gained its redundant cell and have not been run again since. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
+before the CI DAC gained its redundant cell and its slices their reset gate drivers, and have not
+been run again since. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
 tt_rc_low ran with the boost ending 3.0 us after enable, before ready moved to 3.5 us; the other
 figures are from the netlists as they stand.
 

@@ -57,24 +57,38 @@ Redundant step off the first weight-4 step
    07b8334 on the reduction that keeps them. The extra slices add 2.9 fF to each top plate (13.9 fF at tt,
    ``ci_wake``), so the last CDAC capacitor went from 6.03 to 5.91 um.
 
-Weight 1 over its count at tt and ff (open)
+Weight 1 over its count at tt and ff
    On the reduction that grounded vrst's couplings the weight-1 step read 1.22% over its count at
    ff and code 0 (``ci_sequence``), against 1%, and the other weights stayed within 0.4%. In the CI
-   run of commit 07b8334, on the reduction that keeps those couplings, it reads 1.24% (tt) and
-   2.29% (ff), because each rst line that falls as its cell arms also pulls vrst down, so the later
-   steps grow. The reset line of the
-   weight-1 cell carries one switch and 26 fF, against 48 to 63 fF for the weight-4 and weight-8
-   cells, so its reset switch turns off fastest and leaves the most channel charge on vy, which
-   starts the slice lower. With 14 fF added to that line in a trial run, the step came to 0.18%
-   over its count. A reset edge that does not depend on the weight, for example a release buffer
-   in each slice, would remove it.
+   run of commit 07b8334, on the reduction that keeps those couplings, it read 1.24% (tt) and
+   2.29% (ff). Two causes added up. Each rst line fell by vdd as its cell armed and pulled vrst
+   down through 0.8 fF a slice of wiring (36 fF in all), so the later steps grew. And the reset
+   line of the weight-1 cell carried one switch and 26 fF, against 48 to 63 fF for the weight-4
+   and weight-8 cells, so its reset switch turned off fastest and left the most channel charge on
+   vy. Each control now drives a release line, and every slice has its own reset gate driver on
+   vref, so each reset switch turns off on the same edge whatever the weight. In the drawing vrst
+   runs in the slice channels on a track between those of vss and vref, and steps away from the
+   release column of the next slice. The release lines couple 12.5 fF in all onto vrst, and rise
+   as their cells arm. ``ci_sequence`` reads every weight within 0.52% (tt), 0.44% (ss) and 0.49%
+   (ff) of its count.
+
+Reset gate drivers widening the slice
+   The first drawing of the slice put its reset gate driver right of the switch row, which made
+   each slice 2 um wider. The top-plate lines grew by 18 um a side and the CI DAC's load on each
+   top plate from 13.9 to 15.2 fF (``ci_wake``). The driver now stands beside M4, where the slice
+   had room, and the slices sit at a pitch of 4.3 um against 4.6 um before.
 
 CDAC code error at ss and ff with the larger CI DAC (open)
    With the CI DAC's 13.9 fF on each top plate the fixed part is 28.0 fF, and the ``cdac`` bench
    reads 0.053 (tt), 0.507 (ss) and 0.504 (ff) LSB against 0.5 with the last capacitor
    resized. The fixed part does not follow the MIM corner, and each fF of it widens the spread
-   between ss and ff by about 0.017 LSB. A narrower met2 top-plate line in the CI DAC took only
-   0.08 fF off, because most of the load is the M4 drains (about 0.47 fF a slice).
+   between ss and ff by about 0.017 LSB. Most of the CI DAC's load is its M4 drains: 0.44 fF a
+   slice at tt, of which 0.13 fF is the junction and the rest the gate overlap, so 8.4 fF for the
+   19 slices of a side whatever the drawing. A met2 top-plate line 0.14 um wide, and slices at a
+   pitch of 4.3 um against 4.6 um, took the wiring on each line to 4.9 fF, and top-plate lines on
+   met3 or met4 added 1.1 and 1.5 fF for their via stacks at every drain. With the CI DAC at 13.8
+   fF (tt) and the last capacitor at 5.915 um the bench reads 0.050 (tt), 0.502 (ss) and 0.505
+   (ff) LSB.
 
 Trim steps that do not quite follow the overdrive (open)
    The string hangs from a replica of M4 with its gate on vref, so its taps are fractions of the
@@ -99,6 +113,16 @@ Pulse too long on the drawn block
    long-channel delay line carries 4 to 6 fF of wire, which is as much as the gates themselves.
    The width stages went from L 2.8 um to 2.2 um, which gives 32.5 ns at ss (16.6 ns before the
    strobe) and 14.4 ns at ff on the extraction.
+
+Pulse end close to the strobe at ss
+   On the reduction that keeps the pulse generator's couplings the pulse at ss ended 15.03 ns
+   before the next strobe, against 15. Buffering the pulse line on each side would not have given
+   the margin, because the line is not where the time goes. At ss a weight-1 slice's M4 gate falls
+   1.7 ns after the last width stage (0.24 ns of it on the pulse line), while the start delay takes
+   12.1 ns and the width delay 33.3 ns. The start stages went from L 2.2 um to 1.9 um, which moves
+   the whole pulse about 2 ns earlier at ss and leaves its width alone. It now ends 16.6 ns before
+   the strobe at ss, and reaches M4 2.7 ns (2.4 ns at the redundant cell's drive line) after the
+   release at ff.
 
 Conversion runs too slow on Magic's extraction
    Magic's extraction of the CI DAC holds about 4,100 capacitors, 3,800 of them couplings between

@@ -253,17 +253,19 @@ runs, with no simulation. The cases below are open, and ``signoff/pending`` list
        (before the weight-1 step) at ff, so the later steps are 0.5 to 1.3% larger than the
        benches read.
      - threatens ci_weight_count, ci_redundant_step
-     - The reduction keeps vrst's couplings. On it ci_sequence at ff reads weight 1 2.29% above
-       its count (1.22% with them grounded), so the finding stands. Keeping vrst clear of the rst
-       lines in the drawing is not done yet.
-     - ``ci_sequence`` at ff, rows ci_weight_count and ci_redundant_step (open)
+     - The reduction keeps vrst's couplings. On it ci_sequence at ff read weight 1 2.29% above
+       its count (1.22% with them grounded). The cells now drive release lines, each slice turns
+       its own into its reset gate, and in the drawing vrst runs between the vss and vref tracks
+       and clear of the release columns. The release lines couple 12.5 fF onto vrst, against 36
+       fF for the rst lines before, and the weights read within 0.49% of their counts at ff.
+     - ``ci_sequence`` at every corner, rows ci_weight_count and ci_redundant_step
    * - R26
      - The reduction counts the 0.3 to 0.5 fF couplings between successive delay nodes of
        pulse_gen once to ground, where the nodes swing apart. The pulse at ss can grow by 2 to 5%
        and end 15.0 to 15.9 ns before the strobe, against 15.
      - degrades margin on ci_pulse_end
-     - The reduction keeps every coupling of pulse_gen's nets. The pulse at ss then ends 15.09 ns
-       before the strobe, against 15, so the row holds with little margin.
+     - The reduction keeps every coupling of pulse_gen's nets. The pulse at ss then ended 15.09 ns
+       before the strobe, against 15. With the shorter start delay of R34 it ends 16.6 ns before.
      - ``pulse_gen`` at ss, row ci_pulse_end
    * - R27
      - A start that comes before rstn releases (80 to 137 ns after enable) is cleared with the
@@ -320,17 +322,22 @@ The findings:
        reads 0.71%, 0.18% and 0.62% (tt, ss, ff). The rst lines that fall as cells arm pull vrst
        down (R25), and the weight-1 cell's lightly loaded rst line opens its reset fastest.
      - breaks a row
-     - Open: keep vrst clear of the rst lines in the drawing, and give every slice a release
-       edge that does not depend on its cell's weight.
-     - ``ci_sequence``, row ci_weight_count (``signoff/pending``)
+     - Every slice has its own reset gate driver on vref, fed by its cell's release line, so each
+       reset switch turns off on the same edge, and vrst is kept clear of the release lines in
+       the drawing (R25). The weights read within 0.52% (tt), 0.44% (ss) and 0.49% (ff) of their
+       counts, and the redundant step 0.51%, 0.27% and 0.37%.
+     - ``ci_sequence``, row ci_weight_count
    * - R32
      - The fixed top-plate load is 28.0 fF (CI DAC 13.9 fF), and cdac_gain reads 0.507 LSB at ss
        and 0.504 at ff. The benches lump 13.9 fF at every corner where ci_wake reads 14.26 fF at
        ss, about 0.003 LSB on the optimistic side.
      - breaks a row
-     - Open: less M4 drain on the top plates, or larger CDAC units with Cy scaled alike (about
-       7.3 um units and 2.86 um Cy give about 0.47 LSB by estimate), with the CI DAC load taken
-       per corner.
+     - Open. The M4 drains alone put 8.4 fF on each top plate, 0.13 fF a slice of junction and
+       0.32 fF of gate overlap, so the drawing can take little off. A narrower top-plate line and
+       a tighter slice pitch bring the CI DAC to 13.8 fF at tt, the lumps and the last capacitor
+       follow it, and cdac_gain reads 0.502 LSB (ss) and 0.505 LSB (ff). Larger CDAC units with Cy
+       scaled alike (about 7.3 um units and 2.86 um Cy give about 0.47 LSB by estimate), with the
+       CI DAC load taken per corner, remain the fix.
      - ``cdac`` at ss and ff, row cdac_gain (``signoff/pending``)
    * - R33
      - signoff/pending still held the redundant-step rows, which now pass, and lacked cdac_gain.
@@ -341,8 +348,12 @@ The findings:
      - The pulse at ss ends 15.03 ns before the strobe on the reduction that keeps pulse_gen's
        couplings, against 15. The longer pulse line of ten columns loads the pulse.
      - degrades margin
-     - Open: buffer the pulse line on each side rather than shorten the pulse.
-     - ``pulse_gen`` at ss, row ci_pulse_end
+     - The pulse line takes only 0.24 ns of the 1.7 ns from the last width stage to M4's gate at
+       ss, so buffering it could not give the margin. The start stages went from L 2.2 um to 1.9
+       um instead, which moves the pulse about 2 ns earlier and leaves its width alone. It ends
+       16.6 ns before the strobe at ss, and the gap from the release is 2.7 ns (2.4 ns for the
+       redundant cell) at ff.
+     - ``pulse_gen`` at ss and ff, rows ci_pulse_end, ci_pulse_gap and ci_pulse_gap_redundant
    * - R35
      - The re-arm gap row measured the redundant cell fired from reset, and the arm delay's
        comment spoke of a cell fired from clear.
@@ -360,8 +371,12 @@ The findings:
      - ci_sequence never fires cell p2, and the redundant cell always fires after the first
        weight-4 cell, so order and placement are not told apart.
      - degrades margin
-     - Open: a sequence that fires p2 first, and one with the two weight-4 cells swapped.
-     - ``ci_sequence`` (``signoff/pending``)
+     - ci_sequence has two more sequences at code 8, one with p2 as the first weight-4 cell and
+       one with the redundant cell fired before the first, both counted in ci_redundant_step and
+       ci_weight_count. With the same cells at code 8 the redundant step reads -0.37% and +0.25%
+       (tt), +0.09% and +0.10% (ss), and -0.20% and +0.14% (ff) in the two orders, so the part
+       that follows the order is up to 0.31% and the part that follows placement under 0.1%.
+     - ``ci_sequence``, rows ci_redundant_step and ci_weight_count
    * - R38
      - The crossings were not run again after the change; before it, the redundant step missed at
        ff_1v62_70c and ff_1v98_0c.

@@ -53,13 +53,15 @@ block figures are in `doc/blocks.rst`.
 | First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 0 | 0 | 1 | wake |
 | Enable to first valid (ns) | 10000 | 4689 | 4814 | 4688 | 5186 | wake |
 
-The model rows, model_agreement and the logic rows are not built yet. The CI DAC's redundant step
-now has a cell of its own and reads 0.71%, 0.18% and 0.62% (budget 1%). Its weight 1 against its
-count (1.24% at tt, 2.29% at ff), its trim step at ss and ff, the CDAC's gain at ss and ff (0.507
-and 0.504 LSB against 0.5, with the CI DAC's larger load) and the comparator's offset change at ss
-stand in `signoff/pending` with their cause and the attempts made. `signoff run
-signoff/ci_dac.toml` passes (DRC, LVS, extraction, the redundant step and its planted fault); the
-CI DAC covers 88,022 um2 and puts 13.9 fF on each top plate.
+The model rows, model_agreement and the logic rows are not built yet. Since that run each CI slice
+has its own reset gate driver and the pulse starts earlier, and the CI DAC's block benches read as
+follows (`doc/blocks.rst`): the redundant step 0.51%, 0.27% and 0.37% (budget 1%), every weight
+within 0.52%, 0.44% and 0.49% of its count (budget 1%), and the pulse at ss ending 16.6 ns before
+the strobe (budget 15). The trim step at ss and ff, the CDAC's gain at ss and ff (0.502 and 0.505
+LSB against 0.5, with the CI DAC's larger load) and the comparator's offset change at ss stand in
+`signoff/pending` with their cause and the attempts made. `signoff run signoff/ci_dac.toml` passes
+(DRC, LVS, extraction, the redundant step and its planted fault); the CI DAC covers 82,312 um2 and
+puts 13.8 fF on each top plate.
 
 CI took 48.5 minutes of wall time on 8 cores and 370 CPU-minutes (user and system time of the
 whole `.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. A conversion run costs 37 s
@@ -109,7 +111,7 @@ signoff/ci_dac.toml` judges the drawn CI DAC (DRC in KLayout and Magic, LVS by n
 redundant step on the extraction). Their last line is the verdict, and only SIGNOFF PASS is signed
 off. Rows that are not met yet, and parts of the specification not built yet, stand in
 `signoff/pending` with their best figure and the reason. Two planted faults are caught: a pulse
-generator whose start delay is drawn at L 0.22 um (row ci_pulse_gap) and a slice drawn without the
+generator whose start delay is drawn at L 0.19 um (row ci_pulse_gap) and a slice drawn without the
 via from vy to its capacitor (LVS).
 
 ## Layout of the repository
