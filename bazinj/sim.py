@@ -160,6 +160,8 @@ Cdout2 dout2 0 20f
 Cdout1 dout1 0 20f
 Cdout0 dout0 0 20f
 
+* Devices whose terminals have not moved keep their last evaluation
+.options bypass=1
 .save {' '.join(saves)}
 .tran 20n {stimulus.stop:.4e}
 .control

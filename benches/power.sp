@@ -30,6 +30,7 @@ Cvalid valid 0 20f
 
 * One whole sample period around the second conversion
 .save i(vdd) i(vref) v(valid)
+.options bypass=1
 .tran 2n 23.6u
 .meas tran vdd_current avg i(vdd) from=13.45u to=23.45u
 .meas tran vref_current avg i(vref) from=13.45u to=23.45u

@@ -26,6 +26,7 @@ Xadc vdd 0 vref vinp vinn clk start enable trim3 trim2 trim1 trim0
 
 * Standby is read 5 us after enable falls
 .save i(vdd) i(vref) v(valid)
+.options bypass=1
 .tran 20n 11.5u
 .meas tran valid_at when v(valid)='vdd/2' rise=1
 .meas tran vdd_current avg i(vdd) from=10.5u to=11.5u

@@ -264,7 +264,11 @@ Converter runs at XSPICE's time-step tolerance
    trtol 1 at the default reltol agreed to 0.007 LSB on every step. The dc bench at tt then gave
    gains of 1.1313 and 0.9933 at codes 8 and 4 against 1.1430 and 0.9952, and two codes moved by
    one. The runs keep trtol 1. ``xtrtol`` takes only whole numbers, so 0.25 became 0 and the run
-   stopped at its first step.
+   stopped at its first step. Device bypass (``.options bypass=1``) skips the model of a
+   transistor whose terminals have not moved. It cut the matrix load from 33 s to 20 s on the same
+   conversion, moved every step by 0.016 LSB or less against reltol 1e-4, and on the dc bench at tt
+   gave the same trim code, the same sixteen codes and gains of 1.1453 and 0.9951. The converter
+   runs use it.
 
 Conversion runs sharing one ngspice
    Each conversion run read and expanded the kit's models again, which costs about 17 s of CPU
