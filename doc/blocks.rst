@@ -148,33 +148,42 @@ DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
 Comparator
 ----------
 
-A StrongARM latch with an lvt input pair (W 8 um, L 0.5 um) and a long, weak tail (W 0.42 um, L
-4 um), so that the pair turns on slowly and moves little of its gate charge onto the top plates
-before the decision. Each output drives its own inverter, and the inverters set a NOR latch, so the
-latch's state never loads the StrongARM unevenly. Figures from the schematic, made by ``signoff
-sim signoff/bazinj.toml BENCH --corner CORNER``, the offsets with ``--samples 30``:
+A double-tail comparator. The first stage is an lvt input pair (W 8 um, L 0.5 um) on a long, weak
+tail (W 0.42 um, L 4 um), so that the pair turns on slowly and moves little of its gate charge onto
+the top plates before the decision. Its drains (dip, din) are precharged to vdd while the strobe is
+low and discharged by the pair while it is high. The second stage is a pfet latch whose input pair
+(lvt, W 2 um, L 0.35 um) has its gates on dip and din, so it senses them within about 0.5 V of vdd.
+At 1.45 V common mode and 1.62 V the first pair's source sits near 0.8 V, so the pair gains only
+while its drains are above about 0.9 V. The second stage decides before then, so the first stage's
+gain, and with it the offset, hardly moves with the common mode. The second stage has an hvt tail and its nodes are
+cleared while the strobe is low, from an inverted strobe made inside the block. Each latch output
+drives its own inverter, and the inverters set a NAND latch, so the latch's state never loads the
+second stage unevenly. Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH
+--corner CORNER``, the offsets with ``--samples 30``:
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
-threshold spread over the eight CDAC     0.008   0.010   0.010
+threshold spread over the eight CDAC     0.008   0.010   0.025
 states of the CI strobes (LSB, 0.1)
-largest threshold shift from d1 (LSB)    0.008   0.040   0.009
+largest threshold shift from d1 (LSB)    0.008   0.009   0.016
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-slowest decision at 0.6 V (ns, 40)       15.5    24.1    14.0
-power at 100 kS/s (uW)                   0.18    0.14    0.29
-noise at 0.6 and 1.45 V (mV rms,         0.23    0.20    0.27
-.noise estimate, budget 2.34)            0.21    0.16    0.27
-offset sigma at 0.9 V (mV)               3.23    3.23    3.26
-offset sigma at 1.45 V (mV)              3.63    7.70    3.38
-change of offset from 0.9 to 1.45 V,     1.07    6.29    0.53
+slowest decision at 0.6 V (ns, 40)       5.5     8.5     4.0
+power at 100 kS/s (uW)                   0.21    0.16    0.29
+noise at 0.6 and 1.45 V (mV rms,         0.32    0.28    0.38
+.noise estimate, budget 2.34)            0.28    0.24    0.33
+offset sigma at 0.9 V (mV)               3.80    3.77    4.00
+offset sigma at 1.45 V (mV)              3.80    3.93    3.93
+change of offset from 0.9 to 1.45 V,     0.08    0.37    0.24
 sigma (mV, 0.94)
+top-plate load over a conversion, with   10.2
+the held sampling switch (fF, 11)
 =======================================  ======  ======  ======
 
 The noise is an estimate: ``.noise`` of the input pair and tail biased as at the start of
-integration, weighted by the integration window and integrated. The offset at 1.45 V common mode
-at ss is the open item: there the pair gains less than 2 before the latch nfets take over.
+integration, weighted by the integration window and integrated. The window ends when the winning
+node of the second stage's latch has risen by 0.4 V.
 
 Power switch
 ------------

@@ -135,7 +135,7 @@ Comparator and power switch
 Comparator remembering its last decision
    A NAND set-reset latch straight on the StrongARM outputs loaded them unequally by its state. A
    4.7 mV input then went the wrong way after an opposite 100 mV decision (6 of 16 at tt). Each
-   output now drives its own inverter, and the inverters set a NOR latch, so both nodes see the
+   output now drives its own inverter, and the inverters set the output latch, so both nodes see the
    same load.
 
 Comparator offset above the estimate
@@ -199,16 +199,22 @@ Last capacitor sized for an estimate
    LSB. The margin on cdac_gain is thin: each fF more on a top plate moves the code at +-1.08 V by
    about 0.14 LSB, so the capacitor is resized whenever the CI DAC's extracted capacitance changes.
 
-Comparator offset moving with common mode at ss (open)
+Comparator offset moving with common mode at ss
    The ``comparator_offset`` bench finds the offset at 0.9 and 1.45 V common mode over 30 mismatch
-   draws. At ss_1v62_0c and 1.45 V the pair gains less than 2 before the latch nfets take over, so
-   the latch's mismatch shows at the input: 17.4 mV sigma in the first cut. A tail of L 2 um gave
-   11.9 mV (change between the common modes 10.1 mV), latch nfets of 4 x 0.5 um 8.5 mV (7.1), and
-   the tail of L 4 um 7.7 mV (6.3). The offset rows are met, but the change between common modes
-   is 6.29 mV sigma at ss against the project's own limit of 0.94 mV (0.1 LSB, the threshold shift
-   that the error model allows between d1 and the CI decisions), and 1.07 mV at tt. It stays open
-   in ``signoff/pending``. A double-tail comparator, or a lower common mode at the CI strobes, are
-   the next things to try.
+   draws. The StrongARM's latch nfets turned on only once the pair's drains had fallen by about 0.8
+   V. At ss_1v62_0c and 1.45 V the pair's source sits near 0.8 V, so by then the pair was in triode,
+   its drains were shorted together through its source, and it gained less than 2. The latch's
+   mismatch then showed at the input: 17.4 mV sigma in the first cut. A tail of L 2 um gave 11.9 mV
+   (change between the common modes 10.1 mV), latch nfets of 4 x 0.5 um 8.5 mV (7.1), and the tail
+   of L 4 um 7.7 mV (6.3), against 0.94 mV for the change (0.1 LSB, the threshold shift that the
+   error model allows between d1 and the CI decisions). Over 20 draws of the same deck, lvt latch
+   nfets gave a change of 2.1 mV, and a standard-threshold pair, whose source sits about 0.2 V
+   lower, gave 0.59 mV but took 52 ns to decide at 0.6 V against 40. The comparator is now a
+   double-tail one. Its second stage is a pfet latch with its lvt input pair on the first stage's
+   drains, so it senses them within about 0.5 V of vdd and decides while the first pair is still
+   saturated, where it gains about 12. The change is 0.37 mV sigma at ss, 0.08 mV at tt and 0.24
+   mV at ff. Second-stage input pfets of W 1 um, L 0.35 um gave 1.05 mV over 20 draws, and W 4 um,
+   L 0.5 um 0.33 mV at 35% more energy a strobe, so they are W 2 um, L 0.35 um.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step

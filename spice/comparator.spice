@@ -1,56 +1,72 @@
-* StrongARM comparator with set-reset output latch
+* Double-tail comparator with set-reset output latch
 
 .subckt comparator inp inn clk outp outn vdd vss
 
-* tail
+* inverted strobe for the second stage
+Xclockbarp clkb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclockbarn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* first stage tail
 * A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
 * little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
 * within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
-* The low overdrive also gives the pair more gain before the latch takes over, which matters at
-* 1.45 V common mode. The decision takes up to 24 ns at ss against a 40 ns allowance.
 Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair
-* the kit's mismatch model gives 3.2 mV of offset sigma for the whole comparator at 0.9 V
 Xinp dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xinn din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cross-coupled latch
-* At 1.45 V common mode and 1.62 V the pair's drains fall only to about its source voltage before
-* the latch nfets turn on, so the pair gains little there and the latch nfets' mismatch shows at
-* the input. At 4 x 0.5 um they keep the offset sigma at ss below 8 mV, where 1 x 0.3 um nfets
-* with a fast tail gave 17 mV.
-Xlatchnp ap an dip vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlatchnn an ap din vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlatchpp ap an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlatchpn an ap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* precharge
+* first stage precharge
 * minimum hvt devices, because the low phase is long and an off standard pfet leaks at the fast corner
-Xprechargeap ap clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xprechargean an clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprechargedp dip clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprechargedn din clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* second stage tail
+* hvt, so that it blocks the leakage of the lvt devices below it while the strobe is low
+Xtail2 top clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage input pair
+* lvt pfets sense dip and din within about 0.5 V of vdd. At 1.45 V common mode and 1.62 V the
+* first pair's source sits near 0.8 V, so it gains only while its drains are above about 0.9 V,
+* and the second stage must decide before then. An nfet latch on the drains, as in a StrongARM,
+* waited for a drop of 0.8 V, by which time the pair had no gain left.
+* At W 1 um the offset still moved by 1 mV with the common mode at ss.
+Xsensep sp dip top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsensen sn din top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled latch
+* x rises when inp is the higher input
+Xlatchpp x y sp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchpn y x sn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchnp x y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchnn y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage reset
+* sp and sn are cleared too, so no charge from the last decision is left between the pfets
+Xresetxp x clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xresetxn y clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xresetsp sp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xresetsn sn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output inverters
-* they give ap and an the same load whatever the latch holds, to avoid a memory of the last decision
-Xinvertpp setp ap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xinvertpn setp ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xinvertnp setn an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xinvertnn setn an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* they give x and y the same load whatever the latch holds, to avoid a memory of the last decision
+Xinvertpp setpb x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertpn setpb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertnp setnb y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertnn setnb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set-reset latch, outp = nor(setn, outn)
-* series pull-ups are doubled, and each output drives one gate of the logic
-Xnorpa norp setn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnorpb outp outn norp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnorna outp setn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnornb outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* set-reset latch, outp = nand(setpb, outn)
+* series pull-downs are doubled, and each output drives one gate of the logic
+Xnandpa outp setpb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnandpb outp outn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnandna outp setpb nandp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnandnb nandp outn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* outn = nor(setp, outp)
-Xnorpc norn setp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnorpd outn outp norn vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnornc outn setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnornd outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* outn = nand(setnb, outp)
+Xnandpc outn setnb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnandpd outn outp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnandnc outn setnb nandn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnandnd nandn outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends comparator

@@ -1,4 +1,4 @@
-StrongARM comparator, decisions at four common modes
+Double-tail comparator, decisions at four common modes
 
 * supplies
 Vload vload 0 {vdd}

@@ -1,4 +1,4 @@
-StrongARM comparator, input-referred noise over the integration phase
+Double-tail comparator, input-referred noise over the integration phase
 
 Vsupply vdd 0 {vdd}
 Vload vload 0 {vdd}
@@ -49,19 +49,17 @@ Vgaten145 gn145 0 1.45
 Hsensep145 diff145 mid145 Vdrainp145 1
 Hsensen145 mid145 0 Vdrainn145 -1
 
-.save v(clk) v(vdd) v(xcomparator060.an) v(xcomparator060.ap) v(xcomparator145.an) v(xcomparator145.ap) v(diff060) v(diff145)
+.save v(clk) v(vdd) v(xcomparator060.x) v(xcomparator060.y) v(xcomparator145.x) v(xcomparator145.y) v(diff060) v(diff145)
 
 .control
 option sparse
 
-* integration time, strobe to the drop of the output nodes by 0.4 V
+* integration time, strobe to the rise of the second stage's latch by 0.4 V
 tran 0.01n 60n
 let half = v(vdd)[0] / 2
-let knee = v(vdd)[0] - 0.4
 set half = $&half
-set knee = $&knee
-meas tran tint060 trig v(clk) val=$half rise=1 targ v(xcomparator060.an) val=$knee fall=1
-meas tran tint145 trig v(clk) val=$half rise=1 targ v(xcomparator145.an) val=$knee fall=1
+meas tran tint060 trig v(clk) val=$half rise=1 targ v(xcomparator060.x) val=0.4 rise=1
+meas tran tint145 trig v(clk) val=$half rise=1 targ v(xcomparator145.x) val=0.4 rise=1
 
 * input noise density of the pair at 0.6 V, weighted by the integrator's sinc response
 save all
