@@ -149,33 +149,34 @@ Comparator
 ----------
 
 A double-tail comparator. The first stage is an lvt input pair (W 8 um, L 0.5 um) on a long, weak
-tail (W 0.42 um, L 4 um), so that the pair turns on slowly and moves little of its gate charge onto
+tail (W 0.42 um, L 8 um), so that the pair turns on slowly and moves little of its gate charge onto
 the top plates before the decision. Its drains (dip, din) are precharged to vdd while the strobe is
 low and discharged by the pair while it is high. The second stage is a pfet latch whose input pair
 (lvt, W 2 um, L 0.35 um) has its gates on dip and din, so it senses them within about 0.5 V of vdd.
 At 1.45 V common mode and 1.62 V the first pair's source sits near 0.8 V, so the pair gains only
 while its drains are above about 0.9 V. The second stage decides before then, so the first stage's
-gain, and with it the offset, hardly moves with the common mode. The second stage has an hvt tail and its nodes are
-cleared while the strobe is low, from an inverted strobe made inside the block. Each latch output
-drives its own inverter, and the inverters set a NAND latch, so the latch's state never loads the
-second stage unevenly. Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH
---corner CORNER``, the offsets with ``--samples 30``:
+gain, and with it the offset, hardly moves with the common mode. The second stage has an hvt tail,
+and its nodes are cleared while the strobe is low by an inverted strobe made inside the block.
+Each latch output drives its own inverter, and the inverters set a NAND latch, so the latch's
+state never loads the second stage unevenly. The ports are those of the StrongARM it replaced.
+Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH --corner CORNER``, the
+offsets with ``--samples 30``:
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
-threshold spread over the eight CDAC     0.008   0.010   0.025
+threshold spread over the eight CDAC     0.008   0.010   0.010
 states of the CI strobes (LSB, 0.1)
-largest threshold shift from d1 (LSB)    0.008   0.009   0.016
+largest threshold shift from d1 (LSB)    0.008   0.009   0.009
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-slowest decision at 0.6 V (ns, 40)       5.5     8.5     4.0
-power at 100 kS/s (uW)                   0.21    0.16    0.29
-noise at 0.6 and 1.45 V (mV rms,         0.32    0.28    0.38
-.noise estimate, budget 2.34)            0.28    0.24    0.33
-offset sigma at 0.9 V (mV)               3.80    3.77    4.00
-offset sigma at 1.45 V (mV)              3.80    3.93    3.93
-change of offset from 0.9 to 1.45 V,     0.08    0.37    0.24
+slowest decision at 0.6 V (ns, 40)       10.1    15.1    7.6
+power at 100 kS/s (uW)                   0.21    0.16    0.32
+noise at 0.6 and 1.45 V (mV rms,         0.30    0.26    0.35
+.noise estimate, budget 2.34)            0.25    0.22    0.30
+offset sigma at 0.9 V (mV)               3.85    3.78    4.42
+offset sigma at 1.45 V (mV)              3.83    3.85    4.20
+change of offset from 0.9 to 1.45 V,     0.09    0.15    0.43
 sigma (mV, 0.94)
 top-plate load over a conversion, with   10.2
 the held sampling switch (fF, 11)

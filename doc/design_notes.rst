@@ -212,9 +212,22 @@ Comparator offset moving with common mode at ss
    lower, gave 0.59 mV but took 52 ns to decide at 0.6 V against 40. The comparator is now a
    double-tail one. Its second stage is a pfet latch with its lvt input pair on the first stage's
    drains, so it senses them within about 0.5 V of vdd and decides while the first pair is still
-   saturated, where it gains about 12. The change is 0.37 mV sigma at ss, 0.08 mV at tt and 0.24
-   mV at ff. Second-stage input pfets of W 1 um, L 0.35 um gave 1.05 mV over 20 draws, and W 4 um,
-   L 0.5 um 0.33 mV at 35% more energy a strobe, so they are W 2 um, L 0.35 um.
+   saturated, where it gains about 12. With the tail still at L 4 um the change read 0.37 mV sigma
+   at ss, 0.08 mV at tt and 0.24 mV at ff. Second-stage input pfets of W 1 um, L 0.35 um gave 1.05
+   mV over 20 draws, and W 4 um, L 0.5 um 0.33 mV at 35% more energy a strobe, so they are W 2 um,
+   L 0.35 um.
+
+Comparator offset moving with common mode at the sf corner
+   The kit's sf corner (slow nfets, fast pfets) is not one of the specification's, but at 1.62 V
+   and 0 C the double-tail comparator with the tail at L 4 um read an offset change of 1.44 mV over
+   20 draws. It fell as the first stage was slowed, and rose when the second stage was made either
+   faster or slower. The tail is now L 8 um (0.78 mV at sf, and 0.15, 0.09 and 0.43 mV at ss, tt
+   and ff over 30 draws). A tail of L 12 um on the strobe gave 0.53 mV at sf but 0.82 mV at ff,
+   because the strobe, through the tail's gate, lifted the pair's source to 2.5 V there. A small
+   strobe switch below a device of L 12 um with its gate on vdd gave 0.61 mV at sf and 0.13 mV at
+   ff, but put 0.3 fF more on each top plate, because the long device's gate then loads the pair's
+   source. The same switch above the long device gave 0.61 mV at ff, and 10 fF more on each of the
+   first stage's drains gave 0.42 mV at sf at a quarter more energy a strobe.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step

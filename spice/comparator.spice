@@ -10,7 +10,10 @@ Xclockbarn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
 * little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
 * within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The slow first stage also lets the second stage follow it. At L 4 um the offset moved by 1.4 mV
+* with the common mode at the kit's sf corner. At L 12 um the strobe, through the tail's gate,
+* lifted the pair's source to 2.5 V at ff, and the offset moved by 0.8 mV there.
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair
