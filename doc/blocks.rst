@@ -184,7 +184,9 @@ the held sampling switch (fF, 11)
 
 The noise is an estimate: ``.noise`` of the input pair and tail biased as at the start of
 integration, weighted by the integration window and integrated. The window ends when the winning
-node of the second stage's latch has risen by 0.4 V.
+node of the second stage's latch has risen by 0.4 V. The power row leaves out the strobe's driver,
+which also charges the tail's gate (about 30 fF). On the converter's ``power`` bench at tt the
+macro draws 2.23 uW with this comparator, against 2.14 uW with the StrongARM it replaced.
 
 Power switch
 ------------
@@ -225,7 +227,7 @@ largest voltage across a device (V)         1.91    1.61    1.96    1.80    1.77
 CDAC code error at +-1.08 V (cdac, LSB,     0.455   0.458   0.445   0.448   0.446
 0.5)
 wrong decisions (comparator, 0)             0       0       0       0       0
-slowest decision (comparator, ns, 40)       24.2    12.8    11.2    15.5    15.5
+slowest decision (comparator, ns, 40)       15.1    8.6     7.1     10.1    10.1
 enable to rstn released (power_switch, ns)  137     88      75      130     80
 standby, header and clamps (nA)             0.02    0.27    0.07    0.03    0.03
 pulse width (pulse_gen, ns)                 32.5    23.1    12.7    19.8    19.8
