@@ -1,4 +1,4 @@
-StrongARM comparator, input-referred noise over the integration phase
+Double-tail comparator, input-referred noise over the integration phase
 
 Vsupply vdd 0 {vdd}
 Vload vload 0 {vdd}
@@ -29,7 +29,7 @@ Xloadn145 outn145 0 0 vload vload loadn145 sky130_fd_sc_hd__buf_2
 
 * input stage copied from the comparator, biased as at the start of integration
 * the strobe is high and both drains are still at vdd, so the drain currents are read through ammeters
-Xtail060 tail060 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtail060 tail060 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpairp060 dp060 gp060 tail060 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpairn060 dn060 gn060 tail060 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vdrainp060 vdd dp060 0
@@ -39,7 +39,7 @@ Vgaten060 gn060 0 0.6
 Hsensep060 diff060 mid060 Vdrainp060 1
 Hsensen060 mid060 0 Vdrainn060 -1
 
-Xtail145 tail145 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtail145 tail145 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpairp145 dp145 gp145 tail145 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpairn145 dn145 gn145 tail145 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vdrainp145 vdd dp145 0
@@ -49,19 +49,17 @@ Vgaten145 gn145 0 1.45
 Hsensep145 diff145 mid145 Vdrainp145 1
 Hsensen145 mid145 0 Vdrainn145 -1
 
-.save v(clk) v(vdd) v(xcomparator060.an) v(xcomparator060.ap) v(xcomparator145.an) v(xcomparator145.ap) v(diff060) v(diff145)
+.save v(clk) v(vdd) v(xcomparator060.x) v(xcomparator060.y) v(xcomparator145.x) v(xcomparator145.y) v(diff060) v(diff145)
 
 .control
 option sparse
 
-* integration time, strobe to the drop of the output nodes by 0.4 V
+* integration time, strobe to the rise of the second stage's latch by 0.4 V
 tran 0.01n 60n
 let half = v(vdd)[0] / 2
-let knee = v(vdd)[0] - 0.4
 set half = $&half
-set knee = $&knee
-meas tran tint060 trig v(clk) val=$half rise=1 targ v(xcomparator060.an) val=$knee fall=1
-meas tran tint145 trig v(clk) val=$half rise=1 targ v(xcomparator145.an) val=$knee fall=1
+meas tran tint060 trig v(clk) val=$half rise=1 targ v(xcomparator060.x) val=0.4 rise=1
+meas tran tint145 trig v(clk) val=$half rise=1 targ v(xcomparator145.x) val=0.4 rise=1
 
 * input noise density of the pair at 0.6 V, weighted by the integrator's sinc response
 save all
