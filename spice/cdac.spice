@@ -31,32 +31,33 @@ xd1 up1 plate1 vref vss cdac_driver wp=12 wn=1.43
 xd0 up0 plate0 vref vss cdac_driver wp=6 wn=0.71
 xdl last platel vref vss cdac_driver wp=6 wn=0.71
 
-* 4C, unit 7 x 7 um for about 100 fF
-xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc2b top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc2c top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc2d top plate2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 4C, unit 7.2 x 7.2 um for about 108 fF
+xc2a top plate2 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xc2b top plate2 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xc2c top plate2 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xc2d top plate2 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * 2C
-xc1a top plate1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1b top plate1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1a top plate1 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xc1b top plate1 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * 1C
-xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * last capacitor
 * One unit less the fixed capacitance on the top plate, so the array totals 8C:
-*   unit 7 x 7 um at tt                                   102.2 fF
-*   comparator and sampling switch (plate_load bench)      10.1 fF
+*   unit 7.2 x 7.2 um at tt                               108.0 fF
+*   comparator and sampling switch (plate_load bench)      10.2 fF
 *   CI DAC from its extraction (ci_wake bench, tt)         13.8 fF
 *   top-plate wiring between the blocks, estimate           4.0 fF
-*   last capacitor at tt, 102.2 - 27.9                     74.3 fF
+*   last capacitor at tt, 108.0 - 28.0                     80.0 fF
 * The fixed part does not follow the MIM corners, so it pulls the code error at +-1.08 V up at ss
-* and down at ff. The capacitor is 0.7 fF smaller than one unit less the fixed part, which centres
-* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 73.6 fF is 5.915 x
-* 5.915 um. When a fixed part changes by some amount, change the last capacitor by as much the
-* other way.
-xcl top platel sky130_fd_pr__cap_mim_m3_1 w=5.915 l=5.915
+* and down at ff. The capacitor is 1.9 fF smaller than one unit less the fixed part, which centres
+* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 78.1 fF is 6.1 x
+* 6.1 um. The units are 7.2 um rather than 7 um, so that the fixed part is a smaller share of the
+* array and the corners' spread stays inside the budget. When a fixed part changes by some amount,
+* change the last capacitor by as much the other way.
+xcl top platel sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 .ends cdac_side
 
 .subckt cdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss

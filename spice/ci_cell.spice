@@ -93,6 +93,7 @@ xmrst vy rst vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmclr vy clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * injection capacitor
-* Sized for one LSB on an 820 fF top plate at tt and code 8.
+* Sized for one LSB on an 820 fF top plate at tt and code 8. The CDAC is now 864 fF, so code 8
+* gives about 5% less, well inside the trim's range.
 xcy vy vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 .ends ci_slice

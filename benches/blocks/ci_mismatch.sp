@@ -24,8 +24,8 @@ xpre_i pre_drv 0 0 vdd_drv vdd_drv pre_b sky130_fd_sc_hd__inv_1
 rpre pre_in pre_node 100
 xprep pre_node pre_b topp vdd_drv sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpren pre_node pre_b topn vdd_drv sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
-xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=20.64 l=20.64
+xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=20.64 l=20.64
 
 * fires on the falling edges of an 8 MHz clock: p3, p2, p4, p1, p0, then n3, n2, n4, n1, n0
 vfire fire_src 0 pulse(0 {vdd} 562.5n 0.5n 0.5n 62n 125n 10)

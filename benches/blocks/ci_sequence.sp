@@ -1,4 +1,4 @@
-* ci_dac five-step sequence on 820 fF top plates, trim codes 0, 15 and 8
+* ci_dac five-step sequence on 864 fF top plates, trim codes 0, 15 and 8
 
 * Gear integration, because trapezoidal rings on the fast control edges and
 * reads single steps up to 2% off at the default time step.
@@ -83,8 +83,8 @@ xprep pre_node pre_b topp vdd_drv sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29
 xpren pre_node pre_b topn vdd_drv sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top-plate loads
-xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
-xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
+xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 w=20.64 l=20.64
+xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 w=20.64 l=20.64
 
 xdut topp topn armp4_drv armp3_drv armp2_drv armp1_drv armp0_drv armn4_drv armn3_drv armn2_drv armn1_drv armn0_drv
 + selp4_drv selp3_drv selp2_drv selp1_drv selp0_drv seln4_drv seln3_drv seln2_drv seln1_drv seln0_drv

@@ -17,8 +17,8 @@ Ebottomp060 srcp060 cm060 diffp 0 1
 Ebottomn060 srcn060 cm060 diffn 0 1
 Rbottomp060 srcp060 botp060 1k
 Rbottomn060 srcn060 botn060 1k
-Cplatep060 botp060 inp060 820f
-Cplaten060 botn060 inn060 820f
+Cplatep060 botp060 inp060 864f
+Cplaten060 botn060 inn060 864f
 Rbiasp060 cm060 inp060 10G
 Rbiasn060 cm060 inn060 10G
 Rstrobe060 strobe strobein060 200
@@ -37,8 +37,8 @@ Ebottomp090 srcp090 cm090 diffp 0 1
 Ebottomn090 srcn090 cm090 diffn 0 1
 Rbottomp090 srcp090 botp090 1k
 Rbottomn090 srcn090 botn090 1k
-Cplatep090 botp090 inp090 820f
-Cplaten090 botn090 inn090 820f
+Cplatep090 botp090 inp090 864f
+Cplaten090 botn090 inn090 864f
 Rbiasp090 cm090 inp090 10G
 Rbiasn090 cm090 inn090 10G
 Rstrobe090 strobe strobein090 200
@@ -57,8 +57,8 @@ Ebottomp120 srcp120 cm120 diffp 0 1
 Ebottomn120 srcn120 cm120 diffn 0 1
 Rbottomp120 srcp120 botp120 1k
 Rbottomn120 srcn120 botn120 1k
-Cplatep120 botp120 inp120 820f
-Cplaten120 botn120 inn120 820f
+Cplatep120 botp120 inp120 864f
+Cplaten120 botn120 inn120 864f
 Rbiasp120 cm120 inp120 10G
 Rbiasn120 cm120 inn120 10G
 Rstrobe120 strobe strobein120 200
@@ -77,8 +77,8 @@ Ebottomp145 srcp145 cm145 diffp 0 1
 Ebottomn145 srcn145 cm145 diffn 0 1
 Rbottomp145 srcp145 botp145 1k
 Rbottomn145 srcn145 botn145 1k
-Cplatep145 botp145 inp145 820f
-Cplaten145 botn145 inn145 820f
+Cplatep145 botp145 inp145 864f
+Cplaten145 botn145 inn145 864f
 Rbiasp145 cm145 inp145 10G
 Rbiasn145 cm145 inn145 10G
 Rstrobe145 strobe strobein145 200

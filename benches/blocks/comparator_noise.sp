@@ -12,8 +12,8 @@ Xdriver strobein 0 0 vload vload clk sky130_fd_sc_hd__buf_2
 Vlow060 inn060 0 0.5995
 Vhigh060 drive060 0 0.6005
 Rhigh060 drive060 inp060 1k
-Cplatep060 inp060 0 820f
-Cplaten060 inn060 0 820f
+Cplatep060 inp060 0 864f
+Cplaten060 inn060 0 864f
 Xcomparator060 inp060 inn060 clk outp060 outn060 vdd 0 comparator
 Xloadp060 outp060 0 0 vload vload loadp060 sky130_fd_sc_hd__buf_2
 Xloadn060 outn060 0 0 vload vload loadn060 sky130_fd_sc_hd__buf_2
@@ -21,8 +21,8 @@ Xloadn060 outn060 0 0 vload vload loadn060 sky130_fd_sc_hd__buf_2
 Vlow145 inn145 0 1.4495
 Vhigh145 drive145 0 1.4505
 Rhigh145 drive145 inp145 1k
-Cplatep145 inp145 0 820f
-Cplaten145 inn145 0 820f
+Cplatep145 inp145 0 864f
+Cplaten145 inn145 0 864f
 Xcomparator145 inp145 inn145 clk outp145 outn145 vdd 0 comparator
 Xloadp145 outp145 0 0 vload vload loadp145 sky130_fd_sc_hd__buf_2
 Xloadn145 outn145 0 0 vload vload loadn145 sky130_fd_sc_hd__buf_2

@@ -7,8 +7,8 @@ vinp inp_source 0 0.9
 vinn inn_source 0 0.9
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-cplatep inp 0 820f
-cplaten inn 0 820f
+cplatep inp 0 864f
+cplaten inn 0 864f
 
 * one strobe at 30 ns, one kit inverter as in the top level
 vstrobe_bar strobe_bar 0 pwl(0 {vdd} 30n {vdd} 30.5n 0)
