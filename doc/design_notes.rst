@@ -78,7 +78,7 @@ Reset gate drivers widening the slice
    top plate from 13.9 to 15.2 fF (``ci_wake``). The driver now stands beside M4, where the slice
    had room, and the slices sit at a pitch of 4.3 um against 4.6 um before.
 
-CDAC code error at ss and ff with the larger CI DAC (open)
+CDAC code error at ss and ff with the larger CI DAC
    With the CI DAC's 13.9 fF on each top plate the fixed part is 28.0 fF, and the ``cdac`` bench
    reads 0.053 (tt), 0.507 (ss) and 0.504 (ff) LSB against 0.5 with the last capacitor
    resized. The fixed part does not follow the MIM corner, and each fF of it widens the spread
@@ -88,7 +88,12 @@ CDAC code error at ss and ff with the larger CI DAC (open)
    pitch of 4.3 um against 4.6 um, took the wiring on each line to 4.9 fF, and top-plate lines on
    met3 or met4 added 1.1 and 1.5 fF for their via stacks at every drain. With the CI DAC at 13.8
    fF (tt) and the last capacitor at 5.915 um the bench reads 0.050 (tt), 0.502 (ss) and 0.505
-   (ff) LSB.
+   (ff) LSB, and no centring of the last capacitor brings both corners under 0.5. The CDAC unit is
+   now 7.2 um (108.0 fF at tt) instead of 7 um, so the fixed part is 3.2% of the array instead of
+   3.4%, and the last capacitor is 6.15 um. The bench then reads 0.047 (tt), 0.470 (ss) and 0.479
+   (ff) LSB. A last capacitor of 6.1 um gave 0.21, 0.63 and 0.32, so each 0.05 um of it moves ss
+   and ff by about 0.16 LSB apart. The CI DAC's slices keep their Cy, so code 8 gives about 5%
+   less of an LSB than before, and the trim takes it up.
 
 Trim steps that do not quite follow the overdrive (open)
    The string hangs from a replica of M4 with its gate on vref, so its taps are fractions of the
