@@ -135,27 +135,27 @@ standby (nA)                             0.02    0.01    0.13
 Capacitor DAC
 -------------
 
-Per side the array is four, two and one 7 x 7 um units and a last capacitor, one unit less the
-fixed capacitance on the top plate (the comparator and held switch, 10.1 fF measured by the
-``plate_load`` bench, 13.8 fF of the CI DAC from its extraction and 4 fF of wiring between the
-blocks, 27.9 fF in all). Each plate is driven by two inverters on vref,
-whose last pfet is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when
-the comparator kicks them. The ``cdac`` bench carries the real comparator, strobed as in a
-conversion, and reads each step 1 ns before its strobe. Figures from the schematic, made by
-``signoff sim signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.8 fF on
-each top plate and the last capacitor at 5.915 x 5.915 um:
+Per side the array is four, two and one 7.2 x 7.2 um units (108.0 fF at tt) and a last capacitor,
+about one unit less the fixed capacitance on the top plate (the comparator and held switch, 10.2 fF
+measured by the ``plate_load`` bench, 13.8 fF of the CI DAC from its extraction and 4 fF of wiring
+between the blocks, 28.0 fF in all). Each plate is driven by two inverters on vref, whose last pfet
+is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when the comparator
+kicks them. The ``cdac`` bench carries the real comparator, strobed as in a conversion, and reads
+each step 1 ns before its strobe. Figures from the schematic, made by ``signoff sim
+signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.8 fF on each top plate and
+the last capacitor at 6.15 x 6.15 um:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-code error at +-1.08 V (LSB, 0.5)        0.050   0.502   0.505
+code error at +-1.08 V (LSB, 0.5)        0.047   0.470   0.479
 =======================================  ======  ======  ======
 
-The code error at ss and ff comes from the fixed part, which does not move with the MIM corner, and
-each fF on a top plate moves it by about 0.14 LSB. The spread between ss and ff grows by about
-0.017 LSB for each fF of fixed part, so since the CI DAC gained its fifth cell a side both corners
-are just over the budget. About 8.4 fF of the CI DAC's share is its M4 drains, which no drawing
-removes. ``cdac_mismatch`` reads the 4C step less twice the 2C step, the mid-scale
+The code error at ss and ff comes from the fixed part, which does not move with the MIM corner. The
+spread between ss and ff grows by about 0.017 LSB for each fF of fixed part, and with 7 um units it
+reached 1.007 LSB once the CI DAC had its fifth cell a side, so no last capacitor met the budget at
+both corners. The 7.2 um units make the fixed part a smaller share of the array. About 8.4 fF of the
+CI DAC's share is its M4 drains, which no drawing removes. ``cdac_mismatch`` reads the 4C step less twice the 2C step, the mid-scale
 DNL of capacitor mismatch, at 0.032 LSB sigma over 30 draws at tt.
 
 Comparator
