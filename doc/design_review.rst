@@ -332,13 +332,13 @@ The findings:
        and 0.504 at ff. The benches lump 13.9 fF at every corner where ci_wake reads 14.26 fF at
        ss, about 0.003 LSB on the optimistic side.
      - breaks a row
-     - Open. The M4 drains alone put 8.4 fF on each top plate, 0.13 fF a slice of junction and
-       0.32 fF of gate overlap, so the drawing can take little off. A narrower top-plate line and
-       a tighter slice pitch bring the CI DAC to 13.8 fF at tt, the lumps and the last capacitor
-       follow it, and cdac_gain reads 0.502 LSB (ss) and 0.505 LSB (ff). Larger CDAC units with Cy
-       scaled alike (about 7.3 um units and 2.86 um Cy give about 0.47 LSB by estimate), with the
-       CI DAC load taken per corner, remain the fix.
-     - ``cdac`` at ss and ff, row cdac_gain (``signoff/pending``)
+     - The M4 drains alone put 8.4 fF on each top plate, 0.13 fF a slice of junction and 0.32 fF
+       of gate overlap, so the drawing can take little off. A narrower top-plate line and a tighter
+       slice pitch bring the CI DAC to 13.8 fF at tt. The CDAC units are now 7.2 um (Cy unchanged,
+       the trim takes up the 5% less CI gain) with the last capacitor at 6.15 um, and cdac_gain
+       reads 0.047, 0.470 and 0.479 LSB at tt, ss and ff. The 0.5 fF more that ci_wake reads at ss
+       costs about 0.01 LSB of the 0.03 left.
+     - ``cdac`` at every corner, row cdac_gain
    * - R33
      - signoff/pending still held the redundant-step rows, which now pass, and lacked cdac_gain.
      - breaks CI
