@@ -388,3 +388,78 @@ The findings:
      - documentation
      - Noted in the wrapper.
      - ``make rtl``
+
+Review of the double-tail comparator, the slice reset drivers, the larger CDAC unit and the converter sessions
+--------------------------------------------------------------------------------------------------------------
+
+One reader went through the changes to the comparator, the CI cell and its drawing, the pulse
+generator, the CDAC, the block benches and the converter runs, with their documents. The
+comparator bench was run at ff_1v98_70c, and the same deck was run again with the first stage's
+tail node, dip, the second stage's tail and the inverted strobe saved. The cdac bench was run at
+tt, ss and ff on the netlists as they stand. No converter bench was run. The slice reset drivers
+were found to hold the release edge, the reset level and the standby state as described, the
+extraction puts 12.5 fF of the release lines on vrst as the Blocks document says, and a conversion
+run's end 10.5 periods after its start leaves about 95 ns after dout is read. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R40
+     - At ff_1v98_70c and 1.45 V common mode the strobe lifts the first stage's tail node to
+       2.50 V on the first strobe and to 2.18 V on later ones, against a 1.98 V supply, so the
+       tail nfet carries 2.5 V from drain to source and the pair's sources sit 0.47 V above
+       dip. At 1.2 V common mode the node reaches 2.26 V. At 0.6 V it falls to -0.22 V at the
+       strobe's fall, which slightly forward-biases the tail's drain junction. The same edge lifts inp by
+       19.6 mV at 1.45 V. The comment beside the tail gives 2.5 V at ff as the
+       reason L 12 um was refused, but L 8 um reaches the same level. No row holds a voltage
+       inside the comparator.
+     - threatens reliability
+     - Open: keep the tail node below vdd, for instance by strobing the tail through a slower,
+       weaker driver or by a smaller tail gate with the slow turn-on taken from a series device,
+       and add the largest voltage across a comparator device to the comparator bench at ff.
+     - ``comparator`` at ff with v(tail) saved in each of the four comparators
+   * - R41
+     - The CDAC unit went from 7 to 7.2 um and the last capacitor to 6.1 um, 1.9 fF below one
+       unit less the fixed part, with no bench run afterwards. The cdac bench now reads code
+       errors of +0.208 LSB (tt), +0.632 LSB (ss) and -0.315 LSB (ff), so cdac_gain misses by
+       0.13 LSB at ss. The spread from ss to ff did fall, from 1.007 to 0.947 LSB, but the last
+       capacitor is about 1.1 fF too small by the 0.14 LSB a fF that the Blocks document gives
+       under Capacitor DAC, so the corners are not centred as its comment says. The pending
+       cdac_gain row, the README and the Capacitor DAC table still give 0.502 and 0.505
+       LSB and a 5.915 um last capacitor. The Blocks document still puts ci_sequence on 820 fF
+       plates, and its ci_sequence, ci_mismatch and comparator figures were made before the
+       benches' lumps went to 864 fF.
+     - breaks a row
+     - Open: make the last capacitor about 1.1 fF larger (near 6.15 um), which by the same
+       slope gives about +-0.47 LSB at ss and ff, then run cdac at the three corners and the
+       crossings and bring the pending row and both tables up to date. Run ci_sequence,
+       ci_mismatch and the comparator benches again on the 864 fF lumps.
+     - ``cdac`` at tt, ss and ff, row cdac_gain
+   * - R42
+     - The wake bench now simulates 22.25 us and 45 us where it simulated 62 us, seven starts
+       where there were six, and two power-ups where there was one. Each extra process reads and
+       expands the kit's models again, about 17 s of CPU by the design notes, and four runs go at
+       once where two did. The split shortens the longest run by 17 us, but it adds about 8% of
+       simulated time and one more model load to a CI that already takes 370 CPU-minutes against
+       200. The dc bench likewise goes from two to four sessions a corner, twelve ngspice
+       processes for three corners on eight cores, where the README reports that loaded runs
+       cost up to 105 s of CPU against 37 s alone.
+     - worsens ci_time
+     - Open: let the off-and-on run begin at its first off time from the state the power-up run
+       leaves, or drop its first conversion, which repeats the power-up run's, and measure the
+       CPU of wake and dc on a clean clone before and after, alone and with every core busy.
+     - ``.ci/run`` CPU-minutes, ci_time (``signoff/pending``)
+   * - R43
+     - The design notes (Conversion runs sharing one ngspice) say the results kept in memory cost
+       a few kilobytes a run. By the same notes a conversion run has about 4,700 time points, and
+       a session run keeps valid, the eight dout lines and time, about 0.38 MB a run, and the
+       event-driven nodes' histories besides.
+     - documentation
+     - Open: give the figure from a session's memory after a trim and the sixteen dc inputs.
+     - reading
