@@ -301,7 +301,8 @@ Conversion runs sharing one ngspice
    The codes, the trim's gains and the edge times are the same as those of separate runs. Clearing
    the old results with ``destroy all`` between runs also cleared the event-driven nodes, so the
    logic never started again and every later run gave no valid pulse. The results are now left in
-   memory, which costs a few kilobytes a run.
+   memory, about 0.4 MB a run by the count of time points, with the event-driven nodes' histories
+   besides.
 
 CI DAC drawn differently on each build
    Two builds of the same commit gave redundant steps of 1.02% and 1.18% at tt, because the
