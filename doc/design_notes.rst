@@ -258,6 +258,15 @@ Comparator offset moving with common mode at the sf corner
    source. The same switch above the long device gave 0.61 mV at ff, and 10 fF more on each of the
    first stage's drains gave 0.42 mV at sf at a quarter more energy a strobe.
 
+Comparator tail node above the supply (open)
+   The double-tail comparator's first stage has a tail of L 8 um with its gate on the strobe. At
+   ff_1v98_70c and 1.45 V common mode the strobe's rising edge couples through that large gate and
+   lifts the tail node to 2.50 V on the first strobe and 2.18 V on later ones, so the tail carries
+   2.5 V from drain to source against a 1.98 V supply. At 0.6 V common mode the node falls to
+   -0.22 V on the strobe's fall. No bench holds a voltage inside the comparator, so no row saw it.
+   The fix is a tail node kept below vdd (a weaker strobe drive, or a short tail with a separate
+   long device for the slow turn-on) and the largest device voltage added to the comparator bench.
+
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
    of 1 ns capped the time step, the tolerance was tighter than needed, and the 41 logic output
