@@ -452,9 +452,9 @@ run's end 10.5 periods after its start leaves about 95 ns after dout is read. Th
        processes for three corners on eight cores, where the README reports that loaded runs
        cost up to 105 s of CPU against 37 s alone.
      - worsens ci_time
-     - Open: let the off-and-on run begin at its first off time from the state the power-up run
-       leaves, or drop its first conversion, which repeats the power-up run's, and measure the
-       CPU of wake and dc on a clean clone before and after, alone and with every core busy.
+     - Open. CI on the changed runs took 40.4 minutes and 313 CPU-minutes, against 48.5 and
+       370, so the split costs less than the sessions and bypass save, but the budget is still
+       missed. Dropping the off-and-on run's first conversion is the next step for the wake bench.
      - ``.ci/run`` CPU-minutes, ci_time (``signoff/pending``)
    * - R43
      - The design notes (Conversion runs sharing one ngspice) say the results kept in memory cost

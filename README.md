@@ -34,40 +34,55 @@ at its level until the macro is ready, so the first conversion after a wake is a
 ## Results
 
 Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone of commit
-07b8334 on 2026-12-24. Every block is transistors, the logic is co-simulated, and the CI DAC is its
+6c7674d on 2026-12-24. Every block is transistors, the logic is co-simulated, and the CI DAC is its
 drawn layout's extraction, reduced by `bazinj/extraction.py`; the other blocks are schematics with
 estimated wire loads. The verdict is not a sign-off: the rows in `signoff/pending` stand open. The
 block figures are in `doc/blocks.rst`.
 
 | Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Margin | Run |
 |---|---|---|---|---|---|---|
-| DC error after trim (LSB) | 1 | 0 | 1 | 1 | 0 | dc |
-| Analog error the DC codes allow (LSB) | printed | -0.96 to 0.96 | -1.20 to 1.20 | -1.16 to 1.16 | | dc |
-| Untrimmed error of the trim's inputs (LSB) | printed | 2 | 3 | 2 | | dc |
-| Trim code chosen | | 4 | 3 | 5 | | dc |
+| DC error after trim (LSB) | 1 | 1 | 1 | 1 | 0 | dc |
+| Analog error the DC codes allow (LSB) | printed | -0.88 to 1.04 | -1.20 to 1.20 | -1.40 to 1.24 | | dc |
+| Untrimmed error of the trim's inputs (LSB) | printed | 1 | 2 | 1 | | dc |
+| Trim code chosen | | 6 | 4 | 6 | | dc |
 | Short sine, largest code error (LSB) | 1 | 1 | | | 0 | sine |
 | Hold to last decision (ns) | 2000 | | 1188 | | 812 | timing |
-| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.018 | | 0.232 | timing |
-| Supply plus reference power at 100 kS/s (uW) | 4 | 2.14 | | | 1.86 | power |
-| Standby current (nA) | 50 | | | 4.78 | 45.2 | standby |
+| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.010 | | 0.240 | timing |
+| Supply plus reference power at 100 kS/s (uW) | 4 | 2.27 | | | 1.73 | power |
+| Standby current (nA) | 50 | | | 5.64 | 44.4 | standby |
 | First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 0 | 0 | 1 | wake |
 | Enable to first valid (ns) | 10000 | 4689 | 4814 | 4688 | 5186 | wake |
 
-The model rows, model_agreement and the logic rows are not built yet. Since that run each CI slice
-has its own reset gate driver and the pulse starts earlier, and the CI DAC's block benches read as
-follows (`doc/blocks.rst`): the redundant step 0.51%, 0.27% and 0.37% (budget 1%), every weight
-within 0.52%, 0.44% and 0.49% of its count (budget 1%), and the pulse at ss ending 16.6 ns before
-the strobe (budget 15). The trim step at ss and ff, the CDAC's gain at ss and ff (0.502 and 0.505
-LSB against 0.5, with the CI DAC's larger load) and the comparator's offset change at ss stand in
-`signoff/pending` with their cause and the attempts made. `signoff run signoff/ci_dac.toml` passes
-(DRC, LVS, extraction, the redundant step and its planted fault); the CI DAC covers 82,312 um2 and
-puts 13.8 fF on each top plate.
+The model rows, model_agreement and the logic rows are not built yet. Of the project's own block
+rows only the CI DAC's trim step misses, at ss (2.95% against 3.0%) and ff (3.87% against 3.67%).
+The comparator is a double-tail one, and its offset now moves by 0.15 mV sigma between 0.9 and
+1.45 V common mode at ss (budget 0.94). Every CI slice has its own reset gate driver, so every
+weight is within 0.53% of its count and the redundant step within 0.52% of the first weight-4 step
+(budget 1% each). The CDAC units are 7.2 um, and cdac_gain reads 0.047, 0.470 and 0.479 LSB.
+`signoff run signoff/ci_dac.toml` passes (DRC, LVS, extraction, the redundant step and its planted
+fault); the CI DAC covers 82,312 um2 and puts 13.8 fF on each top plate. The comparator's tail node
+rises above the supply at ff (design review R40), which no row holds yet; it stands in
+`signoff/pending`.
 
-CI took 48.5 minutes of wall time on 8 cores and 370 CPU-minutes (user and system time of the
-whole `.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. A conversion run costs 37 s
-of CPU alone on the machine but 97 to 105 s with every core busy, because the runs then contend for
-memory, so dc at the three corners (120 runs) and the sine (1,849 s in four parallel runs) are most
-of it. The budget stands open in `signoff/pending`.
+CI took 40.4 minutes of wall time on 8 cores and 313 CPU-minutes (user and system time of the
+whole `.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. The CPU of the benches in
+that run:
+
+| Bench | CPU (s) | How it was counted |
+|---|---|---|
+| dc, three corners (40 conversions each) | 9,000 | the bench's own count of its ngspice processes |
+| sine, tt | 1,266 | the same |
+| ci_sequence, three corners, in each of the two configurations | 900 and 1,324 | ngspice's elapsed time |
+| ci_mismatch, ten draws at ss | 419 | the same |
+| ci_cell and ci_wake, three corners each | 396 and 325 | the same |
+| power and standby | 360 and 93 | the same |
+| the other block decks | about 260 | the same |
+| wake (three corners), timing, kick, the comparator's offset and noise decks, the planted faults, the build, DRC, LVS and the extraction | about 4,500 | the rest of the run |
+
+A conversion costs about 75 s of CPU in CI. Run with `signoff sim` beside four to six other
+simulations it cost 57 to 60 s (dc at tt and ss), because the runs contend for memory when every
+core is busy. Elapsed time counts as CPU only for a run that had a
+core to itself, so the deck figures are upper bounds. The budget stands open in `signoff/pending`.
 
 ## Pins
 
@@ -100,8 +115,8 @@ bench at the crossings of the specification's ranges. dc and sine at one corner 
 the trim (kept in `build/trim/` with a digest of the netlists, so any change to them starts a new
 one). Each DC input and each step of the trim is its own transient from time 0, and a few ngspice
 processes at a corner keep the circuit loaded and run one after another, so the kit's models are
-read once a process. The sine takes its sixteen conversions as four parallel runs of four. `signoff sim` exits non-zero while a row of
-its bench is open (model_agreement, until the model is built), so these targets print every code
+read once a process. The sine takes its sixteen conversions as four parallel runs of four.
+`signoff sim` exits non-zero while a row of its bench is open (model_agreement, until the model is built), so these targets print every code
 and fail only where a bench printed none. `.ci/run` installs what the project uses, builds from
 source, runs `make test` and prints `signoff/pending`.
 
