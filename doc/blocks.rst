@@ -41,27 +41,27 @@ Every cell fires from its settled reset state, and vrst sees no reset load durin
 the end of a conversion the fired cells are cleared to vss and, half a clock period later, reset to
 vrst.
 
-``ci_sequence`` (both 820 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
+``ci_sequence`` (both 864 fF top plates, kit buffers, 8 MHz, the five-step sequence at trim codes
 0, 8 and 15 on both sides, each step from strobe to strobe, gear integration) also fires two more
 sequences at code 8, one with p2 as the first weight-4 cell and one with the redundant cell ahead of
 the first, and counts them in the redundant step and the weights. Figures on the reduced extraction
 of the drawn block that keeps the couplings onto the top plates, vrst and the pulse generator's
-nets, made by ``signoff sim signoff/bazinj.toml ci_sequence --corner CORNER``. A run costs about 7
-CPU-minutes:
+nets, from the CI run of commit 6c7674d (``signoff sim signoff/bazinj.toml ci_sequence --corner
+CORNER`` gives the same). A run costs about 5 to 7 CPU-minutes:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss            ff
 =======================================  ============  ============  ============
-redundant step against the first         0.51          0.27          0.37
+redundant step against the first         0.52          0.26          0.36
 weight-4 step, worst case (%, budget 1)
-each step against its count, worst (%)   0.52          0.44          0.49
+each step against its count, worst (%)   0.52          0.44          0.53
 weight 8 against its count (%)           0.13          0.12          0.19
-weight 4 against its count (%)           0.32          0.29          0.29
-weight 2 against its count (%)           0.48          0.32          0.31
-weight 1 against its count (%)           0.52          0.44          0.49
+weight 4 against its count (%)           0.31          0.28          0.28
+weight 2 against its count (%)           0.47          0.36          0.32
+weight 1 against its count (%)           0.52          0.44          0.53
 trim step (% of the mid-range gain,      3.26 to 3.42  2.95 to 3.03  3.50 to 3.87
 3.0 to 3.67)
-CI logic and pulse_gen from vdd (uW)     0.903         0.711         1.163
+CI logic and pulse_gen from vdd (uW)     0.902         0.711         1.162
 slice gate and reset drivers from vref   0.093         0.088         0.099
 (uW)
 trim string (uW)                         0.424         0.391         0.473
