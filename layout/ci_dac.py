@@ -64,6 +64,15 @@ class Pen:
         self.around("via3", x, y, 0.1)
         self.around("m4", x, y, 0.25)
 
+    def poly_contact(self, x, y, half=0.165):
+        """A poly pad at least 0.33 um wide with its contact up to metal 1."""
+        self.around("poly", x, y, max(half, 0.165), 0.165)
+        self.around("licon", x, y, 0.085)
+        self.around("npc", x, y, 0.185)
+        self.around("li", x, y, 0.165, 0.085)
+        self.around("mcon", x, y, 0.085)
+        self.around("m1", x, y, 0.145)
+
     def stack(self, x, y, low, high):
         """Vias from metal low (0 for li) up to metal high at one spot."""
         steps = [self.mcon, self.via1, self.via2, self.via3]
@@ -99,14 +108,8 @@ def draw_mos(layout, kind, w, l):
     pen.box("diff", xs - 0.145, 0, xd + 0.145, w)
     p_type = kind.startswith("pfet")
     yc = snap(w + (0.25 if p_type else 0.19) + 0.085)
-    pad = max(l, 0.33) / 2
     pen.box("poly", xg - l / 2, -0.13, xg + l / 2, yc + 0.165)
-    pen.box("poly", xg - pad, yc - 0.165, xg + pad, yc + 0.165)
-    pen.around("licon", xg, yc, 0.085)
-    pen.around("npc", xg, yc, 0.185)
-    pen.box("li", xg - 0.165, yc - 0.085, xg + 0.165, yc + 0.085)
-    pen.around("mcon", xg, yc, 0.085)
-    pen.around("m1", xg, yc, 0.145)
+    pen.poly_contact(xg, yc, l / 2)
 
     # source and drain
     rows = contacts(w)
@@ -282,12 +285,7 @@ def draw_slice(layout, sizes, kind="active"):
         pen.mcon(x, rows_n[0])
     for x in (0.5, 1.5):
         pen.box("poly", x - 0.075, y_b - 0.13, x + 0.075, y_pad)
-        pen.around("poly", x, y_pad, 0.165)
-        pen.around("licon", x, y_pad, 0.085)
-        pen.around("npc", x, y_pad, 0.185)
-        pen.around("li", x, y_pad, 0.165, 0.085)
-        pen.around("mcon", x, y_pad, 0.085)
-        pen.around("m1", x, y_pad, 0.145)
+        pen.poly_contact(x, y_pad)
     pen.box("nsdm", -0.3, y_b - 0.125, 3.3, y_b + wn + 0.125)
     pen.box("nsdm", -0.125, top_a, w4 + 0.125, y_b)
 
@@ -309,12 +307,7 @@ def draw_slice(layout, sizes, kind="active"):
     pen.box("li", 2.915, rows_p[0] - 0.165, 3.085, rows_p[-1] + 0.165)
     pen.mcon(3.0, rows_p[-1])
     pen.box("poly", 2.5 - lp / 2, y_b - 0.13, 2.5 + lp / 2, y_drive)
-    pen.around("poly", 2.5, y_drive, max(lp / 2, 0.165), 0.165)
-    pen.around("licon", 2.5, y_drive, 0.085)
-    pen.around("npc", 2.5, y_drive, 0.185)
-    pen.around("li", 2.5, y_drive, 0.165, 0.085)
-    pen.around("mcon", 2.5, y_drive, 0.085)
-    pen.around("m1", 2.5, y_drive, 0.145)
+    pen.poly_contact(2.5, y_drive, lp / 2)
     pen.box("psdm", 1.7, y_b + wn + 0.125, 3.3, y_c + wp + 0.125)
     pen.box("tap", 2.855, y_tap, 3.145, y_tap + 0.41)
     pen.around("licon", 3.0, y_tap + 0.205, 0.085)
@@ -347,12 +340,7 @@ def draw_slice(layout, sizes, kind="active"):
     pen.box("li", 1.915, y_rmid, 2.085, rows_rp[-1] + 0.165)
     pen.box("li", 2.915, rows_rp[0] - 0.165, 3.085, y_rtap + 0.375)
     pen.box("poly", 2.5 - lp / 2, y_rn - 0.13, 2.5 + lp / 2, y_rpad)
-    pen.around("poly", 2.5, y_rpad, max(lp / 2, 0.165), 0.165)
-    pen.around("licon", 2.5, y_rpad, 0.085)
-    pen.around("npc", 2.5, y_rpad, 0.185)
-    pen.around("li", 2.5, y_rpad, 0.165, 0.085)
-    pen.around("mcon", 2.5, y_rpad, 0.085)
-    pen.around("m1", 2.5, y_rpad, 0.145)
+    pen.poly_contact(2.5, y_rpad, lp / 2)
     pen.box("nsdm", 1.7, y_rn - 0.125, 3.3, y_rn + wn + 0.125)
     pen.box("psdm", 1.7, y_rn + wn + 0.125, 3.3, y_rc + wp + 0.125)
     pen.box("tap", 2.855, y_rtap, 3.145, y_rtap + 0.41)
