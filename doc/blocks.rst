@@ -225,36 +225,34 @@ Crossings
 ranges, with the corners of ``benches/crossings.toml``: slow and cold (ss_1v62_0c), fast and hot at
 low supply (ff_1v62_70c), fast and cold at high supply (ff_1v98_0c), and tt transistors with
 resistors and capacitors both high (tt_rc_high) or both low (tt_rc_low). The CI DAC runs on its
-reduced extraction, every other block on its schematic. The CDAC and CI DAC rows were run
-before the CI DAC gained its redundant cell and its slices their reset gate drivers, and have not
-been run again since. ``ci_wake`` at ff_1v62_70c, ff_1v98_0c and
-tt_rc_low ran with the boost ending 3.0 us after enable, before ready moved to 3.5 us; the other
-figures are from the netlists as they stand.
+reduced extraction, every other block on its schematic. The figures are from one run of ``make
+crossings`` on commit 6c7674d's netlists (the double-tail comparator, a reset gate driver in every
+CI slice, 7.2 um CDAC units), which took 65 CPU-minutes:
 
 ==========================================  ======  ======  ======  ======  ======
 Figure (bench)                              ss      ff      ff      tt rc   tt rc
                                             1.62 V  1.62 V  1.98 V  high    low
                                             0 C     70 C    0 C
 ==========================================  ======  ======  ======  ======  ======
-sampling gain error at +-1.08 V (LSB)       -0.087  0.061   0.019   0.081   0.072
+sampling gain error at +-1.08 V (LSB)       -0.083  0.058   0.018   0.078   0.069
 largest voltage across a device (V)         1.91    1.61    1.96    1.80    1.77
-CDAC code error at +-1.08 V (cdac, LSB,     0.455   0.458   0.445   0.448   0.446
+CDAC code error at +-1.08 V (cdac, LSB,     0.470   0.480   0.470   0.466   0.469
 0.5)
 wrong decisions (comparator, 0)             0       0       0       0       0
 slowest decision (comparator, ns, 40)       15.1    8.6     7.1     10.1    10.1
 enable to rstn released (power_switch, ns)  137     88      75      130     80
 standby, header and clamps (nA)             0.02    0.27    0.07    0.03    0.03
-pulse width (pulse_gen, ns)                 32.5    23.1    12.7    19.8    19.8
-pulse end before the strobe (ns, 15)        16.6    30.3    44.3    34.5    34.5
-vy release to pulse (ns, 1)                 8.1     5.6     3.2     4.8     4.8
-redundant step (ci_sequence, %, 1)          0.87    1.48    1.75    1.14    1.07
-steps against their counts (%, 1)           0.59    1.17    1.24    0.79    1.005
-trim step, smallest (%, 3.0)                2.91    3.27    3.41    3.16    3.25
-trim step, largest (%, 3.67)                2.99    3.55    3.59    3.32    3.45
-vrst error at ready (ci_wake, mV, 1)        0.71    0.14    0.18    0.51    0.16
+pulse width (pulse_gen, ns)                 33.8    23.9    13.1    20.2    20.2
+pulse end before the strobe (ns, 15)        16.6    30.6    44.5    35.1    35.1
+vy release to pulse (ns, 1)                 6.4     4.3     2.4     3.7     3.7
+redundant step (ci_sequence, %, 1)          0.26    0.58    0.64    0.50    0.61
+steps against their counts (%, 1)           0.44    0.55    0.35    0.54    0.58
+trim step, smallest (%, 3.0)                2.95    3.28    3.46    3.21    3.31
+trim step, largest (%, 3.67)                3.03    3.60    3.63    3.34    3.49
+vrst error at ready (ci_wake, mV, 1)        0.89    0.29    0.36    0.68    0.33
 ==========================================  ======  ======  ======  ======  ======
 
-Every block works at every crossing. The misses are the CI DAC's, which stand in
-``signoff/pending`` with their rows: the redundant step and the weights against their counts
-(ci_redundant_step, ci_weight_count) and the trim step at ss (ci_trim_step_min). The pulse at
-ff_1v98_0c is 12.7 ns, just short of the plan's 13 ns, which no row holds.
+Every block works at every crossing, and every row holds there except the trim step at ss
+(ci_trim_step_min), which stands in ``signoff/pending``. The redundant step and the weights, which
+missed at the fast crossings before every slice had its own reset gate driver, now hold with at
+least 0.36% to spare.

@@ -381,8 +381,10 @@ The findings:
      - The crossings were not run again after the change; before it, the redundant step missed at
        ff_1v62_70c and ff_1v98_0c.
      - threatens ci_weight_count at the crossings
-     - Open: ``make crossings`` after R31's fix.
-     - crossings (``signoff/pending``)
+     - ``make crossings`` ran on the netlists of commit 6c7674d, with every slice's own reset
+       gate driver. The redundant step reads at most 0.64% and the weights at most 0.58% at the
+       crossings. Only the trim step at ss misses, as at the ss corner.
+     - crossings (Blocks document, Crossings)
    * - R39
      - The co-simulation control vector now uses all 32 bits that the shim reads.
      - documentation
