@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +14,6 @@ SAMPLE_PERIOD = 10e-6              # 100 kS/s
 ENABLE_AT = 50e-9
 FIRST_START = 3.75e-6              # first rising edge after the macro is ready
 STEADY_START = FIRST_START + SAMPLE_PERIOD
-CONVERSION_SPAN = 12 * PERIOD
 
 # valid rises half a period after the ninth clock edge of a conversion, and dout is read 30 ns
 # later, so a run may end 10.5 periods after its last start
@@ -102,20 +100,31 @@ def clock_source(stimulus, vdd):
     return f"pwl({' '.join(points)})"
 
 
-def deck(corner, stimulus, folder, session=False):
+def dc_sources(stimulus, vdd):
+    """Values of the DC input and trim sources, by source name."""
     if not 0 <= stimulus.trim <= 15:
         raise ValueError(f"trim code {stimulus.trim} outside 0..15")
+    values = {"vinp": f"{0.6 + stimulus.dc / 2:.6f}", "vinn": f"{0.6 - stimulus.dc / 2:.6f}"}
+    values |= {f"vtrim{bit}": f"{((stimulus.trim >> bit) & 1) * vdd}" for bit in (3, 2, 1, 0)}
+    return values
+
+
+def saved(stimulus):
+    return ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + stimulus.saves
+
+
+def deck(corner, stimulus, folder, session=False):
     vdd, vref = corner.vdd, corner.vref
-    trim_bits = [(stimulus.trim >> bit) & 1 for bit in (3, 2, 1, 0)]
+    sources = dc_sources(stimulus, vdd)
     if stimulus.sine_amplitude:
         half = stimulus.sine_amplitude / 2
         sine = f"{stimulus.sine_frequency} 0 0 {stimulus.sine_phase:.6f}"
         inputs = (f"Vinp vinp_src 0 sin(0.6 {half} {sine})\n"
                   f"Vinn vinn_src 0 sin(0.6 {-half} {sine})")
     else:
-        inputs = (f"Vinp vinp_src 0 {0.6 + stimulus.dc / 2:.6f}\n"
-                  f"Vinn vinn_src 0 {0.6 - stimulus.dc / 2:.6f}")
-    saves = ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + stimulus.saves
+        inputs = f"Vinp vinp_src 0 {sources['vinp']}\nVinn vinn_src 0 {sources['vinn']}"
+    saves = saved(stimulus)
+    control = "set noaskquit" if session else f"run\nwrdata {folder / 'waves.txt'} {' '.join(saves)}"
     macro = macro_text()
     return f"""* bazinj conversion at {corner.name}
 .include {corner.header}
@@ -141,10 +150,10 @@ Vstart start_src 0 pwl({pulse_list(stimulus.starts, vdd)})
 Rstart start_src start 100
 Venable enable_src 0 pwl({step_list(stimulus.enable, vdd)})
 Renable enable_src enable 100
-Vtrim3 trim3 0 {trim_bits[0] * vdd}
-Vtrim2 trim2 0 {trim_bits[1] * vdd}
-Vtrim1 trim1 0 {trim_bits[2] * vdd}
-Vtrim0 trim0 0 {trim_bits[3] * vdd}
+Vtrim3 trim3 0 {sources['vtrim3']}
+Vtrim2 trim2 0 {sources['vtrim2']}
+Vtrim1 trim1 0 {sources['vtrim1']}
+Vtrim0 trim0 0 {sources['vtrim0']}
 
 Xadc vdd 0 vref vinp vinn clk start enable trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid bazinj
@@ -168,17 +177,10 @@ Cdout0 dout0 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{SESSION_CONTROL if session else run_control(folder, saves)}
+{control}
 .endc
 .end
 """
-
-
-SESSION_CONTROL = "set noaskquit"
-
-
-def run_control(folder, saves):
-    return f"run\nwrdata {folder / 'waves.txt'} {' '.join(saves)}"
 
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix",
@@ -218,9 +220,8 @@ class Session:
         self.corner = corner
         self.folder = folder
         self.template = template
-        self.saves = ["v(valid)"] + [f"v(dout{bit})" for bit in range(8)] + template.saves
+        self.saves = saved(template)
         self.commands = 0
-        self.lock = threading.Lock()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "session.sp").write_text(deck(corner, template, folder, session=True))
         self.log = open(folder / "session.log", "w")
@@ -251,21 +252,17 @@ class Session:
 
     def run(self, stimulus, folder):
         """Converts one stimulus that differs from the template only in its DC input and trim code."""
-        if not 0 <= stimulus.trim <= 15:
-            raise ValueError(f"trim code {stimulus.trim} outside 0..15")
+        sources = dc_sources(stimulus, self.corner.vdd)
         same = {name: value for name, value in vars(stimulus).items() if name not in ("dc", "trim")}
         if same != {name: value for name, value in vars(self.template).items() if name not in ("dc", "trim")}:
             raise ValueError("a session changes only the DC input and the trim code")
         folder.mkdir(parents=True, exist_ok=True)
         waves = folder / "waves.txt"
         waves.unlink(missing_ok=True)
-        vdd = self.corner.vdd
-        lines = [f"alter vinp = {0.6 + stimulus.dc / 2:.6f}", f"alter vinn = {0.6 - stimulus.dc / 2:.6f}"]
-        lines += [f"alter vtrim{bit} = {((stimulus.trim >> bit) & 1) * vdd}" for bit in (3, 2, 1, 0)]
+        lines = [f"alter {name} = {value}" for name, value in sources.items()]
         # destroy would free the event-driven nodes, after which the co-simulated logic stays still
         lines += [f"tran 20n {stimulus.stop:.4e}", f"wrdata {waves} {' '.join(self.saves)}"]
-        with self.lock:
-            text = self._command(lines)
+        text = self._command(lines)
         (folder / "run.log").write_text(text)
         found = ERROR.search(text)
         if found:

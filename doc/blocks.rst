@@ -119,17 +119,19 @@ Sampling switch
 ---------------
 
 Each side is an NMOS switch (W 1 um, L 0.5 um) whose gate is bootstrapped by a 206 fF capacitor
-that charges while track is low.
+that charges while track is low. The bench holds onto the real CDAC with the other blocks' measured
+top-plate loads (comparator 10.2 fF, CI DAC 13.8 fF, wiring 4 fF). Figures from the schematic, made
+by ``signoff sim signoff/bazinj.toml sample_switch --corner CORNER`` on the 7.2 um CDAC units:
 
 =======================================  ======  ======  ======
 Figure (``sample_switch``)               tt      ss      ff
 =======================================  ======  ======  ======
-gain error at +-1.08 V (LSB)             -0.071  -0.031  -0.120
-tracking error 1 us after track (LSB)    5e-7    4e-7    5e-7
-hold droop over 1.2 us (LSB)             0.0046  0.0041  0.0061
+gain error at +-1.08 V (LSB)             0.069   -0.082  0.019
+tracking error 1 us after track (LSB)    3e-5    6e-5    2e-5
+hold droop over 1.2 us (LSB)             0.0044  0.0036  0.0054
 boot capacitor charged after wake (ns)   100     101     100
-largest voltage across a device (V)      1.86    1.91    1.90
-standby (nA)                             0.02    0.01    0.13
+largest voltage across a device (V)      1.79    1.91    1.96
+standby (nA)                             0.04    0.02    0.14
 =======================================  ======  ======  ======
 
 Capacitor DAC
@@ -173,7 +175,10 @@ and its nodes are cleared while the strobe is low by an inverted strobe made ins
 Each latch output drives its own inverter, and the inverters set a NAND latch, so the latch's
 state never loads the second stage unevenly. The ports are those of the StrongARM it replaced.
 Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH --corner CORNER``, the
-offsets with ``--samples 30``:
+offsets with ``--samples 30``, with the CDAC's plates lumped at 820 fF. The CI run of commit 6c7674d,
+with 864 fF lumps, gives the same figures to the digits shown for every row it holds (kick spread,
+decisions, noise, offsets at ss, plate load). At ff and 1.45 V common mode the strobe lifts the first
+stage's tail node to 2.5 V, above vdd, which is open (``signoff/pending``, comparator_tail):
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff

@@ -11,8 +11,8 @@ Xclockbarn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
 * within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
 * The slow first stage also lets the second stage follow it. At L 4 um the offset moved by 1.4 mV
-* with the common mode at the kit's sf corner. At L 12 um the strobe, through the tail's gate,
-* lifted the pair's source to 2.5 V at ff, and the offset moved by 0.8 mV there.
+* with the common mode at the kit's sf corner, and at L 12 um by 0.8 mV at ff. The strobe, through
+* this long gate, lifts the tail node to 2.5 V at ff and 1.45 V common mode, above vdd (open).
 Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
@@ -39,7 +39,8 @@ Xsensep sp dip top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 Xsensen sn din top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-* x rises when inp is the higher input
+* x rises when inp is the higher input. The latch devices are half the sense pfets' width, and
+* were not sized on their own.
 Xlatchpp x y sp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlatchpn y x sn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlatchnp x y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,13 +33,15 @@ rlast last_source last_in 100
 xlast last_in 0 0 vdd vdd last sky130_fd_sc_hd__buf_2
 xcdac topp topn 0 0 0 0 0 0 last vref 0 cdac
 
-* estimated top-plate loads of the other blocks
-ccomparator_p topp 0 7f
-ccomparator_n topn 0 7f
-cci_drains_p topp 0 6f
-cci_drains_n topn 0 6f
-cwiring_p topp 0 5f
-cwiring_n topn 0 5f
+* top-plate loads of the other blocks
+* The comparator's share is the plate_load bench's 10.2 fF, which counts this switch once more, the
+* CI DAC's is its extraction's 13.8 fF, and the wiring between the blocks an estimated 4 fF.
+ccomparator_p topp 0 10.2f
+ccomparator_n topn 0 10.2f
+cci_dac_p topp 0 13.8f
+cci_dac_n topn 0 13.8f
+cwiring_p topp 0 4f
+cwiring_n topn 0 4f
 
 .save v(topp) v(topn) v(inp_source) v(inn_source) v(inp) v(inn) v(vdd) i(vdd_meter) i(vinp_meter) i(vinn_meter)
 .save v(xdut.xp.boost) v(xdut.xp.bottom) v(xdut.xp.gate) v(xdut.xp.pgate) v(xdut.xp.tail)
