@@ -232,7 +232,8 @@ low supply (ff_1v62_70c), fast and cold at high supply (ff_1v98_0c), and tt tran
 resistors and capacitors both high (tt_rc_high) or both low (tt_rc_low). The CI DAC runs on its
 reduced extraction, every other block on its schematic. The figures are from one run of ``make
 crossings`` on commit 6c7674d's netlists (the double-tail comparator, a reset gate driver in every
-CI slice, 7.2 um CDAC units), which took 65 CPU-minutes:
+CI slice, 7.2 um CDAC units), which took 65 CPU-minutes. ``sample_switch`` ran there with the
+former estimated top-plate loads (18 fF a side against the measured 28 fF):
 
 ==========================================  ======  ======  ======  ======  ======
 Figure (bench)                              ss      ff      ff      tt rc   tt rc
