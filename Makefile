@@ -37,7 +37,8 @@ $(COSIM): $(RTL) benches/macro.py
 macro:
 	$(PYTHON) benches/macro.py
 	$(PYTHON) spice/ci_dac.py
-	git diff --exit-code benches/bazinj_macro.spice spice/ci_dac.spice
+	$(PYTHON) benches/blocks/ci_sequence.py
+	git diff --exit-code benches/bazinj_macro.spice spice/ci_dac.spice benches/blocks/ci_sequence.sp
 
 # Converter runs
 # signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is

@@ -1,4 +1,4 @@
-"""Converter benches run by signoff as commands: dc, sine and trim.
+"""Converter benches run by signoff as commands: dc, sine, trim, wake, timing and plates.
 
 Each prints its figures as "name = value" lines and exits non-zero when a simulation fails.
 """
@@ -13,6 +13,8 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from bazinj import codes as code_math
 from bazinj import sim
@@ -367,6 +369,79 @@ def timing(corner, folder):
     emit("settle_error_lsb", f"{max(errors[1:]):.3f}")
 
 
+PLATE_INPUTS_LSB = (-118, -60, 118)
+PLATE_TRIM = 15                          # the most CI charge, so the lowest plate after the return
+PLATE_SIDES = {"p": ("v(vinp)", "v(xadc.xanalog.topp)", "v(xadc.xanalog.xsample.xp.gate)"),
+               "n": ("v(vinn)", "v(xadc.xanalog.topn)", "v(xadc.xanalog.xsample.xn.gate)")}
+
+
+def extreme(name, entries):
+    """The lowest of (value, side, time) entries for a name ending in min, else the highest."""
+    return min(entries) if name.endswith("min") else max(entries)
+
+
+def plate_extremes(waves):
+    """Lowest top plate and input pin, and the sampling switch's largest gate-source and gate-drain
+    voltage (the drain being the top plate), each as (value, side, time) over the whole run."""
+    missing = [name for name in ["time", *(name for side in PLATE_SIDES.values() for name in side)]
+               if name not in waves]
+    if missing:
+        raise sim.SimulationError(f"waveforms lack {', '.join(missing)}")
+    time = waves["time"]
+    short = [name for name in waves if len(waves[name]) != len(time)]
+    if short:
+        raise sim.SimulationError(f"{', '.join(short)}: not {len(time)} samples")
+    signals = {"top_min": [], "pin_min": [], "gate_source_max": [], "gate_top_max": []}
+    for side, (pin, top, gate) in PLATE_SIDES.items():
+        signals["top_min"].append((side, waves[top]))
+        signals["pin_min"].append((side, waves[pin]))
+        signals["gate_source_max"].append((side, waves[gate] - waves[pin]))
+        signals["gate_top_max"].append((side, waves[gate] - waves[top]))
+    found = {}
+    for name, candidates in signals.items():
+        entries = []
+        for side, signal in candidates:
+            if not np.all(np.isfinite(signal)):
+                raise sim.SimulationError(f"{name}: side {side} has samples that are not finite")
+            index = int(np.argmin(signal) if name.endswith("min") else np.argmax(signal))
+            entries.append((float(signal[index]), side, float(time[index])))
+        found[name] = extreme(name, entries)
+    return found
+
+
+def plates(corner, folder):
+    """The first conversion after ready, with the plates' return and the next track edge, on inputs
+    near both ends of the range. The lifted bottom plates return with the switch still open, so no
+    top plate or input pin may fall below ground, and the switch's gate must stay within the
+    oxide's rating against both its pin and its top plate."""
+    saves = [name for side in PLATE_SIDES.values() for name in side]
+    end = sim.FIRST_START + 12 * sim.PERIOD        # edge 11 closes the switch, then 125 ns of tracking
+    template = sim.Stimulus(trim=PLATE_TRIM, starts=[sim.FIRST_START], saves=saves, end=end)
+    session = sim.Session(corner, folder / "session", template)
+    worst = {}
+    try:
+        for index, value in enumerate(PLATE_INPUTS_LSB):
+            stimulus = sim.Stimulus(trim=PLATE_TRIM, starts=[sim.FIRST_START], dc=value * code_math.LSB,
+                                    saves=saves, end=end)
+            waves = session.run(stimulus, folder / f"run{index}")
+            _, found = sim.codes(waves, corner.vdd)
+            if len(found) != 1:
+                raise sim.SimulationError(f"input {value} LSB: {len(found)} valid pulses for one conversion")
+            extremes = plate_extremes(waves)
+            print(f"# input {value:+d} LSB  code {found[0]:3d}  " + "  ".join(
+                f"{name} {level:+.3f} V ({side}, {moment * 1e6:.4f} us)"
+                for name, (level, side, moment) in extremes.items()))
+            for name, entry in extremes.items():
+                worst[name] = extreme(name, [entry, worst[name]]) if name in worst else entry
+    finally:
+        session.close()
+    emit("top_plate_min_v", f"{worst['top_min'][0]:.3f}")
+    emit("input_pin_min_v", f"{worst['pin_min'][0]:.3f}")
+    emit("switch_gate_source_max_v", f"{worst['gate_source_max'][0]:.3f}")
+    emit("switch_gate_drain_max_v", f"{worst['gate_top_max'][0]:.3f}")
+    emit("run_cpu_s", f"{child_cpu_seconds():.0f}")
+
+
 def trim_only(corner, folder):
     converter = Converter(corner, folder)
     try:
@@ -376,7 +451,7 @@ def trim_only(corner, folder):
 
 
 def main(argv):
-    benches = {"dc": dc, "sine": sine, "trim": trim_only, "wake": wake, "timing": timing}
+    benches = {"dc": dc, "sine": sine, "trim": trim_only, "wake": wake, "timing": timing, "plates": plates}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m bazinj.bench {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -4,8 +4,9 @@
 // after its strobe and moves the DAC at once: three CDAC steps, then the last capacitor and five
 // charge-injection steps (8, 4, 4, 2, 1), the redundant weight-4 step on a cell of its own, so every
 // CI cell fires at most once a conversion. The code is corrected for the redundant step, valid is
-// high for exactly one rising edge, and the clock is gated off outside wake and conversions. While the
-// macro wakes, boost drives the CI DAC's reset level with its low-impedance divider until ready.
+// high for exactly one rising edge, the bottom plates return half a period before tracking resumes on
+// edge 11, and the clock is gated off outside wake and conversions. While the macro wakes, boost
+// drives the CI DAC's reset level with its low-impedance divider until ready.
 
 module sar_ctrl (
     input  logic       clk,
@@ -81,10 +82,14 @@ module sar_ctrl (
     end else if (busy) begin
       edge_count <= edge_count + 4'd1;
       case (edge_count + 4'd1)
-        4'd3:  pgen  <= 1'b1;
-        4'd9:  pgen  <= 1'b0;
-        4'd10: track <= 1'b1;
-        4'd11: busy  <= 1'b0;
+        4'd3:  pgen <= 1'b1;
+        4'd9:  pgen <= 1'b0;
+        4'd11: begin
+          // the plates returned half a period ago with the switch open, so no top plate is
+          // pulled below ground and the switch closes on the returned charge
+          track <= 1'b1;
+          busy  <= 1'b0;
+        end
         default: ;
       endcase
     end
@@ -113,7 +118,7 @@ module sar_ctrl (
           valid  <= 1'b1;
         end
         4'd10: begin
-          // one rising edge (edge 10) sees valid; plates return once tracking has resumed
+          // one rising edge (edge 10) sees valid; the plates return before tracking resumes
           valid <= 1'b0;
           upp   <= '0;
           upn   <= '0;

@@ -1,5 +1,6 @@
 import json
 
+import numpy as np
 import pytest
 
 from bazinj import bench, sim
@@ -77,3 +78,54 @@ def test_converter_shares_its_sessions(tmp_path, fake_ngspice):
     assert converter.count == 12
     assert [entry[0] for entry in converter.log] == [8] * 6 + [3] * 6
     assert all(session.process.poll() is not None for session in converter.sessions)
+
+
+def plate_waves(**changes):
+    """Two sides, three time points, every signal quiet unless changed."""
+    time = np.array([0.0, 1e-6, 2e-6])
+    waves = {"time": time}
+    for pin, top, gate in bench.PLATE_SIDES.values():
+        waves[pin] = np.array([0.6, 0.6, 0.6])
+        waves[top] = np.array([0.6, 0.6, 0.6])
+        waves[gate] = np.array([0.0, 0.0, 0.0])
+    waves.update({name: np.array(values) for name, values in changes.items()})
+    return waves
+
+
+def test_plate_extremes_known_answer():
+    pin_p, top_p, gate_p = bench.PLATE_SIDES["p"]
+    pin_n, top_n, gate_n = bench.PLATE_SIDES["n"]
+    found = bench.plate_extremes(plate_waves(**{
+        top_p: [0.6, -0.05, 0.6], pin_n: [0.6, -0.02, 0.6],
+        gate_p: [0.0, 2.4, 0.0], top_n: [0.6, 0.6, 1.3], gate_n: [0.0, 0.0, 2.1]}))
+    assert found["top_min"] == (pytest.approx(-0.05), "p", 1e-6)
+    assert found["pin_min"] == (pytest.approx(-0.02), "n", 1e-6)
+    # gate against pin: 2.4 - 0.6 on p, 2.1 - 0.6 on n; against the top plate 2.4 + 0.05 on p, 2.1 - 1.3 on n
+    assert found["gate_source_max"] == (pytest.approx(1.8), "p", 1e-6)
+    assert found["gate_top_max"] == (pytest.approx(2.45), "p", 1e-6)
+
+
+@pytest.mark.parametrize("first, second", [("p", "n"), ("n", "p")])
+def test_plate_extremes_picks_the_worse_side_in_either_order(first, second):
+    changes = {}
+    for side, top, gate in ((first, -0.08, 1.9), (second, -0.03, 2.2)):
+        _, top_name, gate_name = bench.PLATE_SIDES[side]
+        changes[top_name] = [0.6, top, 0.6]
+        changes[gate_name] = [0.0, gate, 0.0]
+    found = bench.plate_extremes(plate_waves(**changes))
+    assert found["top_min"][:2] == (pytest.approx(-0.08), first)
+    assert found["gate_top_max"][:2] == (pytest.approx(2.2 + 0.03), second)
+    assert bench.extreme("top_min", [(-0.03, "p", 0), (-0.08, "n", 0)])[0] == -0.08
+    assert bench.extreme("gate_top_max", [(2.2, "p", 0), (1.9, "n", 0)])[0] == 2.2
+    assert bench.extreme("gate_top_max", [(1.9, "p", 0), (2.2, "n", 0)])[0] == 2.2
+
+
+def test_plate_extremes_missing_or_garbled_waveform_fails():
+    waves = plate_waves()
+    del waves[bench.PLATE_SIDES["n"][2]]
+    with pytest.raises(sim.SimulationError, match="lack"):
+        bench.plate_extremes(waves)
+    with pytest.raises(sim.SimulationError, match="finite"):
+        bench.plate_extremes(plate_waves(**{bench.PLATE_SIDES["p"][1]: [0.6, float("nan"), 0.6]}))
+    with pytest.raises(sim.SimulationError, match="samples"):
+        bench.plate_extremes(plate_waves(**{bench.PLATE_SIDES["p"][0]: [0.6, 0.6]}))

@@ -1,4 +1,5 @@
 * ci_dac five-step sequence on 864 fF top plates, trim codes 0, 15 and 8
+* Typed out by benches/blocks/ci_sequence.py; edit the script, not this deck.
 
 * Gear integration, because trapezoidal rings on the fast control edges and
 * reads single steps up to 2% off at the default time step.
