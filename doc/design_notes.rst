@@ -267,6 +267,17 @@ Comparator tail node above the supply (open)
    The fix is a tail node kept below vdd (a weaker strobe drive, or a short tail with a separate
    long device for the slow turn-on) and the largest device voltage added to the comparator bench.
 
+Bottom plates returned after the switch closed
+   The first logic raised track on rising edge 10 and returned the lifted bottom plates on the
+   falling edge 62.5 ns later. By then the switch was on, so the falling bottom plate pulled its top
+   plate below ground faster than the switch could restore it. At ff_1v98_70c and -118 LSB the top
+   plate fell to -0.67 V and the input pin to -0.19 V behind its 1 kohm source, which forward-biases
+   the switch's junctions and kicks the source by 0.7 V every sample. The sampling-switch bench
+   returned its plates before tracking, so it never showed this. The plates now return on the
+   falling edge after edge 10 with the switch still open, and track rises on edge 11. Each top
+   plate then comes back to its sampled value less the CI charge. The ``plates`` bench reads a
+   lowest top plate of -0.040 V at ff_1v98_70c and -0.044 V at ss_1v62_0c (trim code 15).
+
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
    of 1 ns capped the time step, the tolerance was tighter than needed, and the 41 logic output
