@@ -62,16 +62,21 @@ trim: rtl deps extract
 
 # Block benches, each at the corners its rows name. signoff sim exits non-zero on a row that is
 # not met, so every run goes on, and the target fails only where a bench printed no figure.
-BLOCK_RUNS := standby:ff_1v98_70c ci_cell:tt_1v8_27c ci_cell:ff_1v98_70c \
+# Mismatch rows are left out (--samples 0), so the mismatch benches run once, nominal, for their
+# device-voltage rows.
+BLOCK_RUNS := standby:ff_1v98_70c ci_cell:tt_1v8_27c ci_cell:ss_1v62_0c ci_cell:ff_1v98_70c \
 	ci_sequence:tt_1v8_27c ci_sequence:ss_1v62_0c ci_sequence:ff_1v98_70c \
 	ci_wake:tt_1v8_27c ci_wake:ss_1v62_0c ci_wake:ff_1v98_70c pulse_gen:ss_1v62_0c pulse_gen:ff_1v98_70c \
-	cdac:tt_1v8_27c cdac:ss_1v62_0c cdac:ff_1v98_70c plate_load:tt_1v8_27c kick:tt_1v8_27c kick:ss_1v62_0c \
-	kick:ff_1v98_70c sample_switch:ff_1v98_70c comparator:ss_1v62_0c comparator_noise:tt_1v8_27c \
-	power_switch:ss_1v62_0c power_switch:ff_1v98_70c
+	cdac:tt_1v8_27c cdac:ss_1v62_0c cdac:ff_1v98_70c plate_load:tt_1v8_27c plate_load:ss_1v62_0c \
+	plate_load:ff_1v98_70c kick:tt_1v8_27c kick:ss_1v62_0c kick:ff_1v98_70c sample_switch:ss_1v62_0c \
+	sample_switch:ff_1v98_70c comparator:ss_1v62_0c comparator:ff_1v98_70c comparator_noise:tt_1v8_27c \
+	comparator_noise:ss_1v62_0c comparator_noise:ff_1v98_70c power_switch:ss_1v62_0c power_switch:ff_1v98_70c \
+	cdac_mismatch:ss_1v62_0c cdac_mismatch:ff_1v98_70c ci_mismatch:ss_1v62_0c ci_mismatch:ff_1v98_70c \
+	comparator_offset:ss_1v62_0c comparator_offset:ff_1v98_70c
 
 blocks: deps extract
 	mkdir -p build/blocks
-	printf '%s\n' $(BLOCK_RUNS) | tr ':' ' ' | xargs -P 3 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 -j 1 \
+	printf '%s\n' $(BLOCK_RUNS) | tr ':' ' ' | xargs -P 3 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 -j 1 --samples 0 \
 		--out build/blocks/$$0.$$1 > build/blocks/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^row " build/blocks/*.log
 	! grep -l "not measured" build/blocks/*.log

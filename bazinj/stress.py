@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,8 +40,10 @@ class Device:
 
 # Netlist
 
-def _logical_lines(path, seen):
-    """The file's lines with comments dropped, + continuations joined and project includes read in."""
+def _logical_lines(path, seen, title=False):
+    """The file's lines with comments dropped, + continuations joined and project includes read in.
+
+    The first line of a deck is its title, whatever it says."""
     if path in seen:
         return []
     seen.add(path)
@@ -50,7 +53,7 @@ def _logical_lines(path, seen):
         raise StressError(f"cannot read {path}: {error.strerror}") from None
 
     joined = []
-    for line in text.splitlines():
+    for line in text.splitlines()[1 if title else 0:]:
         line = re.sub(r"(^|\s)(\$(\s|$)|;).*", "", line).strip()
         if not line or line[0] == "*":
             continue
@@ -93,10 +96,13 @@ def _words(line):
         elif char in "})":
             word, depth = word + char, max(depth - 1, 0)
         elif char.isspace() and depth == 0:
-            words, word = words + [word] * bool(word), ""
+            if word:
+                words.append(word)
+            word = ""
         else:
             word += char
-    words += [word] * bool(word)
+    if word:
+        words.append(word)
 
     merged = []
     for word in words:
@@ -117,7 +123,7 @@ def read_netlist(deck):
     """The subcircuits, top-level instances and global nets of a deck and the files it includes."""
     subcircuits, top, nets = {}, [], set(GROUND)
     stack, control = [], False
-    for line in _logical_lines(Path(deck).resolve(), set()):
+    for line in _logical_lines(Path(deck).resolve(), set(), title=True):
         first = line.split()[0]
         if first == ".control":
             control = True
@@ -218,7 +224,7 @@ def expression_nodes(deck):
 
     ngspice saves them itself only while no save command runs, so the deck's save must name them."""
     count, control = 0, False
-    for line in _logical_lines(Path(deck).resolve(), set()):
+    for line in _logical_lines(Path(deck).resolve(), set(), title=True):
         first = line.split()[0]
         control = first == ".control" or control and first != ".endc"
         if not control:
@@ -439,7 +445,9 @@ def main(argv=None):
         return 1
 
     print(report(worst, runs))
-    print(f"{len(devices)} devices on {len(nodes_of(devices))} nodes, {runs} run(s) read")
+    size, cpu = (folder / RAW).stat().st_size / 1e6, time.process_time()
+    print(f"{len(devices)} devices on {len(nodes_of(devices))} nodes, {runs} run(s) read from {size:.1f} MB "
+          f"in {cpu:.2f} s of CPU")
     if not options.keep:
         (folder / RAW).unlink(missing_ok=True)
     return 0

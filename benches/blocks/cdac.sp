@@ -149,4 +149,17 @@ cwiring_n topn 0 4f
 .meas tran standby_reference avg i(vref_meter) from=25u to=30u
 .meas tran standby_reference_na param='standby_reference*1e9'
 
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

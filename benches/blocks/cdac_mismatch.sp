@@ -56,4 +56,18 @@ cloadn topn 0 15f
 .meas tran step2n_lsb param='(n2-n1)/0.009375'
 .meas tran msb_err_p_lsb param='step4p_lsb-2*step2p_lsb'
 .meas tran msb_err_n_lsb param='step4n_lsb-2*step2n_lsb'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -119,4 +119,18 @@ xdhi tphi tnhi arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 
 .meas tran standby_dac_vref_na param='-i_ref/3*1e9'
 .meas tran standby_dac_top_na param='-i_top/3*1e9'
 .meas tran standby_vrst_mv param='vrst_standby*1e3'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --cell ci_dac
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -129,4 +129,18 @@ xdut topp topn armp4 armp3 armp2 armp1 armp0 armn4 armn3 armn2 armn1 armn0
 .meas tran w2_n_pct param='100*(n2_lsb/(2*unit_n)-1)'
 .meas tran w1_n_pct param='100*(n1_lsb/unit_n-1)'
 .meas tran side_gain_pct param='100*(unit_p/unit_n-1)'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -65,4 +65,18 @@ vtopc topc 0 pwl(0 1.25 5000n 1.25 5010n 1.26)
 
 .meas tran q_topc integ i(vtopc) from=4990n to=5200n
 .meas tran topp_cap_ff param='-q_topc/0.01*1e15'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --cell ci_dac
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

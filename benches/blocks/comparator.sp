@@ -178,4 +178,17 @@ Cwiren145 outn145 0 5f
 .meas tran idle_cm145 avg i(vsupply145) from=3u to=4u
 .meas tran standby_na param='-1e9 * min(min(idle_cm060, idle_cm090), min(idle_cm120, idle_cm145))'
 
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --cell comparator
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -54,8 +54,14 @@ Hsensen145 mid145 0 Vdrainn145 -1
 .control
 option sparse
 
+* device voltages over the transient, read by bazinj.stress after the deck
+shell python3 $ROOT/bazinj/stress.py --saves --cell comparator
+source stress_saves.sp
+save $stress_nodes
+
 * integration time, strobe to the rise of the second stage's latch by 0.4 V
 tran 0.01n 60n
+write stress.raw
 let half = v(vdd)[0] / 2
 set half = $&half
 meas tran tint060 trig v(clk) val=$half rise=1 targ v(xcomparator060.x) val=0.4 rise=1

@@ -30,6 +30,12 @@ cwire_outn outn 0 10f
 .control
 set num_threads=1
 
+* device voltages of every run, read by bazinj.stress after the deck
+shell python3 $ROOT/bazinj/stress.py --saves --instance xcomparator
+source stress_saves.sp
+save $stress_nodes
+set appendwrite
+
 * decision read 30 ns after the strobe, on a linearized 0.5 ns grid
 let after = 120
 let levels = vector(2)
@@ -50,6 +56,7 @@ while level < 2
     alter vinp = $&vp
     alter vinn = $&vn
     tran 0.5n 61n 0 5n
+    write stress.raw
     linearize v(outp) v(outn)
     let decision = v(outp)[after] - v(outn)[after]
     set decision = "$&decision"

@@ -76,6 +76,12 @@ cwire_outn outn 0 10f
 .control
 set num_threads=1
 
+* device voltages of every run, read by bazinj.stress after the deck
+shell python3 $ROOT/bazinj/stress.py --saves --instance xcomparator --instance xcdac
+source stress_saves.sp
+save $stress_nodes
+set appendwrite
+
 * read 1 ns before the strobe and 30 ns after it, on a linearized 0.5 ns grid
 let lsb = 9.375m
 let before = 368
@@ -159,6 +165,7 @@ while segment < 9
   alter vinp = $&vp
   alter vinn = $&vn
   tran 0.5n 216n 0 5n
+  write stress.raw
   linearize v(topp) v(topn) v(outp) v(outn)
   let plates = v(topp)[before] - v(topn)[before]
   set plates = "$&plates"
@@ -178,6 +185,7 @@ while segment < 9
     alter vinp = $&vp
     alter vinn = $&vn
     tran 0.5n 216n 0 5n
+    write stress.raw
     linearize v(topp) v(topn) v(outp) v(outn)
     let plates = v(topp)[before] - v(topn)[before]
     let decision = v(outp)[after] - v(outn)[after]

@@ -65,4 +65,17 @@ rforcen forcen topn 100
 .meas tran plate_conversion_ff param='qconversion / 1.05 * 1e15'
 .meas tran plate_last_ff param='qlast / 0.12 * 1e15'
 
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xswitch --instance xcomparator
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

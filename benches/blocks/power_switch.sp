@@ -222,4 +222,17 @@ Cisowire iso 0 100f
 .meas tran ramp_left_20us find v(xswitch.ramp) at=33u
 .meas tran rstn_release_20us trig v(en) val='vdd/2' rise=3 targ v(rstn) val='vdd/2' rise=3
 
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xswitch --cell iso_clamp
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -87,4 +87,18 @@ xdut top top lo armp3 lo armp1 lo armn4 lo armn2 lo armn0 lo selp3 lo selp1 lo s
 .meas tran v_line max v(xdut.pulse) from=2u to=3u
 .meas tran idle_vdd_na param='-i_gen*1e9'
 .meas tran idle_line_mv param='v_line*1e3'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end

@@ -114,4 +114,17 @@ cwiring_n topn 0 4f
 .meas tran stress_max_v param='max(max(gate_source_max,boost_pgate_max),max(max(gate_tail_max,top_gate_max),boost_vdd_max))'
 .meas tran bottom_min_v min v(xdut.xp.bottom)
 
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end
