@@ -232,11 +232,21 @@ def expression_nodes(deck):
     return [f"pa_{number:02d}" for number in range(count)]
 
 
-def write_saves(devices, deck, folder):
-    """An ngspice script that names the nodes to save in $stress_nodes, for the deck's save command."""
+def write_saves(devices, deck, folder, part=900):
+    """An ngspice script that names the nodes to save in $stress_nodes, $stress_nodes2 ... $stress_nodes4.
+
+    ngspice takes at most 1,000 words a command, so a deck whose blocks have more nodes than one part
+    saves the further parts too. Parts that are not needed repeat the first node, which saves nothing
+    more, so that a deck may name all four."""
     nodes = nodes_of(devices) + expression_nodes(deck)
-    text = "*ng_script\n.control\nset stress_nodes = ( " + " ".join(nodes) + " )\n.endc\n"
-    (Path(folder) / SAVES).write_text(text)
+    parts = [nodes[start:start + part] for start in range(0, len(nodes), part)]
+    if len(parts) > 4:
+        raise StressError(f"{len(nodes)} nodes to save, more than four parts of {part}")
+    parts += [nodes[:1]] * (4 - len(parts))
+    names = ["stress_nodes", "stress_nodes2", "stress_nodes3", "stress_nodes4"]
+    lines = [f"set {name} = ( {' '.join(words)} )" for name, words in zip(names, parts)]
+    (Path(folder) / SAVES).write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
+    return len([words for words in parts if words])
 
 
 # Waveforms

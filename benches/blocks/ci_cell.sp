@@ -127,7 +127,11 @@ xdhi tphi tnhi arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 
 .control
 shell python3 $ROOT/bazinj/stress.py --saves --cell ci_dac
 source stress_saves.sp
+* ngspice takes at most 1,000 words a command, and the DACs have more nodes than that
 save $stress_nodes
+save $stress_nodes2
+save $stress_nodes3
+save $stress_nodes4
 run
 write stress.raw
 remcirc

@@ -73,7 +73,11 @@ vtopc topc 0 pwl(0 1.25 5000n 1.25 5010n 1.26)
 .control
 shell python3 $ROOT/bazinj/stress.py --saves --cell ci_dac
 source stress_saves.sp
+* ngspice takes at most 1,000 words a command, and the DACs have more nodes than that
 save $stress_nodes
+save $stress_nodes2
+save $stress_nodes3
+save $stress_nodes4
 run
 write stress.raw
 remcirc
