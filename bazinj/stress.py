@@ -238,7 +238,7 @@ def write_saves(devices, deck, folder, part=900):
     ngspice takes at most 1,000 words a command, so a deck whose blocks have more nodes than one part
     saves the further parts too. Parts that are not needed repeat the first node, which saves nothing
     more, so that a deck may name all four."""
-    nodes = nodes_of(devices) + expression_nodes(deck)
+    nodes = expression_nodes(deck) + nodes_of(devices)
     parts = [nodes[start:start + part] for start in range(0, len(nodes), part)]
     if len(parts) > 4:
         raise StressError(f"{len(nodes)} nodes to save, more than four parts of {part}")

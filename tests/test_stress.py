@@ -137,8 +137,8 @@ def test_saves_name_every_device_node_and_the_expression_nodes(folder):
     assert main(["--saves", "--dir", str(folder), "--instance", "xdut"]) == 0
     text = (folder / "stress_saves.sp").read_text()
     assert text.startswith("*ng_script\n")
-    assert "set stress_nodes = ( a b c vdd xdut.mid pa_00 )\nset stress_nodes2 = ( a )\n" in text
-    assert "set stress_nodes4 = ( a )\n" in text
+    assert "set stress_nodes = ( pa_00 a b c vdd xdut.mid )\nset stress_nodes2 = ( pa_00 )\n" in text
+    assert "set stress_nodes4 = ( pa_00 )\n" in text
     assert not (folder / "stress.raw").exists()
 
 
@@ -146,8 +146,8 @@ def test_saves_split_into_parts(folder):
     devices = flatten(folder / "run.sp", cells=["top"])
     write_saves(devices, folder / "run.sp", folder, part=3)
     lines = (folder / "stress_saves.sp").read_text().splitlines()
-    assert lines[2:6] == ["set stress_nodes = ( a b c )", "set stress_nodes2 = ( vdd xdut.mid xother.mid )",
-                          "set stress_nodes3 = ( pa_00 )", "set stress_nodes4 = ( a )"]
+    assert lines[2:6] == ["set stress_nodes = ( pa_00 a b )", "set stress_nodes2 = ( c vdd xdut.mid )",
+                          "set stress_nodes3 = ( xother.mid )", "set stress_nodes4 = ( pa_00 )"]
     with pytest.raises(StressError, match="more than four parts"):
         write_saves(devices, folder / "run.sp", folder, part=1)
 
