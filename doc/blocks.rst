@@ -223,6 +223,64 @@ vddl droop, 20 buffers at 8 MHz (mV)     30.4    24.4    38.0
 standby, header and clamps (nA)          0.03    0.02    0.40
 =======================================  ======  ======  ======
 
+Device voltages
+---------------
+
+No transistor may see more than 1.98 V between any two terminals at any corner, and no junction may
+be forward biased by more than 0.3 V. The voltage limit is the top of the supply range at every
+corner, because the oxide's rating does not fall with the supply (design review, R47 and R52). Every
+block bench therefore prints four figures for its own transistors at ss_1v62_0c and ff_1v98_70c,
+each held by a row named after the bench:
+
+=========================  ==================================================  ==========
+Figure                     What it is                                          Limit (V)
+=========================  ==================================================  ==========
+``device_vgs_max``         largest absolute gate-source voltage                1.98
+``device_vgd_max``         largest absolute gate-drain voltage                 1.98
+``device_vds_max``         largest absolute drain-source voltage               1.98
+``junction_forward_max``   largest forward bias of a drain or source           0.3
+                           junction (nfet: bulk above it, pfet: it above bulk)
+=========================  ==================================================  ==========
+
+The largest is taken over every device, every time point and every run of the bench. A bench is
+judged on the blocks it exists to show, never on the kit buffers that drive them:
+
+=================  ===================================================  ===================
+Bench              Instances judged                                     Netlist
+=================  ===================================================  ===================
+sample_switch      ``xdut``                                             schematic
+cdac               ``xdut``                                             schematic
+cdac_mismatch      ``xdut`` (nominal run)                               schematic
+plate_load         ``xswitch``, ``xcomparator``                         schematic
+comparator         every ``comparator`` (four common modes)             schematic
+comparator_noise   every ``comparator``, over the transient only        schematic
+comparator_offset  ``xcomparator``, every run of the search             schematic
+kick               ``xcomparator``, ``xcdac``, every run of the search  schematic
+power_switch       ``xswitch`` and every ``iso_clamp``                  schematic
+ci_cell            every ``ci_dac`` (three)                             reduced extraction
+ci_mismatch        ``xdut`` (nominal run)                               reduced extraction
+ci_sequence        ``xdut``                                             reduced extraction
+ci_wake            every ``ci_dac`` (six)                               reduced extraction
+pulse_gen          ``xdut``                                             reduced extraction
+=================  ===================================================  ===================
+
+The figures come from ``bazinj/stress.py``. Each deck's control section first runs it with
+``--saves``, which reads the run folder's ``run.sp`` and ``cells.spice``, flattens the instances
+judged down to the kit's nfet and pfet instances and writes their terminal nodes into
+``stress_saves.sp`` as ngspice variables. The deck saves them beside its own nodes, runs its analysis
+and writes ``stress.raw`` (binary), appending every run for the decks that search with ``alter``.
+After the run the bench's post (``python3 -m bazinj.stress --instance xdut``, or ``--cell`` for every
+top-level instance of a cell) flattens the same instances, reads the raw file through numpy's memory
+map a block of time points at a time, prints the four figures and one line for each that names the
+worst device, the terminals, the time and the run, and then deletes the raw file. For example::
+
+   device_vgd_max = 3.11652
+   worst device_vgd: xdut.xp.xdischarge (sky130_fd_pr__nfet_01v8), gate-drain 3.1165 V at 52 us, run 1 of 1
+
+The post fails with a message, and so voids the bench's figures, when the raw file is missing or
+garbled, a device node is not in it, an instance or a subcircuit cannot be found (the kit's
+``cap_*`` and ``res_*`` primitives are skipped), or no MOS is found.
+
 Crossings
 ---------
 

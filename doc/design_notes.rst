@@ -319,3 +319,24 @@ CI DAC drawn differently on each build
    of strings, which changes with the interpreter's hash seed. The trim taps then carried 22 to 27
    fF from one build to the next. The spines are now ordered by use and then by name, and four
    hash seeds give the same geometry on every layer.
+
+Benches
+-------
+
+par() measures lost with the device voltages
+   A deck that saved its devices' nodes from its control section lost every ``.meas`` on a
+   ``par('...')`` expression (``no such vector as 'v(pa_00)'``). ngspice saves the nodes pa_00,
+   pa_01 ... that it makes for those expressions only while no save command runs. The save list
+   from ``bazinj.stress --saves`` now names them first.
+
+Analysis run twice in batch mode
+   With a ``.tran`` line and a control section that runs it, batch mode ran the analysis once more
+   after the control section and printed every measure again, each ``param`` measure as failed.
+   The decks end their control section with ``remcirc``, which leaves nothing to run again.
+
+Saves lost from a sourced script and from long lists
+   ``save`` commands in a script read with ``source`` saved nothing, so the script only sets
+   variables and the deck's own ``save`` names them. ngspice also refuses a ``set`` or ``save`` of
+   more than 1,000 words (``set: too many args``) and then saves only the deck's own nodes, which
+   ci_cell's three DACs (about 1,100 device nodes) and ci_wake's six (about 2,200) exceeded. The
+   list now comes in four parts of at most 900 nodes, and those two decks save all four.
