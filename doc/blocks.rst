@@ -281,6 +281,254 @@ The post fails with a message, and so voids the bench's figures, when the raw fi
 garbled, a device node is not in it, an instance or a subcircuit cannot be found (the kit's
 ``cap_*`` and ``res_*`` primitives are skipped), or no MOS is found.
 
+The figures below are from ``signoff sim signoff/bazinj.toml BENCH --corner CORNER --samples 0 -j 1``
+on the commit that added them, the CI DAC on its reduced extraction and every other block on its
+schematic. Many rows are over their limit, each with the device named. Every figure that a deck
+printed before is unchanged to the last digit at both corners. CPU is the user and system time of
+the whole ``signoff sim``, before and after the change, with one other run of ours and other work
+on the machine beside it, so differences of 10% are within its spread:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 4 6 6 6 6 44 10
+
+   * - Bench
+     - Corner
+     - vgs
+     - vgd
+     - vds
+     - forward
+     - Worst device of each (vgs, vgd, vds, forward)
+     - CPU before, after (s)
+   * - sample_switch
+     - ss
+     - 1.70
+     - 2.22 (over)
+     - 1.91
+     - 0.81 (over)
+     - xdut.xn.xkick, xdut.xn.xsw, xdut.xp.xcascode, xdut.xp.xcharge
+     - 15, 17
+   * - sample_switch
+     - ff
+     - 2.10 (over)
+     - 3.12 (over)
+     - 3.03 (over)
+     - 0.56 (over)
+     - xdut.xp.xcharge, xdut.xp.xdischarge, xdut.xp.xdischarge, xdut.xp.xcharge
+     - 13, 14
+   * - cdac
+     - ss
+     - 1.64
+     - 1.68
+     - 1.36
+     - 0.16
+     - xdut.xp.xd0.xnl, xdut.xp.xd0.xpl, xdut.xp.xd0.xpl, xdut.xp.xd0.xnl
+     - 22, 25
+   * - cdac
+     - ff
+     - 1.99 (over)
+     - 2.04 (over)
+     - 1.35
+     - 0.15
+     - xdut.xp.xd0.xnl, xdut.xn.xd0.xpl, xdut.xn.xd0.xnl, xdut.xn.xd0.xpl
+     - 22, 26
+   * - cdac_mismatch
+     - ss
+     - 1.64
+     - 1.65
+     - 1.25
+     - 0.05
+     - xdut.xp.xd1.xnl, xdut.xp.xd1.xpl, xdut.xn.xd2.xnp, xdut.xp.xd2.xpp
+     - 2, 3
+   * - cdac_mismatch
+     - ff
+     - 2.00 (over)
+     - 2.04 (over)
+     - 1.28
+     - 0.08
+     - xdut.xn.xd1.xnl, xdut.xp.xd2.xpl, xdut.xn.xd2.xnp, xdut.xp.xd2.xpp
+     - 2, 3
+   * - plate_load
+     - ss
+     - 1.86
+     - 1.88
+     - 1.90
+     - 0.22
+     - xcomparator.xsensen, xcomparator.xsensep, xcomparator.xinp, xcomparator.xtail
+     - 8, 7
+   * - plate_load
+     - ff
+     - 2.25 (over)
+     - 2.23 (over)
+     - 2.31 (over)
+     - 0.25
+     - xcomparator.xsensen, xcomparator.xsensen, xcomparator.xinp, xcomparator.xprechargedp
+     - 7, 8
+   * - comparator
+     - ss
+     - 1.73
+     - 1.85
+     - 1.87
+     - 0.17
+     - xcomparator060.xsensep, xcomparator145.xsensen, xcomparator145.xtail, xcomparator060.xtail
+     - 31, 31
+   * - comparator
+     - ff
+     - 2.12 (over)
+     - 2.18 (over)
+     - 2.50 (over)
+     - 0.22
+     - xcomparator060.xsensep, xcomparator060.xsensep, xcomparator145.xtail, xcomparator060.xtail
+     - 35, 35
+   * - comparator_noise
+     - ss
+     - 1.68
+     - 1.84
+     - 1.82
+     - 0.18
+     - xcomparator145.xnandpb, xcomparator145.xsensen, xcomparator145.xtail, xcomparator145.xnandnc
+     - 4, 4
+   * - comparator_noise
+     - ff
+     - 2.05 (over)
+     - 2.16 (over)
+     - 2.42 (over)
+     - 0.22
+     - xcomparator060.xinvertpp, xcomparator060.xsensep, xcomparator145.xtail, xcomparator060.xnandna
+     - 4, 5
+   * - comparator_offset
+     - ss
+     - 1.68
+     - 1.84
+     - 1.78
+     - 0.14
+     - xcomparator.xinvertpp, xcomparator.xsensen, xcomparator.xtail, xcomparator.xnandna
+     - 3, 4
+   * - comparator_offset
+     - ff
+     - 2.04 (over)
+     - 2.14 (over)
+     - 2.36 (over)
+     - 0.18
+     - xcomparator.xinvertpp, xcomparator.xsensep, xcomparator.xtail, xcomparator.xnandna
+     - 4, 3
+   * - kick
+     - ss
+     - 1.68
+     - 1.82
+     - 1.76
+     - 0.14
+     - xcomparator.xinvertpp, xcomparator.xsensen, xcomparator.xnandna, xcdac.xn.xd0.xpl
+     - 38, 42
+   * - kick
+     - ff
+     - 2.04 (over)
+     - 2.19 (over)
+     - 2.16 (over)
+     - 0.21
+     - xcomparator.xinvertpp, xcomparator.xsensep, xcomparator.xnandna, xcomparator.xprechargedn
+     - 41, 42
+   * - power_switch
+     - ss
+     - 1.67
+     - 2.18 (over)
+     - 1.69
+     - 0.28
+     - xswitch.xisolaten, xswitch.xresetpa, xclampline0.xclamp, xswitch.xlatep
+     - 120, 130
+   * - power_switch
+     - ff
+     - 2.12 (over)
+     - 2.94 (over)
+     - 2.01 (over)
+     - 0.13
+     - xswitch.xisolaten, xswitch.xresetpa, xswitch.xoffn, xclampspare0.xclamp
+     - 130, 124
+   * - ci_cell
+     - ss
+     - 2.01 (over)
+     - 2.00 (over)
+     - 2.01 (over)
+     - 0.39 (over)
+     - xdhi.x423, xdlo.x1137, xdhi.x1275, xdhi.x367
+     - 127, 141
+   * - ci_cell
+     - ff
+     - 2.48 (over)
+     - 2.32 (over)
+     - 2.48 (over)
+     - 0.50 (over)
+     - xdmid.x423, xdlo.x423, xdmid.x1275, xdmid.x367
+     - 136, 151
+   * - ci_mismatch
+     - ss
+     - 2.02 (over)
+     - 1.99 (over)
+     - 2.02 (over)
+     - 0.40 (over)
+     - xdut.x423, xdut.x1137, xdut.x1275, xdut.x367
+     - 51, 58
+   * - ci_mismatch
+     - ff
+     - 2.48 (over)
+     - 2.32 (over)
+     - 2.48 (over)
+     - 0.50 (over)
+     - xdut.x423, xdut.x423, xdut.x1275, xdut.x367
+     - 53, 61
+   * - ci_sequence
+     - ss
+     - 2.02 (over)
+     - 2.00 (over)
+     - 2.02 (over)
+     - 0.40 (over)
+     - xdut.x423, xdut.x1137, xdut.x1275, xdut.x367
+     - 287, 348
+   * - ci_sequence
+     - ff
+     - 2.48 (over)
+     - 2.32 (over)
+     - 2.48 (over)
+     - 0.50 (over)
+     - xdut.x423, xdut.x423, xdut.x1275, xdut.x367
+     - 316, 311
+   * - ci_wake
+     - ss
+     - 1.75
+     - 1.74
+     - 1.75
+     - 0.13
+     - xw0.x526, xw0.x526, xw0.x816, xw0.x964
+     - 114, 116
+   * - ci_wake
+     - ff
+     - 2.12 (over)
+     - 2.11 (over)
+     - 2.12 (over)
+     - 0.14
+     - xw15.x526, xw0.x526, xw15.x816, xw15.x964
+     - 123, 125
+   * - pulse_gen
+     - ss
+     - 2.02 (over)
+     - 2.00 (over)
+     - 2.02 (over)
+     - 0.40 (over)
+     - xdut.x423, xdut.x1137, xdut.x1275, xdut.x367
+     - 41, 46
+   * - pulse_gen
+     - ff
+     - 2.48 (over)
+     - 2.32 (over)
+     - 2.48 (over)
+     - 0.50 (over)
+     - xdut.x423, xdut.x423, xdut.x1275, xdut.x367
+     - 43, 34
+
+The largest case is ci_sequence on the extracted CI DAC (751 devices on 397 nodes over 28.5 us):
+its raw file is 62 to 64 MB, the post reads it in 0.6 to 0.9 s of CPU, and its CPU was 316 and 311
+s at ff and 288 and 348 s at ss. The raw file is deleted once read.
+
 Crossings
 ---------
 
