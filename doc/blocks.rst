@@ -239,7 +239,7 @@ Figure                     What it is                                          L
 ``device_vgd_max``         largest absolute gate-drain voltage                 1.98
 ``device_vds_max``         largest absolute drain-source voltage               1.98
 ``junction_forward_max``   largest forward bias of a drain or source           0.3
-                           junction (nfet: bulk above it, pfet: it above bulk)
+                           junction (nfet bulk above it, pfet it above bulk)
 =========================  ==================================================  ==========
 
 The largest is taken over every device, every time point and every run of the bench. A bench is
