@@ -119,4 +119,22 @@ xdhi tphi tnhi arm4 arm3 arm2 arm1 arm0 lo lo lo lo lo sel4 sel3 sel2 sel1 sel0 
 .meas tran standby_dac_vref_na param='-i_ref/3*1e9'
 .meas tran standby_dac_top_na param='-i_top/3*1e9'
 .meas tran standby_vrst_mv param='vrst_standby*1e3'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --cell ci_dac
+source stress_saves.sp
+* ngspice takes at most 1,000 words a command, and the DACs have more nodes than that
+save $stress_nodes
+save $stress_nodes2
+save $stress_nodes3
+save $stress_nodes4
+run
+write stress.raw
+remcirc
+.endc
+
 .end
