@@ -116,6 +116,20 @@ TAIL = """
 .meas tran standby_vdd_na param='-istandby_vdd*1e9'
 .meas tran standby_vref_na param='-istandby_vref*1e9'
 .meas tran standby_vrst_mv param='vrst_end*1e3'
+
+* device voltages, read by bazinj.stress after the run
+* The analysis runs here so that the block's device nodes can be saved and written. The save
+* command also drops ngspice's own saves of par() nodes, so the list names them too, and remcirc
+* keeps batch mode from running the analysis a second time.
+.control
+shell python3 $ROOT/bazinj/stress.py --saves --instance xdut
+source stress_saves.sp
+save $stress_nodes
+run
+write stress.raw
+remcirc
+.endc
+
 .end
 """
 
