@@ -47,17 +47,17 @@ xc0a top plate0 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 * last capacitor
 * One unit less the fixed capacitance on the top plate, so the array totals 8C:
 *   unit 7.2 x 7.2 um at tt                               108.0 fF
-*   comparator and sampling switch (plate_load bench)      10.2 fF
+*   comparator and sampling switch (plate_load bench)      10.5 fF
 *   CI DAC from its extraction (ci_wake bench, tt)         13.8 fF
 *   top-plate wiring between the blocks, estimate           4.0 fF
-*   last capacitor at tt, 108.0 - 28.0                     80.0 fF
+*   last capacitor at tt, 108.0 - 28.3                     79.7 fF
 * The fixed part does not follow the MIM corners, so it pulls the code error at +-1.08 V up at ss
-* and down at ff. The capacitor is 0.6 fF smaller than one unit less the fixed part, which centres
-* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 79.4 fF is 6.15 x
-* 6.15 um. The units are 7.2 um rather than 7 um, so that the fixed part is a smaller share of the
+* and down at ff. The capacitor is 0.7 fF smaller than one unit less the fixed part, which centres
+* the two corners. At tt the kit gives 2 fF/um2 on (w + 0.15) (l + 0.15), so 79.0 fF is 6.135 x
+* 6.135 um. The units are 7.2 um rather than 7 um, so that the fixed part is a smaller share of the
 * array and the corners' spread stays inside the budget. When a fixed part changes by some amount,
 * change the last capacitor by as much the other way.
-xcl top platel sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+xcl top platel sky130_fd_pr__cap_mim_m3_1 w=6.135 l=6.135
 .ends cdac_side
 
 .subckt cdac topp topn upp2 upp1 upp0 upn2 upn1 upn0 last vref vss
