@@ -119,38 +119,81 @@ Sampling switch
 ---------------
 
 Each side is an NMOS switch (W 1 um, L 0.5 um) whose gate is bootstrapped by a 206 fF capacitor
-that charges while track is low. The bench holds onto the real CDAC with the other blocks' measured
-top-plate loads (comparator 10.2 fF, CI DAC 13.8 fF, wiring 4 fF). Figures from the schematic, made
-by ``signoff sim signoff/bazinj.toml sample_switch --corner CORNER`` on the 7.2 um CDAC units:
+that charges while track is low. The switch turns on in two steps. When track rises, a plain NMOS
+switch beside it (W 1 um, L 0.15 um, sharing its top-plate drain) connects the top plate to the pin
+with its gate (early) at vdd, and the bootstrapped gate is held low. After an RC delay of four poly
+units and a 6 x 6 um MIM, 8 ns at ff_1v98_70c, 10 ns at tt and 15 ns at ss_1v62_0c, early falls
+and the kick connects the boot capacitor one gate later. The top plate has then followed the pin,
+so the gate, at the pin plus about 0.93 vdd, never sits far above it. Bootstrapped at once, as the
+first switch was, the gate stood 2.57 V above a top plate still holding 0 V when the pin had
+risen to 1.2 V between samples (design review R49). Hold is unchanged: the discharge path and the
+hold inverter are those of the first switch, early is low all through hold, and the kick falls two
+gates after track as before, so the plain switch adds no charge at the sampling instant.
 
-=======================================  ======  ======  ======
-Figure (``sample_switch``)               tt      ss      ff
-=======================================  ======  ======  ======
-gain error at +-1.08 V (LSB)             0.069   -0.082  0.019
-tracking error 1 us after track (LSB)    3e-5    6e-5    2e-5
-hold droop over 1.2 us (LSB)             0.0044  0.0036  0.0054
-boot capacitor charged after wake (ns)   100     101     100
-largest voltage across a device (V)      1.79    1.91    1.96
-standby (nA)                             0.04    0.02    0.14
-=======================================  ======  ======  ======
+A few details matter. The bootstrapped gate floats during the early window, and anything that
+lifts it turns on the pgate follower and bootstraps it at once, so an extra pull-down on the
+discharge tail holds it low until early falls. The bottom node of the boot capacitor is held on vss
+until about 0.5 ns after the kick (clockb, slowed by a 3 x 3 um MIM), because pgate and the rising
+gate draw their charge through it and took it to -0.37 V at ss in the first switch. Note that the
+boot capacitor still stays connected for the first 0.1 to 0.2 ns of the discharge at hold, as in the
+first switch, because the follower holds pgate on the bottom node while the gate is high.
+
+The bench holds the real CDAC with the other blocks' measured top-plate loads (comparator 10.5
+fF, CI DAC 13.8 fF, wiring 4 fF), steps the inputs between samples, swaps them early in the +1.2 V
+hold so that vinn rises from 0 to 1.2 V against a top plate still holding 0 V, and returns the last
+capacitors 62.5 ns before track rises, as the logic does. It runs at reltol 1e-5, because at the
+default tolerance the held errors moved by up to 0.12 LSB between trapezoidal and gear integration.
+Figures from the schematic, made by ``signoff sim signoff/bazinj.toml sample_switch --corner
+CORNER``. The first switch's figures come from the same bench with the first switch and the 6.15 um
+last capacitor:
+
+=======================================  ==================  ==================  ==================
+Figure (``sample_switch``)               tt                  ss                  ff
+                                         first / now         first / now         first / now
+=======================================  ==================  ==================  ==================
+gain error at +-1.08 V (LSB)             -0.062 / -0.056     -0.027 / -0.028     -0.103 / -0.087
+bow at +-0.54 V, larger side (LSB)       0.034 / 0.031       0.033 / 0.029       0.032 / 0.028
+full scale at +-1.2 V, larger (LSB)      0.026 / 0.021       0.025 / 0.021       0.025 / 0.018
+tracking error 1 us after track (LSB)    9e-6 / 2e-5         1e-5 / 4e-6         3e-6 / 1e-5
+hold droop over 1.2 us, swapped (LSB)    0.0037 / 0.0054     0.0034 / 0.0051     0.0047 / 0.0087
+boot capacitor charged after wake (ns)   100 / 100           101 / 101           100 / 100
+power at 100 kS/s (uW)                   0.018 / 0.066       0.014 / 0.054       0.022 / 0.099
+standby (nA)                             0.02 / 0.04         0.03 / 0.04         0.13 / 0.22
+gate above top plate, largest (V)        2.42 / 1.89         2.26 / 1.85         2.57 / 1.92
+gate above pin, largest (V)              1.70 / 1.70         1.54 / 1.54         1.86 / 1.85
+early above top plate, largest (V)       - / 1.81            - / 1.65            - / 1.99
+lowest bottom node (V)                   -0.35 / -0.13       -0.37 / -0.15       -0.32 / -0.15
+=======================================  ==================  ==================  ==================
+
+The power is the delay line's MIM and the slow edge through the inverter after it, well inside the
+plan's 0.2 uW for sampling. The droop with swapped inputs is the plain switch's leakage, about 27 pA
+at ff, still a tenth of the 0.1 LSB budget.
+
+At ff_1v98_70c the plain switch's gate reaches 1.99 V above a top plate that sits a few mV below
+0 V after sampling 0 V, since early is at vdd. In the converter the top plate can return to -0.02
+V after the CI charge, which would put 2.00 V across it. The logic's internal nodes overshoot the
+rails by up to 0.09 V at ff through their coupling to the switch nodes, so several logic devices
+read 2.00 to 2.07 V, and the kick device reads 2.14 V from clock against a bottom node at -0.15 V.
+At ss_1v62_0c every device stays at or below 1.95 V and every junction within 0.22 V of forward
+bias.
 
 Capacitor DAC
 -------------
 
 Per side the array is four, two and one 7.2 x 7.2 um units (108.0 fF at tt) and a last capacitor,
-about one unit less the fixed capacitance on the top plate (the comparator and held switch, 10.2 fF
+about one unit less the fixed capacitance on the top plate (the comparator and held switch, 10.5 fF
 measured by the ``plate_load`` bench, 13.8 fF of the CI DAC from its extraction and 4 fF of wiring
-between the blocks, 28.0 fF in all). Each plate is driven by two inverters on vref, whose last pfet
+between the blocks, 28.3 fF in all). Each plate is driven by two inverters on vref, whose last pfet
 is 8.4 times its nfet, so a lifted plate and a grounded one are equally stiff when the comparator
 kicks them. The ``cdac`` bench carries the real comparator, strobed as in a conversion, and reads
 each step 1 ns before its strobe. Figures from the schematic, made by ``signoff sim
 signoff/bazinj.toml cdac --corner CORNER`` with the CI DAC's extracted 13.8 fF on each top plate and
-the last capacitor at 6.15 x 6.15 um:
+the last capacitor at 6.135 x 6.135 um:
 
 =======================================  ======  ======  ======
 Figure (``cdac``)                        tt      ss      ff
 =======================================  ======  ======  ======
-code error at +-1.08 V (LSB, 0.5)        0.047   0.470   0.479
+code error at +-1.08 V (LSB, 0.5)        0.046   0.475   0.484
 =======================================  ======  ======  ======
 
 The code error at ss and ff comes from the fixed part, which does not move with the MIM corner. The

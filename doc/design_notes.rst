@@ -158,6 +158,39 @@ Leakage of standard-threshold PMOS
    the sampling switch, the CDAC drivers, the comparator and the power switch is hvt (4.5 pA for a
    minimum device).
 
+Bootstrapped gate far above a top plate on its old sample
+   With the bottom plates returned before track, a top plate comes back to its last sample, and the
+   gate, bootstrapped at once to the pin plus about 0.93 vdd, stood up to 2.57 V above it at ff when
+   the pin had risen from 0 to 1.2 V between samples (2.42 V at tt, 2.26 V at ss). The bench had
+   measured the gate only against the pin. A plain switch with its gate at vdd now connects the top
+   plate first, and the bootstrap connects 8 to 15 ns later, which keeps the gate within 1.93 V of
+   the top plate. The bench measures the gate against both top plates.
+
+Held errors that moved with the integration method
+   At the default tolerance the ``sample_switch`` bench gave a gain error of +0.019 LSB at ff with
+   trapezoidal integration and -0.146 LSB with gear, and the bootstrapped gate rang by up to 0.1 V
+   after each kick. At reltol 1e-5 both methods give -0.103 LSB, as do reltol 1e-6 and a 0.2 ns
+   step, so the bench runs at 1e-5. At the default tolerance the discharge tail also appeared to
+   charge up to 3 V during track, which the converged run does not show (1.9 V at most).
+
+Bottom node of the boot capacitor below vss at the kick
+   At the kick, pgate and the rising gate draw their charge through the bottom node while it
+   floats, which took it to -0.37 V at ss and forward biased its junctions. A device on clockb now
+   holds it on vss until about 0.5 ns after the kick, and it stays above -0.15 V.
+
+Early bootstrap through the cascode
+   A pfet that held the discharge tail on vdd during track pulled the floating gate up through the
+   cascode within 1 ns of the track edge, and the pgate follower then bootstrapped the gate before
+   the plain switch had done its work. The tail is left floating, as before, and a pull-down on early
+   holds the gate low through the window.
+
+Turn-on delay from a long pfet
+   A long pfet charging the delay node gave 8 ns at ff and 27 ns at ss, and the charge of its large
+   gate pulled the node 0.11 V below vss at each track edge, 2.09 V across the device. An RC of
+   four res_high_po units and a MIM gives 8 to 15 ns, and the switch in front of it is minimum size.
+   In the same way the first clockb, slowed by a long pfet, was pulled 0.4 to 0.5 V past the rails by
+   its gate charge and by the bottom nodes under xrest. It is now a plain inverter loaded by a MIM.
+
 Comparator and power switch
 ---------------------------
 
