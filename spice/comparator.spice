@@ -5,15 +5,28 @@
 * inverted strobe for the second stage
 Xclockbarp clkb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xclockbarn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 10 fF here and on clkd, so clkd rises 0.25 ns (ff) to 0.8 ns (ss) after the strobe,
+* once the pair has turned on
+Xclockbarcap clkb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+* delayed strobe for the precharge hold
+* minimum devices, the delay comes from the capacitors
+Xclockdp clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclockdn clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclockdcap clkd vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * first stage tail
 * A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
 * little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
 * within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
 * The slow first stage also lets the second stage follow it. At L 4 um the offset moved by 1.4 mV
-* with the common mode at the kit's sf corner, and at L 12 um by 0.8 mV at ff. The strobe, through
-* this long gate, lifts the tail node to 2.5 V at ff and 1.45 V common mode, above vdd (open).
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* with the common mode at the kit's sf corner, and at L 12 um by 0.8 mV at ff.
+* The long device stays on with its gate on vdd, and a short switch above it takes the strobe.
+* With the strobe on the long gate, the channel forming at each rising edge drew its charge from
+* the tail node and lifted it to 2.5 V at ff.
+* minimum short switch, so it moves little charge of its own
+Xtailswitch tail clk tailsource vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtail tailsource vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 8 x 0.5 um, so Pelgrom's law with 5 mV um gives 2.5 mV for the pair
@@ -24,6 +37,10 @@ Xinn din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 * minimum hvt devices, because the low phase is long and an off standard pfet leaks at the fast corner
 Xprechargedp dip clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprechargedn din clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The hold devices keep dip and din at vdd while the pair turns on and lets go on clkd. Released
+* with the strobe, the pair's channel charge lifted them to 2.2 V at ff. Same size as the precharge.
+Xholddp dip clkd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xholddn din clkd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage tail
 * hvt, so that it blocks the leakage of the lvt devices below it while the strobe is low

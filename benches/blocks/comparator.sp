@@ -94,6 +94,7 @@ Cwiren145 outn145 0 5f
 * 20 ps step, so the tolerance is tightened.
 .options reltol=1e-5
 .tran 0.1n 4u
+.save v(xcomparator060.tail) v(xcomparator090.tail) v(xcomparator120.tail) v(xcomparator145.tail)
 .save v(clk060) v(outp060) v(outn060) v(inp060) v(inn060) i(vsupply060) v(clk090) v(outp090) v(outn090) v(inp090) v(inn090) i(vsupply090) v(clk120) v(outp120) v(outn120) v(inp120) v(inn120) i(vsupply120) v(clk145) v(outp145) v(outn145) v(inp145) v(inn145) i(vsupply145)
 
 * strobe to output for the half-LSB inputs
@@ -170,6 +171,18 @@ Cwiren145 outn145 0 5f
 .meas tran charge_cm120 integ i(vsupply120) from=150n to=700n
 .meas tran charge_cm145 integ i(vsupply145) from=150n to=700n
 .meas tran power_uw param='-1e6 * vdd * max(max(charge_cm060, charge_cm090), max(charge_cm120, charge_cm145)) / 4 * 900k'
+
+* first-stage tail node over the whole run, which must stay between the rails
+.meas tran tail_max_cm060_v max v(xcomparator060.tail)
+.meas tran tail_min_cm060_v min v(xcomparator060.tail)
+.meas tran tail_max_cm090_v max v(xcomparator090.tail)
+.meas tran tail_min_cm090_v min v(xcomparator090.tail)
+.meas tran tail_max_cm120_v max v(xcomparator120.tail)
+.meas tran tail_min_cm120_v min v(xcomparator120.tail)
+.meas tran tail_max_cm145_v max v(xcomparator145.tail)
+.meas tran tail_min_cm145_v min v(xcomparator145.tail)
+.meas tran tail_max_v param='max(max(tail_max_cm060_v, tail_max_cm090_v), max(tail_max_cm120_v, tail_max_cm145_v))'
+.meas tran tail_min_v param='min(min(tail_min_cm060_v, tail_min_cm090_v), min(tail_min_cm120_v, tail_min_cm145_v))'
 
 * standby with the strobe low
 .meas tran idle_cm060 avg i(vsupply060) from=3u to=4u

@@ -29,7 +29,8 @@ Xloadn145 outn145 0 0 vload vload loadn145 sky130_fd_sc_hd__buf_2
 
 * input stage copied from the comparator, biased as at the start of integration
 * the strobe is high and both drains are still at vdd, so the drain currents are read through ammeters
-Xtail060 tail060 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtailswitch060 tail060 vdd tailsource060 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtail060 tailsource060 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpairp060 dp060 gp060 tail060 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpairn060 dn060 gn060 tail060 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vdrainp060 vdd dp060 0
@@ -39,7 +40,8 @@ Vgaten060 gn060 0 0.6
 Hsensep060 diff060 mid060 Vdrainp060 1
 Hsensen060 mid060 0 Vdrainn060 -1
 
-Xtail145 tail145 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtailswitch145 tail145 vdd tailsource145 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtail145 tailsource145 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpairp145 dp145 gp145 tail145 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpairn145 dn145 gn145 tail145 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vdrainp145 vdd dp145 0
