@@ -164,10 +164,14 @@ Comparator
 ----------
 
 A double-tail comparator. The first stage is an lvt input pair (W 8 um, L 0.5 um) on a long, weak
-tail (W 0.42 um, L 8 um), so that the pair turns on slowly and moves little of its gate charge onto
-the top plates before the decision. Its drains (dip, din) are precharged to vdd while the strobe is
-low and discharged by the pair while it is high. The second stage is a pfet latch whose input pair
-(lvt, W 2 um, L 0.35 um) has its gates on dip and din, so it senses them within about 0.5 V of vdd.
+tail (W 0.42 um, L 8 um), which limits the pair's current. The tail's gate sits on vdd, and a
+minimum switch between it and the pair takes the strobe, so the long channel never forms or
+collapses on a strobe edge (with the strobe on the long gate it lifted the tail node to 2.5 V at
+ff). The pair's drains (dip, din) are precharged to vdd while the strobe is low and discharged by
+the pair while it is high. Two hold pfets keep them at vdd until a delayed strobe (clkd, 0.25 ns
+after the strobe at ff and 0.8 ns at ss, set by about 10 fF of MIM on clkb and on clkd), so that the
+pair's own channel charge does not lift them above vdd as it turns on. The second stage is a pfet
+latch whose input pair (lvt, W 2 um, L 0.35 um) has its gates on dip and din, so it senses them within about 0.5 V of vdd.
 At 1.45 V common mode and 1.62 V the first pair's source sits near 0.8 V, so the pair gains only
 while its drains are above about 0.9 V. The second stage decides before then, so the first stage's
 gain, and with it the offset, hardly moves with the common mode. The second stage has an hvt tail,
@@ -176,9 +180,8 @@ Each latch output drives its own inverter, and the inverters set a NAND latch, s
 state never loads the second stage unevenly. The ports are those of the StrongARM it replaced.
 Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH --corner CORNER``, the
 offsets with ``--samples 30``, with the CDAC's plates lumped at 820 fF. The CI run of commit 6c7674d,
-with 864 fF lumps, gives the same figures to the digits shown for every row it holds (kick spread,
-decisions, noise, offsets at ss, plate load). At ff and 1.45 V common mode the strobe lifts the first
-stage's tail node to 2.5 V, above vdd, which is open (``signoff/pending``, comparator_tail):
+with 864 fF lumps, gave the figures of the former tail to the digits shown. The ``comparator`` bench
+prints the tail node's highest and lowest voltage over its run at four common modes:
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
@@ -188,23 +191,29 @@ states of the CI strobes (LSB, 0.1)
 largest threshold shift from d1 (LSB)    0.008   0.009   0.009
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-slowest decision at 0.6 V (ns, 40)       10.1    15.1    7.6
-power at 100 kS/s (uW)                   0.21    0.16    0.32
-noise at 0.6 and 1.45 V (mV rms,         0.30    0.26    0.35
-.noise estimate, budget 2.34)            0.25    0.22    0.30
-offset sigma at 0.9 V (mV)               3.85    3.78    4.42
-offset sigma at 1.45 V (mV)              3.83    3.85    4.20
-change of offset from 0.9 to 1.45 V,     0.09    0.15    0.43
+slowest decision at 0.6 V (ns, 40)       6.1     10.5    3.8
+power at 100 kS/s (uW)                   0.25    0.20    0.35
+noise at 0.6 and 1.45 V (mV rms,         0.36    0.30    0.47
+.noise estimate, budget 2.34)            0.40    0.32    0.54
+offset sigma at 0.9 V (mV)                       4.10
+offset sigma at 1.45 V (mV)                      4.18
+change of offset from 0.9 to 1.45 V,             0.27
 sigma (mV, 0.94)
-top-plate load over a conversion, with   10.2
+top-plate load over a conversion, with   10.2    10.1    10.2
 the held sampling switch (fF, 11)
+tail node, highest (V)                   1.28    1.21    1.35
+tail node, lowest (V)                    -0.009  -0.005  -0.011
 =======================================  ======  ======  ======
+
+The offsets were run at ss_1v62_0c only, the corner of their rows. With the former tail they read
+3.85, 3.78 and 4.42 mV at 0.9 V, and a change of 0.09, 0.15 and 0.43 mV, at tt, ss and ff.
 
 The noise is an estimate: ``.noise`` of the input pair and tail biased as at the start of
 integration, weighted by the integration window and integrated. The window ends when the winning
-node of the second stage's latch has risen by 0.4 V. The power row leaves out the strobe's driver,
-which also charges the tail's gate (about 30 fF). On the converter's ``power`` bench at tt the
-macro draws 2.23 uW with this comparator, against 2.14 uW with the StrongARM it replaced.
+node of the second stage's latch has risen by 0.4 V. The power row counts the MIM on clkb and clkd
+and leaves out the strobe's driver. On the converter's ``power`` bench at tt the macro drew 2.23 uW
+with the former tail, against 2.14 uW with the StrongARM it replaced; the present comparator draws
+0.04 uW more on its own bench and the converter's bench has not been rerun with it.
 
 Power switch
 ------------

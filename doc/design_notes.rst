@@ -258,14 +258,44 @@ Comparator offset moving with common mode at the sf corner
    source. The same switch above the long device gave 0.61 mV at ff, and 10 fF more on each of the
    first stage's drains gave 0.42 mV at sf at a quarter more energy a strobe.
 
-Comparator tail node above the supply (open)
-   The double-tail comparator's first stage has a tail of L 8 um with its gate on the strobe. At
-   ff_1v98_70c and 1.45 V common mode the strobe's rising edge couples through that large gate and
-   lifts the tail node to 2.50 V on the first strobe and 2.18 V on later ones, so the tail carries
-   2.5 V from drain to source against a 1.98 V supply. At 0.6 V common mode the node falls to
-   -0.22 V on the strobe's fall. No bench holds a voltage inside the comparator, so no row saw it.
-   The fix is a tail node kept below vdd (a weaker strobe drive, or a short tail with a separate
-   long device for the slow turn-on) and the largest device voltage added to the comparator bench.
+Comparator tail node above the supply
+   The double-tail comparator's first stage had a tail of L 8 um with its gate on the strobe. At
+   ff_1v98_70c and 1.45 V common mode the tail node rose to 2.50 V on the first strobe and 2.18 V
+   on later ones, so the tail carried 2.5 V from drain to source against 1.98 V, and at 0.6 V common
+   mode the node fell to -0.22 V on the strobe's fall. The channel of the long device forms on
+   every rising edge, and in the kit's quasi-static model about 40% of its charge is drawn from the
+   drain. The tail node is small and the weak tail could not discharge it as fast, and the
+   returning charge pushed it below vss on the fall.
+   Three other cures failed. A short strobe switch below the long device, whose gate was on vdd,
+   still lifted the tail to 2.32 V at ff, because the long channel then formed as the switch pulled
+   its source down. Splitting the long device into four of L 2 um moved the charge onto the small
+   nodes between them, which reached 3.6 to 4.2 V. A weak inverter on the long gate (pfet of L 2
+   to 6 um) left the gate node itself up to 0.8 V outside the rails and slowed the decision at
+   0.6 V to 13 to 22 ns at ff.
+   The long device now stays on with its gate on vdd and its source on vss, so its channel never
+   forms or collapses, and a minimum switch between it and the tail takes the strobe. The tail
+   then falls at once to about 0.9 V as it shares its charge with the long channel, and the pair
+   turns on fast. Its own channel charge lifted dip and din to 2.2 V at ff, so two hold pfets keep
+   them at vdd until a delayed strobe, clkd, releases them 0.25 ns (ff) to 0.8 ns (ss) after the
+   strobe. The delay comes from about 10 fF of MIM on each of clkb and clkd. The ``comparator``
+   bench now prints the tail node's extremes (tail_max_v and tail_min_v): 1.35 and -0.011 V at
+   ff, 1.21 and -0.005 V at ss. A saved-node run of the same bench at ff_1v98_70c found no device
+   of the comparator above 2.18 V between two terminals (2.50 V before), and the worst is now in
+   the output latch (next note). The comparator draws 0.25 uW at tt against 0.21 uW, and decides
+   0.5 LSB at 0.6 V within 10.5 ns at ss against 15.1 ns. These figures are from the schematic, by
+   ``signoff sim signoff/bazinj.toml comparator --corner CORNER``, and the device voltages from
+   that bench's deck rerun with every node saved.
+
+Comparator nodes beyond the rails on the strobe edges (open)
+   The saved-node run above also shows nodes that step outside the rails for a fraction of a
+   nanosecond on the strobe edges, at ff_1v98_70c. These were there before the tail was changed.
+   The output latch's stack nodes (nandp, nandn) fall to -0.196 V as an output switches, so
+   Xnandna and Xnandnc see 2.18 V from drain to source. The second stage's reset switches leave
+   sp, sn, x and y 0.12 to 0.14 V below vss as clkb falls, and dip and din still reach 2.09 V.
+   New with the hold devices and the slower clkb, the second stage's top node, sp and sn reach
+   2.15 V at 0.6 V common mode as the strobe falls (1.91 V at ss_1v62_0c, where the second stage's
+   tail then sees 0.29 V of forward bias on its drain junction, against 0.3 V). At ss every device
+   stays within 1.89 V. Each comes from a fast edge moving channel charge onto a small node.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
