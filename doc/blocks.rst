@@ -168,52 +168,62 @@ tail (W 0.42 um, L 8 um), which limits the pair's current. The tail's gate sits 
 minimum switch between it and the pair takes the strobe, so the long channel never forms or
 collapses on a strobe edge (with the strobe on the long gate it lifted the tail node to 2.5 V at
 ff). The pair's drains (dip, din) are precharged to vdd while the strobe is low and discharged by
-the pair while it is high. Two hold pfets keep them at vdd until a delayed strobe (clkd, 0.25 ns
-after the strobe at ff and 0.8 ns at ss, set by about 10 fF of MIM on clkb and on clkd), so that the
-pair's own channel charge does not lift them above vdd as it turns on. The second stage is a pfet
-latch whose input pair (lvt, W 2 um, L 0.35 um) has its gates on dip and din, so it senses them within about 0.5 V of vdd.
+the pair while it is high. The precharge pfets take a delayed strobe (clkd, 0.35 ns after the
+strobe at ff and 1 ns at ss, set by about 10 fF of MIM on clkb and on clkd). On the rising edge
+they hold dip and din at vdd while the pair turns on, so that the pair's own channel charge does
+not lift them far above vdd, and on the falling edge they charge them only after the second stage
+has been reset. The second stage is a pfet latch whose input pair (lvt, W 2 um, L 0.35 um) has its
+gates on dip and din, so it senses them within about 0.5 V of vdd.
 At 1.45 V common mode and 1.62 V the first pair's source sits near 0.8 V, so the pair gains only
 while its drains are above about 0.9 V. The second stage decides before then, so the first stage's
 gain, and with it the offset, hardly moves with the common mode. The second stage has an hvt tail,
-and its nodes are cleared while the strobe is low by an inverted strobe made inside the block.
-Each latch output drives its own inverter, and the inverters set a NAND latch, so the latch's
-state never loads the second stage unevenly. The ports are those of the StrongARM it replaced.
+and its latch nodes (x, y) are cleared and equalized while the strobe is low by an inverted
+strobe made inside the block. Each latch output drives its own inverter, and the inverters set a
+NAND latch, so the latch's state never loads the second stage unevenly. A small follower on x (y)
+holds the NAND's stack node up while its set input is low, so that the node never floats at vss.
+The ports are those of the StrongARM it replaced.
 Figures from the schematic, made by ``signoff sim signoff/bazinj.toml BENCH --corner CORNER``, the
-offsets with ``--samples 30``, with the CDAC's plates lumped at 820 fF. The CI run of commit 6c7674d,
-with 864 fF lumps, gave the figures of the former tail to the digits shown. The ``comparator`` bench
-prints the tail node's highest and lowest voltage over its run at four common modes:
+offsets with ``--samples 30``, with the top plates lumped at 864 fF where a bench lumps them. The
+``comparator`` bench prints the tail node's highest and lowest voltage over its run at four common
+modes. The largest device voltage and forward bias come from the same bench's deck rerun with
+every comparator node saved, over the whole run:
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
-threshold spread over the eight CDAC     0.008   0.010   0.010
+threshold spread over the eight CDAC     0.008   0.002   0.009
 states of the CI strobes (LSB, 0.1)
-largest threshold shift from d1 (LSB)    0.008   0.009   0.009
+largest threshold shift from d1 (LSB)    0.008   0.001   0.016
 wrong 0.5 LSB decisions after an         0       0       0
 opposite 100 mV one, 0.6 to 1.45 V
-slowest decision at 0.6 V (ns, 40)       6.1     10.5    3.8
-power at 100 kS/s (uW)                   0.25    0.20    0.35
-noise at 0.6 and 1.45 V (mV rms,         0.36    0.30    0.47
-.noise estimate, budget 2.34)            0.40    0.32    0.54
-offset sigma at 0.9 V (mV)                       4.10
-offset sigma at 1.45 V (mV)                      4.18
-change of offset from 0.9 to 1.45 V,             0.27
+slowest decision at 0.6 V (ns, 40)       6.5     11.2    4.1
+power at 100 kS/s (uW)                   0.29    0.23    0.41
+noise at 0.6 and 1.45 V (mV rms,         0.36    0.30    0.46
+.noise estimate, budget 2.34)            0.38    0.30    0.50
+offset sigma at 0.9 V (mV)                       4.11    4.74
+offset sigma at 1.45 V (mV)                      4.25    4.72
+change of offset from 0.9 to 1.45 V,             0.27    0.37
 sigma (mV, 0.94)
-top-plate load over a conversion, with   10.2    10.1    10.2
+top-plate load over a conversion, with   10.1    10.2    10.1
 the held sampling switch (fF, 11)
 tail node, highest (V)                   1.28    1.21    1.35
-tail node, lowest (V)                    -0.009  -0.005  -0.011
+tail node, lowest (V)                    -0.036  -0.032  -0.037
+largest device voltage (V, 1.98)                 1.71    2.04
+largest junction forward bias (V, 0.3)           0.07    0.11
 =======================================  ======  ======  ======
 
-The offsets were run at ss_1v62_0c only, the corner of their rows. With the former tail they read
-3.85, 3.78 and 4.42 mV at 0.9 V, and a change of 0.09, 0.15 and 0.43 mV, at tt, ss and ff.
+The offset rows are judged at ss_1v62_0c, and tt was not run. At ff_1v98_70c the worst device
+still sees 2.04 V for a fraction of a nanosecond on the strobe edges, and 2.08 V on the ``kick``
+bench's plate steps, which is open (Design notes, section Comparator edge excursions of 0.03 to
+0.1 V).
 
 The noise is an estimate: ``.noise`` of the input pair and tail biased as at the start of
 integration, weighted by the integration window and integrated. The window ends when the winning
 node of the second stage's latch has risen by 0.4 V. The power row counts the MIM on clkb and clkd
 and leaves out the strobe's driver. On the converter's ``power`` bench at tt the macro drew 2.23 uW
-with the former tail, against 2.14 uW with the StrongARM it replaced; the present comparator draws
-0.04 uW more on its own bench and the converter's bench has not been rerun with it.
+with the former tail, against 2.14 uW with the StrongARM it replaced. The present comparator draws
+0.08 uW more than the former tail on its own bench, and the converter's bench has not been rerun
+with it.
 
 Power switch
 ------------

@@ -286,16 +286,74 @@ Comparator tail node above the supply
    ``signoff sim signoff/bazinj.toml comparator --corner CORNER``, and the device voltages from
    that bench's deck rerun with every node saved.
 
-Comparator nodes beyond the rails on the strobe edges (open)
-   The saved-node run above also shows nodes that step outside the rails for a fraction of a
-   nanosecond on the strobe edges, at ff_1v98_70c. These were there before the tail was changed.
-   The output latch's stack nodes (nandp, nandn) fall to -0.196 V as an output switches, so
-   Xnandna and Xnandnc see 2.18 V from drain to source. The second stage's reset switches leave
-   sp, sn, x and y 0.12 to 0.14 V below vss as clkb falls, and dip and din still reach 2.09 V.
-   New with the hold devices and the slower clkb, the second stage's top node, sp and sn reach
-   2.15 V at 0.6 V common mode as the strobe falls (1.91 V at ss_1v62_0c, where the second stage's
-   tail then sees 0.29 V of forward bias on its drain junction, against 0.3 V). At ss every device
-   stays within 1.89 V. Each comes from a fast edge moving channel charge onto a small node.
+Comparator nodes beyond the rails on the strobe edges
+   The saved-node run above also showed nodes that stepped outside the rails for a fraction of a
+   nanosecond on the strobe edges at ff_1v98_70c, and the worst device saw 2.18 V. Each came from
+   an edge moving charge onto a node that nothing held at that moment. The causes and fixes:
+
+   * The output latch's stack node (nandp, nandn) was left at vss with both series nfets off when an
+     output flipped, and the falling gate of the lower one pulled it to -0.196 V, so Xnandna and
+     Xnandnc saw 2.18 V. Swapping the series devices only moves the fault to the other order of
+     events (2.17 V when the latch keeps its state), because each order leaves the node floating in
+     one of the two cases. A minimum nfet follower from vdd, gated by x (y), now holds the node near
+     a threshold below vdd whenever setpb (setnb) is low.
+   * dip and din were charged on the strobe's fall while the second stage's tail was still on, and
+     pushed its top node, sp and sn to 2.15 V through the sense pfets' gates at 0.6 V common mode
+     (0.29 V of forward bias on Xtail2's drain at ss_1v62_0c). The precharge pfets now take clkd, so
+     they charge dip and din only after clkb has reset the second stage, and a wider nfet in clkd's
+     inverter lets clkd fall soon after clkb rises. The hold pfets merged into them (W 1.42 um).
+   * The reset switches on sp and sn left those nodes 0.12 V below vss as clkb fell, while dip sat
+     above vdd on the sense pfets' gates (2.13 V gate to drain). sp and sn are no longer reset. They
+     fall through the latch pfets to about one threshold above vss.
+   * On the strobe's fall the winning node, reset to vss, pulled the losing one 0.13 V below vss
+     through the latch's gates (2.12 V on the output inverters). A minimum equalizing switch between
+     x and y on clkb now shares the winner's charge with the loser.
+   * The release of the x and y resets as clkb falls still pulls x and y below vss. Xclockbarn went
+     from L 0.15 to 0.3 um, so clkb falls more slowly, and a minimum nfet on each of x and y with its
+     gate on clkd returns them to vss once clkd rises.
+
+   The worst device voltage, from the ``comparator`` bench's deck rerun with every node saved, went
+   from 2.18 to 2.04 V at ff_1v98_70c and from 1.89 to 1.71 V at ss_1v62_0c, and the largest forward
+   bias from 0.20 to 0.11 V (ff) and 0.29 to 0.07 V (ss). The ``kick`` bench's deck, rerun the same
+   way over all 81 of its runs, went from 2.16 to 2.08 V at ff, and the ``comparator_offset``
+   bench's deck of its first mismatch draw, over its 24 runs, from 2.16 to 2.04 V. The comparator
+   now draws 0.29 uW at tt against 0.25 uW, and decides 0.5 LSB at 0.6 V within 11.2 ns at ss
+   against 10.5 ns. Figures from the schematic, by ``signoff sim signoff/bazinj.toml BENCH --corner
+   CORNER``.
+
+Comparator edge excursions of 0.03 to 0.1 V (open)
+   After the fixes above every comparator device stays within 1.71 V at ss_1v62_0c, but at
+   ff_1v98_70c 34 of its 36 transistors still see more than 1.98 V on the ``comparator`` bench, for
+   a fraction of a nanosecond each. The worst is 2.04 V there and on the ``comparator_offset``
+   bench, and 2.08 V on the ``kick`` bench. Every one is an edge on a node held by a resistive
+   device or by none:
+
+   * x and y fall 0.06 V below vss as clkb releases their resets (2.04 V on the output inverters and
+     the stack followers, first strobe, 1.45 V common mode). With Xclockbarn at L 0.15 um and the
+     clkd nfets the worst was 2.06 V, and without the clkd nfets 2.07 V. The same nfets on the
+     strobe instead of clkd gave 2.06 V, because the strobe rises while the resets are still on.
+     Xclockbarn at L 0.5 um brought x and y within 2.03 V, but clkb itself then dipped 0.06 V below
+     vss as the strobe fell (2.04 V on Xtail2).
+   * dip and din rise 0.05 V above vdd while the pair turns on, through the precharge pfets'
+     resistance, and at 0.6 V common mode to 2.09 V after clkd releases them, because the tail keeps
+     falling and the pair draws its channel charge partly from its drains. The precharge gate then
+     sees 2.03 V. Precharge and hold pfets of W 0.42 um each gave 2.05 V, and pfets on dip and din
+     that form a channel as clkb falls (W 0.42 and 0.84 um, L 0.5 um) gave 2.04 V at 0.015 uW more
+     at ff. They came too late, because the tail falls while the strobe rises, before clkb.
+   * On the strobe's fall at 0.6 V common mode, dip and din fall 0.05 V below vss before clkd
+     charges them, because the second stage's top node falls through the sense pfets' gates (2.03 V
+     on the precharge pfets). With the precharge on clkd alone this was 2.16 V, with the faster clkd
+     fall 2.11 V, and without the sp and sn resets 2.03 V.
+   * On the ``kick`` bench the CDAC's plate step lifts a top plate by up to 1.15 V within 0.05 ns,
+     and the pair's gate-drain capacitance lifts dip by 0.1 V against the precharge pfets (2.08 V,
+     2.12 V before).
+   * Static gates overshoot their rail by 10 to 50 mV as their inputs switch, which is the
+     capacitance between a gate and its own drain. The strobe from the bench's kit buffer reaches
+     2.005 V at ff itself, so every device with its gate on the strobe sees that much.
+
+   The figures are from the same saved-node reruns. No cure yet keeps every node inside the rails,
+   and the first three of these are the next to work on. The comparator's power (0.29 uW at tt) is
+   also above its former 0.25 uW.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
