@@ -291,14 +291,102 @@ Comparator offset moving with common mode at the sf corner
    source. The same switch above the long device gave 0.61 mV at ff, and 10 fF more on each of the
    first stage's drains gave 0.42 mV at sf at a quarter more energy a strobe.
 
-Comparator tail node above the supply (open)
-   The double-tail comparator's first stage has a tail of L 8 um with its gate on the strobe. At
-   ff_1v98_70c and 1.45 V common mode the strobe's rising edge couples through that large gate and
-   lifts the tail node to 2.50 V on the first strobe and 2.18 V on later ones, so the tail carries
-   2.5 V from drain to source against a 1.98 V supply. At 0.6 V common mode the node falls to
-   -0.22 V on the strobe's fall. No bench holds a voltage inside the comparator, so no row saw it.
-   The fix is a tail node kept below vdd (a weaker strobe drive, or a short tail with a separate
-   long device for the slow turn-on) and the largest device voltage added to the comparator bench.
+Comparator tail node above the supply
+   The double-tail comparator's first stage had a tail of L 8 um with its gate on the strobe. At
+   ff_1v98_70c and 1.45 V common mode the tail node rose to 2.50 V on the first strobe and 2.18 V
+   on later ones, so the tail carried 2.5 V from drain to source against 1.98 V, and at 0.6 V common
+   mode the node fell to -0.22 V on the strobe's fall. The channel of the long device forms on
+   every rising edge, and in the kit's quasi-static model about 40% of its charge is drawn from the
+   drain. The tail node is small and the weak tail could not discharge it as fast, and the
+   returning charge pushed it below vss on the fall.
+   Three other cures failed. A short strobe switch below the long device, whose gate was on vdd,
+   still lifted the tail to 2.32 V at ff, because the long channel then formed as the switch pulled
+   its source down. Splitting the long device into four of L 2 um moved the charge onto the small
+   nodes between them, which reached 3.6 to 4.2 V. A weak inverter on the long gate (pfet of L 2
+   to 6 um) left the gate node itself up to 0.8 V outside the rails and slowed the decision at
+   0.6 V to 13 to 22 ns at ff.
+   The long device now stays on with its gate on vdd and its source on vss, so its channel never
+   forms or collapses, and a minimum switch between it and the tail takes the strobe. The tail
+   then falls at once to about 0.9 V as it shares its charge with the long channel, and the pair
+   turns on fast. Its own channel charge lifted dip and din to 2.2 V at ff, so two hold pfets keep
+   them at vdd until a delayed strobe, clkd, releases them 0.25 ns (ff) to 0.8 ns (ss) after the
+   strobe. The delay comes from about 10 fF of MIM on each of clkb and clkd. The ``comparator``
+   bench now prints the tail node's extremes (tail_max_v and tail_min_v): 1.35 and -0.011 V at
+   ff, 1.21 and -0.005 V at ss. A saved-node run of the same bench at ff_1v98_70c found no device
+   of the comparator above 2.18 V between two terminals (2.50 V before), and the worst is now in
+   the output latch (next note). The comparator draws 0.25 uW at tt against 0.21 uW, and decides
+   0.5 LSB at 0.6 V within 10.5 ns at ss against 15.1 ns. These figures are from the schematic, by
+   ``signoff sim signoff/bazinj.toml comparator --corner CORNER``, and the device voltages from
+   that bench's deck rerun with every node saved.
+
+Comparator nodes beyond the rails on the strobe edges
+   The saved-node run above also showed nodes that stepped outside the rails for a fraction of a
+   nanosecond on the strobe edges at ff_1v98_70c, and the worst device saw 2.18 V. Each came from
+   an edge moving charge onto a node that nothing held at that moment. The causes and fixes:
+
+   * The output latch's stack node (nandp, nandn) was left at vss with both series nfets off when an
+     output flipped, and the falling gate of the lower one pulled it to -0.196 V, so Xnandna and
+     Xnandnc saw 2.18 V. Swapping the series devices only moves the fault to the other order of
+     events (2.17 V when the latch keeps its state), because each order leaves the node floating in
+     one of the two cases. A minimum nfet follower from vdd, gated by x (y), now holds the node near
+     a threshold below vdd whenever setpb (setnb) is low.
+   * dip and din were charged on the strobe's fall while the second stage's tail was still on, and
+     pushed its top node, sp and sn to 2.15 V through the sense pfets' gates at 0.6 V common mode
+     (0.29 V of forward bias on Xtail2's drain at ss_1v62_0c). The precharge pfets now take clkd, so
+     they charge dip and din only after clkb has reset the second stage, and a wider nfet in clkd's
+     inverter lets clkd fall soon after clkb rises. The hold pfets merged into them (W 1.42 um).
+   * The reset switches on sp and sn left those nodes 0.12 V below vss as clkb fell, while dip sat
+     above vdd on the sense pfets' gates (2.13 V gate to drain). sp and sn are no longer reset. They
+     fall through the latch pfets to about one threshold above vss.
+   * On the strobe's fall the winning node, reset to vss, pulled the losing one 0.13 V below vss
+     through the latch's gates (2.12 V on the output inverters). A minimum equalizing switch between
+     x and y on clkb now shares the winner's charge with the loser.
+   * The release of the x and y resets as clkb falls still pulls x and y below vss. Xclockbarn went
+     from L 0.15 to 0.3 um, so clkb falls more slowly, and a minimum nfet on each of x and y with its
+     gate on clkd returns them to vss once clkd rises.
+
+   The worst device voltage, from the ``comparator`` bench's deck rerun with every node saved, went
+   from 2.18 to 2.04 V at ff_1v98_70c and from 1.89 to 1.71 V at ss_1v62_0c, and the largest forward
+   bias from 0.20 to 0.11 V (ff) and 0.29 to 0.07 V (ss). The ``kick`` bench's deck, rerun the same
+   way over all 81 of its runs, went from 2.16 to 2.08 V at ff, and the ``comparator_offset``
+   bench's deck of its first mismatch draw, over its 24 runs, from 2.16 to 2.04 V. The comparator
+   now draws 0.29 uW at tt against 0.25 uW, and decides 0.5 LSB at 0.6 V within 11.2 ns at ss
+   against 10.5 ns. Figures from the schematic, by ``signoff sim signoff/bazinj.toml BENCH --corner
+   CORNER``.
+
+Comparator edge excursions of 0.03 to 0.1 V (open)
+   After the fixes above every comparator device stays within 1.71 V at ss_1v62_0c, but at
+   ff_1v98_70c 34 of its 36 transistors still see more than 1.98 V on the ``comparator`` bench, for
+   a fraction of a nanosecond each. The worst is 2.04 V there and on the ``comparator_offset``
+   bench, and 2.08 V on the ``kick`` bench. Every one is an edge on a node held by a resistive
+   device or by none:
+
+   * x and y fall 0.06 V below vss as clkb releases their resets (2.04 V on the output inverters and
+     the stack followers, first strobe, 1.45 V common mode). With Xclockbarn at L 0.15 um and the
+     clkd nfets the worst was 2.06 V, and without the clkd nfets 2.07 V. The same nfets on the
+     strobe instead of clkd gave 2.06 V, because the strobe rises while the resets are still on.
+     Xclockbarn at L 0.5 um brought x and y within 2.03 V, but clkb itself then dipped 0.06 V below
+     vss as the strobe fell (2.04 V on Xtail2).
+   * dip and din rise 0.05 V above vdd while the pair turns on, through the precharge pfets'
+     resistance, and at 0.6 V common mode to 2.09 V after clkd releases them, because the tail keeps
+     falling and the pair draws its channel charge partly from its drains. The precharge gate then
+     sees 2.03 V. Precharge and hold pfets of W 0.42 um each gave 2.05 V, and pfets on dip and din
+     that form a channel as clkb falls (W 0.42 and 0.84 um, L 0.5 um) gave 2.04 V at 0.015 uW more
+     at ff. They came too late, because the tail falls while the strobe rises, before clkb.
+   * On the strobe's fall at 0.6 V common mode, dip and din fall 0.05 V below vss before clkd
+     charges them, because the second stage's top node falls through the sense pfets' gates (2.03 V
+     on the precharge pfets). With the precharge on clkd alone this was 2.16 V, with the faster clkd
+     fall 2.11 V, and without the sp and sn resets 2.03 V.
+   * On the ``kick`` bench the CDAC's plate step lifts a top plate by up to 1.15 V within 0.05 ns,
+     and the pair's gate-drain capacitance lifts dip by 0.1 V against the precharge pfets (2.08 V,
+     2.12 V before).
+   * Static gates overshoot their rail by 10 to 50 mV as their inputs switch, which is the
+     capacitance between a gate and its own drain. The strobe from the bench's kit buffer reaches
+     2.005 V at ff itself, so every device with its gate on the strobe sees that much.
+
+   The figures are from the same saved-node reruns. No cure yet keeps every node inside the rails,
+   and the first three of these are the next to work on. The comparator's power (0.29 uW at tt) is
+   also above its former 0.25 uW.
 
 Bottom plates returned after the switch closed
    The first logic raised track on rising edge 10 and returned the lifted bottom plates on the
