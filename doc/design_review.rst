@@ -467,3 +467,103 @@ run's end 10.5 periods after its start leaves about 95 ns after dout is read. Th
      - The note now gives about 0.4 MB a run, counted from the time points, with the
        event-driven nodes' histories besides.
      - reading
+
+Review of the device voltages, the plates' return and the CI time
+-----------------------------------------------------------------
+
+One reader went through the landed converter (netlists, RTL, benches and a clean clone's CI run)
+and ran the converter deck at ff_1v98_70c with the top plates, input pins and switch gates saved.
+A second reader then went through the changed plan by arithmetic, without simulation (R49 to R53).
+R45, R46, R48, R51 and R53 are answered by later work on the CI time and the CI DAC's area, and
+stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R44
+     - The logic raised track on rising edge 10 and returned upp, upn and last on the falling edge
+       after it, with the switch already on. At ff_1v98_70c and -118 LSB the lifted plate pulled
+       its top plate to -0.67 V (4.3 ns below -0.1 V) and the input pin to -0.19 V, and the switch
+       gate sat 2.32 V above its source.
+     - breaks device ratings, kicks the source by 0.7 V every sample
+     - The plates return on the falling edge after edge 10 with the switch open, and track rises
+       on edge 11. The ``plates`` bench reads a lowest top plate of -0.040 V (ff) and -0.044 V
+       (ss), and a lowest input pin of -0.045 V and -0.002 V, at -118, -60 and +118 LSB and trim
+       code 15. ``sample_switch`` returns its plates 62.5 ns before track.
+     - ``plates`` at ss_1v62_0c and ff_1v98_70c, rows converter_top_plate_min,
+       converter_input_pin_min, converter_switch_gate_source, converter_switch_gate_drain
+   * - R45
+     - dc and sine take a corner's trim from ``build/trim/``, written by whichever ran first.
+     - breaks the rule that benches share no results
+     - Open: each bench will run its own, cheaper trim.
+     - ``signoff/pending`` (shared_trim)
+   * - R46
+     - CI took 45 min 57 s and 339 CPU-minutes on 8 cores, with about 30 ngspice processes at once.
+     - threatens every landing
+     - Open: fewer processes than cores, a shorter wake and a cheaper conversion run.
+     - ``signoff/pending`` (ci_time)
+   * - R47
+     - The comparator's first-stage tail node rose to 2.50 V at ff_1v98_70c and 1.45 V common mode
+       and fell to -0.22 V at 0.6 V. No bench printed any device voltage.
+     - breaks device ratings
+     - The long tail device now has its gate on vdd below a minimum strobe switch, so its channel
+       never forms or collapses on an edge, and the first stage's drains precharge on a delayed
+       strobe. The tail node stays between -0.04 and 1.35 V. Every block bench now prints its
+       own transistors' largest gate-source, gate-drain and drain-source voltage and junction
+       forward bias (``bazinj/stress.py``), as rows at ss_1v62_0c and ff_1v98_70c. Edge
+       excursions of 0.03 to 0.1 V beyond the rails remain at ff in several blocks and are listed.
+     - ``comparator`` (tail_max_v, tail_min_v), rows BENCH_device_vgs, _vgd, _vds and
+       _forward_bias on every block bench
+   * - R48
+     - The drawn CI DAC covers 82,312 um2, about 60% of it resistor.
+     - the design's purpose lost on area
+     - Open until the specification is built: the trim string and boost from a few short units.
+     - ``signoff/pending`` (ci_dac_area)
+   * - R49
+     - With the plates returned before tracking, a top plate comes back to its old sample, and a
+       pin that rose 1.07 V between samples put the bootstrapped gate 2.35 V (tt) and 2.49 V (ff)
+       above the top plate at the track edge.
+     - breaks device ratings in normal operation
+     - The switch turns on in two steps. A plain switch, whose gate never exceeds vdd, connects
+       the top plate for the first 12 ns (ff) to 23 ns (ss) of tracking, and the bootstrap then
+       connects. The last CDAC capacitor went from 6.15 to 6.135 um for the 0.3 fF it adds.
+       ``sample_switch`` steps a pin by 1.2 V between samples and reads the gate against both top
+       plates. The converter's first track edge after a wake, with both plates at 0 V, is the
+       same case and is held by ``plates``.
+     - ``sample_switch`` rows sample_switch_gate_top and sample_switch_gate_source, ``plates`` row
+       converter_switch_gate_drain, at ss_1v62_0c and ff_1v98_70c
+   * - R50
+     - A start earlier than the logic's reset release is lost, and the plan promised to hold any
+       start before ready.
+     - the first-conversion row for an early start
+     - The pin table states that start must rise 0.25 us or more after enable. In the wake bench
+       the clock edge that first sees start comes 0.25 us after enable, and the start pin rises
+       75 ns before that edge.
+     - ``wake`` at every corner, row wake_time
+   * - R51
+     - A smaller vrst reservoir has a floor: arming the cells couples about 10.7 fC onto vrst, 1%
+       of its swing at code 0 below about 2.5 pF.
+     - threatens the redundant step if the reservoir is cut for a faster wake
+     - The reservoir stays at 3 pF or more, and a faster wake comes from the boost, in the work on
+       the CI time.
+     - ``ci_sequence`` redundant step and weights at codes 0, 8 and 15
+   * - R52
+     - A device-voltage rule held to each corner's own supply failed the switch's discharge cascode
+       at ss (1.91 V against 1.62 V) and passed it at ff.
+     - a rule that passes where it is printed and fails where it is not
+     - The limit is 1.98 V at every corner, and each block bench prints it at ss_1v62_0c and
+       ff_1v98_70c.
+     - the device-voltage rows
+   * - R53
+     - The CPU budget is not reached by a shorter wake and fewer processes alone: about 220
+       conversion runs and 8,600 s of block benches.
+     - threatens the CPU budget
+     - Open: a cheaper conversion run, fewer trim runs, shorter wake and ci_sequence runs, with the
+       CPU of each bench written down first.
+     - ``signoff/pending`` (ci_time)

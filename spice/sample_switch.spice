@@ -65,8 +65,10 @@ xnhold hold track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xpidle idle track vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnidle idle track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bootstrap delay, 8 ns at ff_1v98_70c to 15 ns at ss_1v62_0c
-* An RC of four poly units and a 6 x 6 um MIM. A long pfet in its place spread the
+* bootstrap delay, about 12 ns at ff_1v98_70c to 23 ns at ss_1v62_0c
+* An RC of four poly units and a 7.5 x 7.5 um MIM. At the first track edge of a wake
+* the top plates start from 0 V, and with 6 x 6 um (8 ns at ff) the plain switch had
+* lifted them only to 1.0 V when the gate rose to 2.97 V. A long pfet in its place spread the
 * delay from 8 to 27 ns, and its gate charge pulled slow below vss. Minimum-size
 * switch, reset and inverters.
 xpslow slowmid idle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -75,7 +77,7 @@ xrslow2 slowres1 slowres2 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrslow3 slowres2 slowres3 vss sky130_fd_pr__res_high_po_0p35 l=45
 xrslow4 slowres3 slow vss sky130_fd_pr__res_high_po_0p35 l=45
 xnslow slow idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xplate late slow vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnlate late slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpready ready late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
