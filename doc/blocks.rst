@@ -122,7 +122,7 @@ Each side is an NMOS switch (W 1 um, L 0.5 um) whose gate is bootstrapped by a 2
 that charges while track is low. The switch turns on in two steps. When track rises, a plain NMOS
 switch beside it (W 1 um, L 0.15 um, sharing its top-plate drain) connects the top plate to the pin
 with its gate (early) at vdd, and the bootstrapped gate is held low. After an RC delay of four poly
-units and a 6 x 6 um MIM, 8 ns at ff_1v98_70c, 10 ns at tt and 15 ns at ss_1v62_0c, early falls
+units and a 7.5 x 7.5 um MIM, about 12 ns at ff_1v98_70c and 23 ns at ss_1v62_0c, early falls
 and the kick connects the boot capacitor one gate later. The top plate has then followed the pin,
 so the gate, at the pin plus about 0.93 vdd, never sits far above it. Bootstrapped at once, as the
 first switch was, the gate stood 2.57 V above a top plate still holding 0 V when the pin had
@@ -154,12 +154,12 @@ Figure (``sample_switch``)               tt                  ss                 
 gain error at +-1.08 V (LSB)             -0.062 / -0.056     -0.027 / -0.028     -0.103 / -0.087
 bow at +-0.54 V, larger side (LSB)       0.034 / 0.031       0.033 / 0.029       0.032 / 0.028
 full scale at +-1.2 V, larger (LSB)      0.026 / 0.021       0.025 / 0.021       0.025 / 0.018
-tracking error 1 us after track (LSB)    9e-6 / 2e-5         1e-5 / 4e-6         3e-6 / 1e-5
+tracking error 1 us after track (LSB)    9e-6 / 2e-5         1e-5 / 1e-5         3e-6 / 4e-5
 hold droop over 1.2 us, swapped (LSB)    0.0037 / 0.0054     0.0034 / 0.0051     0.0047 / 0.0087
 boot capacitor charged after wake (ns)   100 / 100           101 / 101           100 / 100
-power at 100 kS/s (uW)                   0.018 / 0.066       0.014 / 0.054       0.022 / 0.099
+power at 100 kS/s (uW)                   0.018 / 0.081       0.014 / 0.067       0.022 / 0.129
 standby (nA)                             0.02 / 0.04         0.03 / 0.04         0.13 / 0.22
-gate above top plate, largest (V)        2.42 / 1.89         2.26 / 1.85         2.57 / 1.92
+gate above top plate, largest (V)        2.42 / 1.86         2.26 / 1.83         2.57 / 1.89
 gate above pin, largest (V)              1.70 / 1.70         1.54 / 1.54         1.86 / 1.85
 early above top plate, largest (V)       - / 1.81            - / 1.65            - / 1.99
 lowest bottom node (V)                   -0.35 / -0.13       -0.37 / -0.15       -0.32 / -0.15

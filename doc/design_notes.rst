@@ -163,8 +163,12 @@ Bootstrapped gate far above a top plate on its old sample
    gate, bootstrapped at once to the pin plus about 0.93 vdd, stood up to 2.57 V above it at ff when
    the pin had risen from 0 to 1.2 V between samples (2.42 V at tt, 2.26 V at ss). The bench had
    measured the gate only against the pin. A plain switch with its gate at vdd now connects the top
-   plate first, and the bootstrap connects 8 to 15 ns later, which keeps the gate within 1.93 V of
-   the top plate. The bench measures the gate against both top plates.
+   plate first, and the bootstrap connects 12 to 23 ns later, which keeps the gate within 1.89 V of
+   the top plate. The bench measures the gate against both top plates. A first delay of 8 ns at ff
+   (a 6 x 6 um MIM) was enough for the bench's step but not for the converter's first track edge
+   after a wake, where both top plates start from 0 V. The plain switch, whose overdrive is small
+   near 1 V, had lifted the top plate only to 1.0 V when the gate rose to 2.97 V (2.016 V across
+   the switch). A 7.5 x 7.5 um MIM gives 1.88 V there (the ``plates`` bench).
 
 Held errors that moved with the integration method
    At the default tolerance the ``sample_switch`` bench gave a gain error of +0.019 LSB at ff with
@@ -187,7 +191,7 @@ Early bootstrap through the cascode
 Turn-on delay from a long pfet
    A long pfet charging the delay node gave 8 ns at ff and 27 ns at ss, and the charge of its large
    gate pulled the node 0.11 V below vss at each track edge, 2.09 V across the device. An RC of
-   four res_high_po units and a MIM gives 8 to 15 ns, and the switch in front of it is minimum size.
+   four res_high_po units and a MIM gives 12 to 23 ns, and the switch in front of it is minimum size.
    In the same way the first clockb, slowed by a long pfet, was pulled 0.4 to 0.5 V past the rails by
    its gate charge and by the bottom nodes under xrest. It is now a plain inverter loaded by a MIM.
 

@@ -23,21 +23,23 @@ cwire_outp outp 0 10f
 cwire_outn outn 0 10f
 
 * top plates forced through 100 ohm
-* Every step comes 20 ns after a falling strobe, as a CDAC step would. The charge is read over
+* Every step comes 20 ns after a falling strobe, as a CDAC step would. The moves between the
+* windows take 20 ns, because a 1.4 V jump in 1 ns, which no conversion makes, pushed the
+* comparator's nodes 0.2 V past the rails. The charge is read over
 * whole strobe periods, from 1 ns before a rising strobe to 1 ns before a later one, because the
 * comparator's input draws a little charge through each period even when the plate stands still.
 * topp: 10 mV steps at 0.1, 0.35, 0.6, 0.9, 1.2 and 1.45 V, then the moving side of a
 * +1.08 V conversion (0.06 V, 4C, 2C and 1C steps, then the last step on both sides)
 vforcep forcep 0 pwl(
 + 0n 0.1 432.5n 0.1 433.5n 0.11
-+ 499n 0.11 500n 0.35 932.5n 0.35 933.5n 0.36
-+ 999n 0.36 1000n 0.6 1432.5n 0.6 1433.5n 0.61
-+ 1499n 0.61 1500n 0.9 1932.5n 0.9 1933.5n 0.91
-+ 1999n 0.91 2000n 1.2 2432.5n 1.2 2433.5n 1.21
-+ 2499n 1.21 2500n 1.45 2932.5n 1.45 2933.5n 1.46
-+ 2999n 1.46 3000n 0.06 3432.5n 0.06 3433.5n 0.66 3557.5n 0.66 3558.5n 0.96
++ 480n 0.11 500n 0.35 932.5n 0.35 933.5n 0.36
++ 980n 0.36 1000n 0.6 1432.5n 0.6 1433.5n 0.61
++ 1480n 0.61 1500n 0.9 1932.5n 0.9 1933.5n 0.91
++ 1980n 0.91 2000n 1.2 2432.5n 1.2 2433.5n 1.21
++ 2480n 1.21 2500n 1.45 2932.5n 1.45 2933.5n 1.46
++ 2980n 1.46 3000n 0.06 3432.5n 0.06 3433.5n 0.66 3557.5n 0.66 3558.5n 0.96
 + 3682.5n 0.96 3683.5n 1.11 3807.5n 1.11 3808.5n 1.23)
-vforcen forcen 0 pwl(0 0.6 2999n 0.6 3000n 1.14 3807.5n 1.14 3808.5n 1.26)
+vforcen forcen 0 pwl(0 0.6 2980n 0.6 3000n 1.14 3807.5n 1.14 3808.5n 1.26)
 rforcep forcep topp 100
 rforcen forcen topn 100
 
