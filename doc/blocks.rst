@@ -210,7 +210,9 @@ Power switch
 ------------
 
 A 200 um hvt PMOS header feeds vddl, with 7 pF of MIM on vddl. rstn rises through an RC delay
-once vddl is up, and enable low pulls it low at once and empties the delay.
+once vddl is up, and enable low pulls it low at once and empties the delay. The pfets that run from
+vddl (the delay detector's pull-up and the two series pull-ups of rstn) sit in the always-on vdd
+well, so that their junctions do not follow vddl down when it collapses in standby.
 
 =======================================  ======  ======  ======
 Figure (``power_switch``)                tt      ss      ff
@@ -220,7 +222,7 @@ enable to rstn released (ns)             104     137     80
 rstn released after 1 us off (ns)        99.8    129     78.0
 enable falling to rstn low (ns)          0.79    1.17    0.78
 vddl droop, 20 buffers at 8 MHz (mV)     30.4    24.4    38.0
-standby, header and clamps (nA)          0.03    0.02    0.40
+standby, header and clamps (nA)          0.04    0.03    0.42
 =======================================  ======  ======  ======
 
 Device voltages
@@ -431,18 +433,18 @@ on the machine beside it, so differences of 10% are within its spread:
    * - power_switch
      - ss
      - 1.67
-     - 2.18 (over)
      - 1.69
-     - 0.28
-     - xswitch.xisolaten, xswitch.xresetpa, xclampline0.xclamp, xswitch.xlatep
+     - 1.69
+     - 0.10
+     - xswitch.xisolaten, xclampline19.xclamp, xclampline19.xclamp, xclampspare0.xclamp
      - 120, 130
    * - power_switch
      - ff
      - 2.12 (over)
-     - 2.94 (over)
+     - 2.01 (over)
      - 2.01 (over)
      - 0.13
-     - xswitch.xisolaten, xswitch.xresetpa, xswitch.xoffn, xclampspare0.xclamp
+     - xswitch.xisolaten, xswitch.xempty, xswitch.xoffn, xclampspare0.xclamp
      - 130, 124
    * - ci_cell
      - ss
@@ -524,6 +526,11 @@ on the machine beside it, so differences of 10% are within its spread:
      - 0.50 (over)
      - xdut.x423, xdut.x423, xdut.x1275, xdut.x367
      - 43, 34
+
+The power_switch rows come from the later change that moved the pfets sourced from vddl into the
+vdd well, with the same command. Their CPU column is from the commit that added the figures. At ff
+the three figures over 1.98 V come from enable and the header gate rising above vdd on enable's
+edges, which the design notes describe under power switch gates above the supply.
 
 The largest case is ci_sequence on the extracted CI DAC (751 devices on 397 nodes over 28.5 us):
 its raw file is 62 to 64 MB, the post reads it in 0.6 to 0.9 s of CPU, and its CPU was 316 and 311

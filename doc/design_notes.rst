@@ -175,6 +175,37 @@ Header inrush
    The first header-gate driver switched the 200 um header in under 1 ns and drew 28 mA. Its
    pull-down is now W 0.42 um, L 2 um, which limits the inrush to about 5 mA at ff.
 
+Reset node pulled below ground in standby
+   The ``power_switch`` bench read 2.94 V from gate to drain on the upper pull-up of the rstn NOR
+   at ff_1v98_70c, 6.8 us into the 20 us off period (2.18 V at ss_1v62_0c). When enable falls,
+   rstn is pulled low while the lower pull-up, whose gate is late, is still on, so the node between
+   the two pull-ups follows rstn down to about 0.76 V and is left floating once late rises. Its
+   junctions sat in the vddl well, so as vddl collapsed from 1.98 V the node was carried down to
+   -0.96 V, under a gate held at vdd. The detector's pull-up had the same kind of fault in a milder
+   form: late lagged the collapsing well by 0.28 V at ss. The three pfets that are sourced from
+   vddl now sit in the always-on vdd well. The worst gate-drain voltage of the upper pull-up is
+   1.985 V at ff, and the node stays between 0 and 0.76 V. Swapping the two pull-ups kept the vddl
+   well and the standby current, but the rise of late then lifted the floating node 0.1 V above
+   vddl, which put 2.08 V across the lower pull-up. The vdd well costs 17 pA of standby at ff
+   (0.419 nA against 0.402 nA). Figures from ``signoff sim signoff/bazinj.toml power_switch``,
+   schematic.
+
+Power switch gates above the supply at ff (open)
+   At ff_1v98_70c the supply is the 1.98 V limit, so any gate that rises above vdd over a
+   grounded source is over it. Every rising enable lifts the header gate (off) 31 mV above vdd in
+   the ``power_switch`` bench, or 40 mV with the time step held to 10 ps. The driver's pfet and the
+   long pull-down couple enable's 150 ps edge into off while the pull-down is still too weak to
+   take the charge away. The other edges of enable lift or drop off, iso and rstn by 3 to 13 mV. A
+   50 kohm resistor in series with the driver's gates left 14.5 mV and slowed vddl_ready from 7.4
+   to 8.2 ns, and a driver pfet of W 1 um or 0.42 um left 22 or 18 mV, because the long
+   pull-down's own gate charge then dominates. None of these went in.
+   Enable itself comes from the bench's kit buffer. At the bench's 0.2 ns step a rising edge
+   shows one point at 2.11 V (0.13 V above vdd), which is a trapezoidal-integration artefact: with
+   the step held to 10 ps the same edge stays at or below 1.98 V. The buffer's output stage does
+   kick enable 22 mV above vdd at the start of each falling edge and 8 mV below ground at the
+   start of each rising edge, which the block's input gates see in full. The 10 ps figures come
+   from a copy of the bench deck with a short enable sequence, schematic.
+
 Converter
 ---------
 

@@ -40,14 +40,16 @@ Xempty ramp off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * ramp detector on vddl
 * minimum devices, because the ramp is slow and the detector drives one gate pair
-Xlatep late ramp vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Pfets sourced from vddl sit in the always-on well, so that no diffusion follows a collapsing
+* well below ground or lags it into forward bias.
+Xlatep late ramp vddl vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlaten late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rstn = nor(off, late)
 * series pull-ups are doubled, and the output drives the reset buffer of the logic
 * off enters the nor rather than pulling rstn down alone, so nothing fights the pull-down while vddl is still up
-Xresetpa resetm off vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xresetpb rstn late resetm vddl sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xresetpa resetm off vddl vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xresetpb rstn late resetm vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xresetna rstn off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xresetnb rstn late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
