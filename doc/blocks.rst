@@ -338,8 +338,8 @@ top-level instance of a cell) flattens the same instances, reads the raw file th
 map a block of time points at a time, prints the four figures and one line for each that names the
 worst device, the terminals, the time and the run, and then deletes the raw file. For example::
 
-   device_vgd_max = 3.11652
-   worst device_vgd: xdut.xp.xdischarge (sky130_fd_pr__nfet_01v8), gate-drain 3.1165 V at 52 us, run 1 of 1
+   device_vgs_max = 2.14478
+   worst device_vgs: xdut.xp.xkick (sky130_fd_pr__nfet_01v8), gate-source 2.1448 V at 62.01 us, run 1 of 1
 
 The post fails with a message, and so voids the bench's figures, when the raw file is missing or
 garbled, a device node is not in it, an instance or a subcircuit cannot be found (the kit's
@@ -366,35 +366,35 @@ on the machine beside it, so differences of 10% are within its spread:
      - CPU before, after (s)
    * - sample_switch
      - ss
-     - 1.70
-     - 2.22 (over)
-     - 1.91
+     - 1.77
+     - 1.83
+     - 1.95
      - 0.81 (over)
-     - xdut.xn.xkick, xdut.xn.xsw, xdut.xp.xcascode, xdut.xp.xcharge
+     - xdut.xn.xkick, xdut.xn.xsw, xdut.xp.xcascode, xdut.xn.xcharge
      - 15, 17
    * - sample_switch
      - ff
-     - 2.10 (over)
-     - 3.12 (over)
-     - 3.03 (over)
-     - 0.56 (over)
-     - xdut.xp.xcharge, xdut.xp.xdischarge, xdut.xp.xdischarge, xdut.xp.xcharge
+     - 2.14 (over)
+     - 2.14 (over)
+     - 2.06 (over)
+     - 0.58 (over)
+     - xdut.xp.xkick, xdut.xp.xkick, xdut.xnearlyb, xdut.xn.xcharge
      - 13, 14
    * - cdac
      - ss
-     - 1.64
-     - 1.68
+     - 1.62
+     - 1.62
      - 1.36
      - 0.16
-     - xdut.xp.xd0.xnl, xdut.xp.xd0.xpl, xdut.xp.xd0.xpl, xdut.xp.xd0.xnl
+     - xdut.xn.xd0.xnl, xdut.xp.xd2.xpl, xdut.xn.xd0.xpl, xdut.xn.xd0.xnl
      - 22, 25
    * - cdac
      - ff
-     - 1.99 (over)
-     - 2.04 (over)
-     - 1.35
-     - 0.15
-     - xdut.xp.xd0.xnl, xdut.xn.xd0.xpl, xdut.xn.xd0.xnl, xdut.xn.xd0.xpl
+     - 2.00 (over)
+     - 2.00 (over)
+     - 1.29
+     - 0.09
+     - xdut.xp.xd0.xnl, xdut.xn.xdl.xpl, xdut.xp.xd2.xnp, xdut.xp.xd2.xpp
      - 22, 26
    * - cdac_mismatch
      - ss
@@ -414,83 +414,83 @@ on the machine beside it, so differences of 10% are within its spread:
      - 2, 3
    * - plate_load
      - ss
-     - 1.86
-     - 1.88
-     - 1.90
-     - 0.22
-     - xcomparator.xsensen, xcomparator.xsensep, xcomparator.xinp, xcomparator.xtail
+     - 1.68
+     - 1.68
+     - 1.74
+     - 0.15
+     - xcomparator.xnandpc, xcomparator.xnandpc, xcomparator.xinp, xcomparator.xprechargedn
      - 8, 7
    * - plate_load
      - ff
-     - 2.25 (over)
-     - 2.23 (over)
-     - 2.31 (over)
-     - 0.25
-     - xcomparator.xsensen, xcomparator.xsensen, xcomparator.xinp, xcomparator.xprechargedp
+     - 2.05 (over)
+     - 2.05 (over)
+     - 2.13 (over)
+     - 0.19
+     - xcomparator.xsensep, xcomparator.xprechargedp, xcomparator.xprechargedp, xcomparator.xprechargedn
      - 7, 8
    * - comparator
      - ss
-     - 1.73
-     - 1.85
-     - 1.87
-     - 0.17
-     - xcomparator060.xsensep, xcomparator145.xsensen, xcomparator145.xtail, xcomparator060.xtail
+     - 1.71
+     - 1.71
+     - 1.68
+     - 0.07
+     - xcomparator145.xclockbarp, xcomparator145.xclockbarp, xcomparator145.xinvertpp, xcomparator060.xprechargedp
      - 31, 31
    * - comparator
      - ff
-     - 2.12 (over)
-     - 2.18 (over)
-     - 2.50 (over)
-     - 0.22
-     - xcomparator060.xsensep, xcomparator060.xsensep, xcomparator145.xtail, xcomparator060.xtail
+     - 2.04 (over)
+     - 2.04 (over)
+     - 2.03 (over)
+     - 0.11
+     - xcomparator145.xinvertpp, xcomparator145.xnandhp, xcomparator060.xprechargedn, xcomparator060.xprechargedp
      - 35, 35
    * - comparator_noise
      - ss
-     - 1.68
-     - 1.84
-     - 1.82
-     - 0.18
-     - xcomparator145.xnandpb, xcomparator145.xsensen, xcomparator145.xtail, xcomparator145.xnandnc
+     - 1.72
+     - 1.72
+     - 1.65
+     - 0.07
+     - xcomparator060.xclockbarp, xcomparator145.xclockbarp, xcomparator060.xnandpa, xcomparator060.xprechargedp
      - 4, 4
    * - comparator_noise
      - ff
-     - 2.05 (over)
-     - 2.16 (over)
-     - 2.42 (over)
-     - 0.22
-     - xcomparator060.xinvertpp, xcomparator060.xsensep, xcomparator145.xtail, xcomparator060.xnandna
+     - 2.04 (over)
+     - 2.04 (over)
+     - 2.02 (over)
+     - 0.10
+     - xcomparator145.xinvertnp, xcomparator145.xnandhn, xcomparator145.xinvertnn, xcomparator060.xprechargedp
      - 4, 5
    * - comparator_offset
      - ss
      - 1.68
-     - 1.84
-     - 1.78
-     - 0.14
-     - xcomparator.xinvertpp, xcomparator.xsensen, xcomparator.xtail, xcomparator.xnandna
+     - 1.68
+     - 1.65
+     - 0.06
+     - xcomparator.xinvertnp, xcomparator.xnandhn, xcomparator.xinvertpn, xcomparator.xlatchnn
      - 3, 4
    * - comparator_offset
      - ff
      - 2.04 (over)
-     - 2.14 (over)
-     - 2.36 (over)
-     - 0.18
-     - xcomparator.xinvertpp, xcomparator.xsensep, xcomparator.xtail, xcomparator.xnandna
+     - 2.04 (over)
+     - 1.99 (over)
+     - 0.07
+     - xcomparator.xinvertnp, xcomparator.xnandhn, xcomparator.xclockbarn, xcomparator.xprechargedn
      - 4, 3
    * - kick
      - ss
      - 1.68
-     - 1.82
-     - 1.76
-     - 0.14
-     - xcomparator.xinvertpp, xcomparator.xsensen, xcomparator.xnandna, xcdac.xn.xd0.xpl
+     - 1.68
+     - 1.65
+     - 0.15
+     - xcomparator.xinvertnp, xcomparator.xnandhn, xcomparator.xinvertnn, xcdac.xp.xd0.xpl
      - 38, 42
    * - kick
      - ff
      - 2.04 (over)
-     - 2.19 (over)
-     - 2.16 (over)
-     - 0.21
-     - xcomparator.xinvertpp, xcomparator.xsensep, xcomparator.xnandna, xcomparator.xprechargedn
+     - 2.08 (over)
+     - 1.99 (over)
+     - 0.17
+     - xcomparator.xinvertnp, xcomparator.xprechargedn, xcomparator.xclockbarn, xcdac.xp.xd0.xpl
      - 41, 42
    * - power_switch
      - ss
@@ -589,8 +589,11 @@ on the machine beside it, so differences of 10% are within its spread:
      - xdut.x423, xdut.x423, xdut.x1275, xdut.x367
      - 43, 34
 
-The power_switch rows come from the later change that moved the pfets sourced from vddl into the
-vdd well, with the same command. Their CPU column is from the commit that added the figures. At ff
+The figures of sample_switch, cdac, cdac_mismatch, plate_load and the four comparator benches come
+from later runs of the same command, after the two-step switch, the comparator's tail and edge fixes
+and the 20 ns moves of the plate_load bench. The power_switch rows come from the change that moved
+the pfets sourced from vddl into the vdd well. Their CPU column is from the commit that added the
+figures. At ff
 the three figures over 1.98 V come from enable and the header gate rising above vdd on enable's
 edges, which the design notes describe under power switch gates above the supply.
 
