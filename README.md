@@ -34,7 +34,7 @@ at its level until the macro is ready, so the first conversion after a wake is a
 ## Results
 
 Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone of commit
-6c7674d on 2026-12-24. Every block is transistors, the logic is co-simulated, and the CI DAC is its
+27deea7 on 2026-12-25. Every block is transistors, the logic is co-simulated, and the CI DAC is its
 drawn layout's extraction, reduced by `bazinj/extraction.py`; the other blocks are schematics with
 estimated wire loads. The verdict is not a sign-off: the rows in `signoff/pending` stand open. The
 block figures are in `doc/blocks.rst`.
@@ -42,47 +42,55 @@ block figures are in `doc/blocks.rst`.
 | Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Margin | Run |
 |---|---|---|---|---|---|---|
 | DC error after trim (LSB) | 1 | 1 | 1 | 1 | 0 | dc |
-| Analog error the DC codes allow (LSB) | printed | -0.88 to 1.04 | -1.20 to 1.20 | -1.40 to 1.24 | | dc |
+| Analog error the DC codes allow (LSB) | printed | -1.04 to 0.88 | -1.48 to 1.48 | -1.16 to 1.16 | | dc |
 | Untrimmed error of the trim's inputs (LSB) | printed | 1 | 2 | 1 | | dc |
-| Trim code chosen | | 6 | 4 | 6 | | dc |
+| Trim code chosen | | 6 | 5 | 7 | | dc |
 | Short sine, largest code error (LSB) | 1 | 1 | | | 0 | sine |
 | Hold to last decision (ns) | 2000 | | 1188 | | 812 | timing |
-| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.010 | | 0.240 | timing |
-| Supply plus reference power at 100 kS/s (uW) | 4 | 2.27 | | | 1.73 | power |
-| Standby current (nA) | 50 | | | 5.64 | 44.4 | standby |
-| First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 0 | 0 | 1 | wake |
+| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.022 | | 0.228 | timing |
+| Supply plus reference power at 100 kS/s (uW) | 4 | 2.28 | | | 1.72 | power |
+| Standby current (nA) | 50 | | | 5.80 | 44.2 | standby |
+| First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 1 | 1 | 0 | wake |
 | Enable to first valid (ns) | 10000 | 4689 | 4814 | 4688 | 5186 | wake |
+| Lowest top plate over a conversion and the plates' return (V) | at least -0.1 | | -0.057 | -0.039 | 0.043 | plates |
+| Lowest input pin over the same run (V) | at least -0.1 | | -0.004 | -0.043 | 0.057 | plates |
+| Sampling-switch gate above its pin in the converter (V) | 1.98 | | 1.57 | 1.86 | 0.12 | plates |
+| Sampling-switch gate above its top plate in the converter (V) | 1.98 | | 1.81 | 1.87 | 0.11 | plates |
+| Switch gate above a top plate after a 1.2 V step between samples (V) | 1.98 | | 1.83 | 1.89 | 0.09 | sample_switch |
+
+The wake figure at ss and ff is the first code at trim code 0, one code above the settled code of
+the same input (155 against 154 at ss, 156 against 155 at ff); the wake at codes 8 and 15 reads 0.
 
 The model rows, model_agreement and the logic rows are not built yet. Of the project's own block
-rows only the CI DAC's trim step misses, at ss (2.95% against 3.0%) and ff (3.87% against 3.67%).
-The comparator is a double-tail one, and its offset now moves by 0.15 mV sigma between 0.9 and
-1.45 V common mode at ss (budget 0.94). Every CI slice has its own reset gate driver, so every
-weight is within 0.53% of its count and the redundant step within 0.52% of the first weight-4 step
-(budget 1% each). The CDAC units are 7.2 um, and cdac_gain reads 0.047, 0.470 and 0.479 LSB.
-`signoff run signoff/ci_dac.toml` passes (DRC, LVS, extraction, the redundant step and its planted
-fault); the CI DAC covers 82,312 um2 and puts 13.8 fF on each top plate. The comparator's tail node
-rises above the supply at ff (design review R40), which no row holds yet; it stands in
-`signoff/pending`.
+rows the CI DAC's trim step misses at ss (2.95% against 3.0%) and ff (3.87% against 3.67%), and
+the device-voltage rows miss on most block benches at ff_1v98_70c. Every block bench prints the
+largest gate-source, gate-drain and drain-source voltage of its own transistors and their largest
+junction forward bias at ss_1v62_0c and ff_1v98_70c, against 1.98 V and 0.3 V. The comparator's
+first-stage tail now stays between the rails, and the sampling switch turns on in two steps, so
+its gate stays within 1.89 V of a top plate that still holds the last sample. What remains over
+1.98 V is listed in `signoff/pending` with its figure: edge excursions of 0.02 to 0.1 V past the
+rails in the comparator, the sampling switch's bootstrap logic, the power switch and the CDAC's
+drivers (2.00 to 2.14 V), the sampling switch's boot well during the supply ramp (0.81 V of forward
+bias at ss), and the CI DAC's long-channel delay stages, whose channel charge takes a pulse
+generator node to -0.5 V at ff (2.48 V across a device). `doc/blocks.rst` (Device voltages) names
+the device behind each. The redundant step reads at most 0.52% and every weight is within 0.53% of
+its count, and cdac_gain reads 0.046, 0.473 and 0.482 LSB. `signoff run signoff/ci_dac.toml` passes
+(DRC, LVS, extraction, the redundant step and its planted fault); the CI DAC covers 82,312 um2.
 
-CI took 40.4 minutes of wall time on 8 cores and 313 CPU-minutes (user and system time of the
-whole `.ci/run`), against its budget of 30 minutes and 200 CPU-minutes. The CPU of the benches in
-that run:
+CI took 52.3 minutes of wall time on 8 cores and 383 CPU-minutes (user and system time of the
+whole `.ci/run`, /usr/bin/time), against its budget of 25 minutes and 150 CPU-minutes before the
+error model. The budget stands open in `signoff/pending`. The largest parts of that run:
 
 | Bench | CPU (s) | How it was counted |
 |---|---|---|
-| dc, three corners (40 conversions each) | 9,000 | the bench's own count of its ngspice processes |
-| sine, tt | 1,266 | the same |
-| ci_sequence, three corners, in each of the two configurations | 900 and 1,324 | ngspice's elapsed time |
-| ci_mismatch, ten draws at ss | 419 | the same |
-| ci_cell and ci_wake, three corners each | 396 and 325 | the same |
-| power and standby | 360 and 93 | the same |
-| the other block decks | about 260 | the same |
-| wake (three corners), timing, kick, the comparator's offset and noise decks, the planted faults, the build, DRC, LVS and the extraction | about 4,500 | the rest of the run |
+| dc, three corners (40 conversions each) | 10,700 | the bench's own count of its ngspice processes (86 to 91 s a conversion) |
+| sine, tt | 1,845 | the same |
+| plates, ss and ff (three conversions each) | 507 | the same |
+| power and standby | 406 and 125 | ngspice's elapsed time |
+| the block benches, wake, timing, the planted faults, the build, DRC, LVS and the extraction | about 9,400 | the rest of the run |
 
-A conversion costs about 75 s of CPU in CI. Run with `signoff sim` beside four to six other
-simulations it cost 57 to 60 s (dc at tt and ss), because the runs contend for memory when every
-core is busy. Elapsed time counts as CPU only for a run that had a
-core to itself, so the deck figures are upper bounds. The budget stands open in `signoff/pending`.
+A conversion costs 86 to 91 s of CPU in CI, where about 30 simulations share the 8 cores, against
+about 40 s alone.
 
 ## Pins
 
@@ -116,7 +124,9 @@ the trim (kept in `build/trim/` with a digest of the netlists, so any change to 
 one). Each DC input and each step of the trim is its own transient from time 0, and a few ngspice
 processes at a corner keep the circuit loaded and run one after another, so the kit's models are
 read once a process. The sine takes its sixteen conversions as four parallel runs of four.
-`signoff sim` exits non-zero while a row of its bench is open (model_agreement, until the model is built), so these targets print every code
+The `plates` bench (signoff only) runs the first conversion after ready at -118, -60 and +118 LSB
+and reads the top plates, the input pins and the sampling switch's gate through the plates'
+return. `signoff sim` exits non-zero while a row of its bench is open (model_agreement, until the model is built), so these targets print every code
 and fail only where a bench printed none. `.ci/run` installs what the project uses, builds from
 source, runs `make test` and prints `signoff/pending`.
 
