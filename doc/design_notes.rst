@@ -434,6 +434,16 @@ Bottom plates returned after the switch closed
    plate then comes back to its sampled value less the CI charge. The ``plates`` bench reads a
    lowest top plate of -0.040 V at ff_1v98_70c and -0.044 V at ss_1v62_0c (trim code 15).
 
+First code after a wake one above the settled code at trim code 0
+   After the two-step switch and the comparator's tail fix, the ``wake`` bench read a first code
+   of 155 against a settled 154 at ss_1v62_0c, and 156 against 155 at ff_1v98_70c, at trim code 0
+   (0 before). At that code the 25.3 LSB input leaves about -0.25 LSB on the top plates at the
+   ninth strobe, so the last decision sits near the comparator's threshold. The same run at ss,
+   repeated with the top plates and vrst saved, gave a residue of -0.253 LSB in the first
+   conversion and -0.261 LSB in the settled one, with vrst 0.3 mV apart, and read 154 for both. The
+   first conversion is as settled as the later one, and the code turns on a residue within 0.01 LSB
+   of the threshold. wake_error still holds at 1 LSB, with no margin at these two corners.
+
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
    of 1 ns capped the time step, the tolerance was tighter than needed, and the 41 logic output

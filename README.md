@@ -60,6 +60,9 @@ block figures are in `doc/blocks.rst`.
 
 The wake figure at ss and ff is the first code at trim code 0, one code above the settled code of
 the same input (155 against 154 at ss, 156 against 155 at ff); the wake at codes 8 and 15 reads 0.
+At that code the input leaves about -0.25 LSB at the last strobe, and the first and settled
+conversions differ there by 0.008 LSB (design notes), so the code turns on the comparator's
+threshold, not on the wake.
 
 The model rows, model_agreement and the logic rows are not built yet. Of the project's own block
 rows the CI DAC's trim step misses at ss (2.95% against 3.0%) and ff (3.87% against 3.67%), and
