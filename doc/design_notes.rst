@@ -441,8 +441,8 @@ First code after a wake one above the settled code at trim code 0
    ninth strobe, so the last decision sits near the comparator's threshold. The same run at ss,
    repeated with the top plates and vrst saved, gave a residue of -0.253 LSB in the first
    conversion and -0.261 LSB in the settled one, with vrst 0.3 mV apart, and read 154 for both. The
-   first conversion is as settled as the later one, and the code turns on a residue within 0.01 LSB
-   of the threshold. wake_error still holds at 1 LSB, with no margin at these two corners.
+   first conversion is as settled as the later one, and the code turns on a difference of 0.01 LSB
+   in a residue that sits near the threshold. wake_error still holds at 1 LSB, with no margin at these two corners.
 
 Conversion runs too slow
    The first whole-converter run took about 2 minutes of CPU for one conversion. The print step
