@@ -432,7 +432,8 @@ Bottom plates returned after the switch closed
    returned its plates before tracking, so it never showed this. The plates now return on the
    falling edge after edge 10 with the switch still open, and track rises on edge 11. Each top
    plate then comes back to its sampled value less the CI charge. The ``plates`` bench reads a
-   lowest top plate of -0.040 V at ff_1v98_70c and -0.044 V at ss_1v62_0c (trim code 15).
+   lowest top plate of -0.039 V at ff_1v98_70c and -0.057 V at ss_1v62_0c at trim code 15
+   (``.ci/run`` on a clean clone of commit 27deea7, CI DAC extracted, the other blocks schematic).
 
 First code after a wake one above the settled code at trim code 0
    After the two-step switch and the comparator's tail fix, the ``wake`` bench read a first code

@@ -493,9 +493,10 @@ stand in ``signoff/pending`` until then.
        gate sat 2.32 V above its source.
      - breaks device ratings, kicks the source by 0.7 V every sample
      - The plates return on the falling edge after edge 10 with the switch open, and track rises
-       on edge 11. The ``plates`` bench reads a lowest top plate of -0.040 V (ff) and -0.044 V
-       (ss), and a lowest input pin of -0.045 V and -0.002 V, at -118, -60 and +118 LSB and trim
-       code 15. ``sample_switch`` returns its plates 62.5 ns before track.
+       on edge 11. The ``plates`` bench reads a lowest top plate of -0.039 V (ff) and -0.057 V
+       (ss), and a lowest input pin of -0.043 V and -0.004 V, at -118, -60 and +118 LSB and trim
+       code 15 (``.ci/run`` on a clean clone of commit 27deea7, CI DAC extracted, the other blocks
+       schematic). ``sample_switch`` returns its plates 62.5 ns before track.
      - ``plates`` at ss_1v62_0c and ff_1v98_70c, rows converter_top_plate_min,
        converter_input_pin_min, converter_switch_gate_source, converter_switch_gate_drain
    * - R45
@@ -514,7 +515,8 @@ stand in ``signoff/pending`` until then.
      - breaks device ratings
      - The long tail device now has its gate on vdd below a minimum strobe switch, so its channel
        never forms or collapses on an edge, and the first stage's drains precharge on a delayed
-       strobe. The tail node stays between -0.04 and 1.35 V. Every block bench now prints its
+       strobe. The tail node stays between -0.04 and 1.35 V (``comparator`` bench in the same CI
+       run, schematic). Every block bench now prints its
        own transistors' largest gate-source, gate-drain and drain-source voltage and junction
        forward bias (``bazinj/stress.py``), as rows at ss_1v62_0c and ff_1v98_70c. Edge
        excursions of 0.03 to 0.1 V beyond the rails remain at ff in several blocks and are listed.

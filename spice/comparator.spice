@@ -19,11 +19,11 @@ Xclockdn clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 Xclockdcap clkd vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * first stage tail
-* A long, weak tail lets the pair turn on slowly and with little overdrive, so the top plates see
-* little of the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV
-* within 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states.
-* The slow first stage also lets the second stage follow it. At L 4 um the offset moved by 1.4 mV
-* with the common mode at the kit's sf corner, and at L 12 um by 0.8 mV at ff.
+* A long, weak tail keeps the pair's current and overdrive small, so the top plates see little of
+* the pair's gate charge before the decision. A 1 um tail at L 0.15 kicked them by 25 mV within
+* 0.3 ns, and the CDAC plates turned that into a threshold of up to 0.5 LSB in some states. The
+* slow first stage also lets the second stage follow it. At L 4 um the offset moved by 1.4 mV with
+* the common mode at the kit's sf corner, and at L 12 um by 0.8 mV at ff.
 * The long device stays on with its gate on vdd, and a short switch above it takes the strobe.
 * With the strobe on the long gate, the channel forming at each rising edge drew its charge from
 * the tail node and lifted it to 2.5 V at ff.

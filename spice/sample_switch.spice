@@ -4,7 +4,7 @@
 * While hold is high the boot capacitor is charged to vdd across boost and
 * bottom. When clock rises, pgate is pulled to the bottom node, the pfet from boost
 * to gate turns on and the gate rides at vin plus the boot voltage.
-* Track turns the switch on in two steps. For the first 8 to 15 ns only the plain
+* Track turns the switch on in two steps. For the first 12 to 23 ns only the plain
 * switch, whose gate is early and never above vdd, connects the top plate, so that
 * the top plate has followed the pin before clock bootstraps the gate. A top plate
 * still on its last sample would otherwise see the pin plus about 0.93 vdd.
