@@ -144,6 +144,18 @@ Small cells short of charge on the first drawing
    Keeping each gate's transistors together, pairing the controls over the slice rows and routing
    the slice lines beside the rows brought the pulse line to about 47 fF.
 
+Delay stages past the rails (open)
+   The device-voltage rows found the CI DAC's long-channel delay inverters driving their own
+   outputs past the rails. When fire rises, the L 1.9 um stage of the pulse generator's start delay
+   loses its nfet channel and forms its pfet channel within the input edge, and both charges leave
+   the small output node xpulse_s2, which falls to -0.50 V at ff_1v98_70c and -0.40 V at
+   ss_1v62_0c. The next stage then sees 2.48 V (ff) and 2.02 V (ss), and the node's junction is
+   forward biased by as much. The boost delay's L 1 um stages do the same in a milder form (2.12 V
+   at ff). The fix is delay stages whose long devices keep a static gate (current-starved
+   inverters) or an RC delay, as the sampling switch's bootstrap delay now is, and the drawing
+   follows. Figures from ``signoff sim signoff/bazinj.toml BENCH --corner CORNER`` on the reduced
+   extraction, listed in ``signoff/pending``.
+
 Sampling switch and CDAC
 ------------------------
 
@@ -518,3 +530,10 @@ Saves lost from a sourced script and from long lists
    more than 1,000 words (``set: too many args``) and then saves only the deck's own nodes, which
    ci_cell's three DACs (about 1,100 device nodes) and ci_wake's six (about 2,200) exceeded. The
    list now comes in four parts of at most 900 nodes, and those two decks save all four.
+
+Plate steps no conversion makes
+   The ``plate_load`` bench moved its top plates by up to 1.4 V in 1 ns between its measurement
+   windows, which put 2.19 V across the comparator's input devices at ff_1v98_70c. No conversion
+   steps a plate that far that fast. The moves between windows now take 20 ns, and the row's
+   figure moved from 10.54 to 10.49 fF. What remains (2.13 V on a precharge pfet) comes at the
+   first strobe of a +1.08 V conversion, with the inputs at 0.06 and 1.14 V, and is listed.
