@@ -6,10 +6,11 @@ TYP      := tt_1v8_27c
 CORNERS  := tt_1v8_27c ss_1v62_0c ff_1v98_70c
 CORNER   ?= $(TYP)
 PYTHON   ?= python3
-RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+LOGIC    := rtl/clock_gate.sv rtl/clock_and.sv rtl/clock_or.sv rtl/sar_ctrl.sv
+RTL      := $(LOGIC) rtl/sar_cosim.sv
 COSIM    := build/rtl/sar_cosim.so
 
-.PHONY: all deps rtl macro typ corners wake trim blocks crossings layout test unit signoff clean
+.PHONY: all deps rtl synth macro typ corners wake trim blocks crossings layout test unit signoff clean
 
 all: rtl
 
@@ -29,16 +30,37 @@ $(COSIM): $(RTL) benches/macro.py
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f build/rtl/.so || { tail -20 build/rtl/vlnggen.log; exit 1; }
 	mv build/rtl/.so $@
-	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,8,0)' 'VL_DATA(,control,31,0)' \
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,result,9,0)' 'VL_DATA(,control,31,0)' \
 		| diff - build/rtl/_obj_dir/outputs.h
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in,3,0)' | diff - build/rtl/_obj_dir/inputs.h
+
+# Gate netlist of the SAR logic, for the benches that run it as transistors
+# Yosys maps the logic onto the kit cells that the configuration lists, from a Liberty cut down to
+# them, with each clock gate mapped on its own, and bazinj.gates types the result out as a
+# subcircuit with estimated wire loads.
+KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH    := build/synth/sar_logic.spice
+
+synth: $(SYNTH)
+
+$(SYNTH): $(LOGIC) rtl/sar_logic.sv bazinj/gates.py $(CONFIG)
+	rm -rf build/synth && mkdir -p build/synth
+	$(PYTHON) -m bazinj.gates liberty --config $(CONFIG) --liberty $(KIT_LIB) --out build/synth/cells.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang --keep-hierarchy $(LOGIC) rtl/sar_logic.sv --top sar_logic; \
+		synth -top sar_logic -flatten; dfflibmap -liberty build/synth/cells.lib; abc -liberty build/synth/cells.lib; \
+		setattr -mod -unset keep_hierarchy; flatten; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		splitnets -ports -format _; opt_clean -purge; stat -liberty build/synth/cells.lib; \
+		write_verilog -noattr -noexpr -nohex -nodec build/synth/sar_logic.v" > /dev/null
+	$(PYTHON) -m bazinj.gates spice --config $(CONFIG) --liberty $(KIT_LIB) \
+		--kit-spice $(KIT_HD)/spice/sky130_fd_sc_hd.spice --netlist build/synth/sar_logic.v --out $@
 
 # Typed-out netlists, which must equal their committed copies
 macro:
 	$(PYTHON) benches/macro.py
 	$(PYTHON) spice/ci_dac.py
 	$(PYTHON) benches/blocks/ci_sequence.py
-	git diff --exit-code benches/bazinj_macro.spice spice/ci_dac.spice benches/blocks/ci_sequence.sp
+	git diff --exit-code benches/bazinj_macro.spice benches/bazinj_gates.spice spice/ci_dac.spice benches/blocks/ci_sequence.sp
 
 # Converter runs
 # signoff sim exits non-zero while a row of the bench is open (model_agreement until the model is
@@ -97,11 +119,11 @@ crossings: deps extract
 # What CI runs
 test: unit signoff
 
-unit: deps
+unit: deps synth
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn once all have ended
-signoff: rtl deps extract
+signoff: rtl synth deps extract
 	mkdir -p build/logs
 	status=0; pids=""; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \

@@ -6,10 +6,10 @@
 module sar_cosim (
     input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}
     output logic [31:0] control,  // {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
-    output logic [8:0]  result    // {valid, dout}
+    output logic [9:0]  result    // {clken, valid, dout}
 );
 
-  logic       track, last, fire, pgen, cmpclk, valid, boost;
+  logic       track, last, fire, pgen, cmpclk, valid, boost, clken;
   logic [2:0] upp, upn;
   logic [4:0] armp, armn, selp, seln;
   logic [7:0] dout;
@@ -34,11 +34,12 @@ module sar_cosim (
       .dout,
       .valid,
       .ready (),
-      .boost
+      .boost,
+      .clken
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
   assign control = {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track};
-  assign result  = {valid, dout};
+  assign result  = {clken, valid, dout};
 
 endmodule

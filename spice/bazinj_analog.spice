@@ -18,6 +18,29 @@ Xbuf pin vss vss vddl vddl logic sky130_fd_sc_hd__buf_1
 Cwire pin vss 10f
 .ends bazinj_receive
 
+* Clock receiver
+* A kit gate passes clk to the logic only while the logic asks for it (lg_clken low). The logic
+* moves clken only while clk is low, so it gets whole pulses, and between conversions nothing on
+* vddl moves with clk.
+.subckt bazinj_clock_receive pin clken_b logic vddl vss
+Xgate clken_b pin vss vss vddl vddl logic sky130_fd_sc_hd__and2b_1
+Cwire pin vss 10f
+.ends bazinj_clock_receive
+
+* Start receiver
+* A kit latch holds start as it was at the end of the last clk-low phase, which is what the next
+* rising clk edge samples. Its gate opens only while clk is low and start or the latch is high, so
+* it is still between conversions, and a latch that powers up high clears in the first low phase.
+* start must keep the latch's setup and hold about the rising edge: one that falls within about
+* 0.1 ns of it cuts the clock pulse that it launches.
+.subckt bazinj_start_receive pin clk logic vddl vss
+Xquiet pin logic vss vss vddl vddl quiet sky130_fd_sc_hd__nor2_1
+Xopen clk quiet vss vss vddl vddl gate sky130_fd_sc_hd__nor2_1
+Xlatch pin gate vss vss vddl vddl logic sky130_fd_sc_hd__dlxtp_1
+Cwire pin vss 10f
+.ends bazinj_start_receive
+
+* vddl, the gated logic supply, is a port for the SAR logic's kit cells
 .subckt bazinj_analog vdd vss vref vinp vinn clk start enable trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
 + lg_clk lg_start lg_rstn lg_cmpp
@@ -25,14 +48,15 @@ Cwire pin vss 10f
 + lg_armp4 lg_armp3 lg_armp2 lg_armp1 lg_armp0 lg_armn4 lg_armn3 lg_armn2 lg_armn1 lg_armn0
 + lg_selp4 lg_selp3 lg_selp2 lg_selp1 lg_selp0 lg_seln4 lg_seln3 lg_seln2 lg_seln1 lg_seln0
 + lg_fire lg_pgen lg_boost lg_cmpclk
-+ lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid
++ lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid lg_clken
++ vddl
 
 * Power switch and reset
 Xpower enable vdd vddl rstn iso vss power_switch
 
 * Logic inputs
-Xrx_clk clk lg_clk vddl vss bazinj_receive
-Xrx_start start lg_start vddl vss bazinj_receive
+Xrx_clk clk lg_clken lg_clk vddl vss bazinj_clock_receive
+Xrx_start start clk lg_start vddl vss bazinj_start_receive
 Xrx_rstn rstn lg_rstn vddl vss bazinj_receive
 Xrx_cmpp outp lg_cmpp vddl vss bazinj_receive
 * outn gets the same load as outp to keep the latch symmetric

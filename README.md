@@ -103,7 +103,7 @@ about 40 s alone.
 | vref | supply | 1.2 V reference for the CDAC, the CI pulse and the trim string |
 | vinp, vinn | in | 0 to 1.2 V each around 0.6 V, full scale +-1.2 V differential, 1 LSB = 9.375 mV |
 | clk | in | 8 MHz bit clock |
-| start | in | sampled on a rising clk edge, ends tracking and starts a conversion |
+| start | in | sampled on a rising clk edge, ends tracking and starts a conversion; synchronous to clk, with setup and hold about that edge |
 | enable | in | low gates the macro off; a start before the macro is ready (3.5 us after enable) is held, if it rises 0.25 us or more after enable (an earlier one falls inside the logic's reset and is lost) |
 | trim[3:0] | in | static CI gain trim, 0.75 to 1.25 of nominal in steps of 1/30, code 8 untrimmed |
 | dout[7:0] | out | offset binary (0 is -FS), updated with valid, held low while enable is low |
