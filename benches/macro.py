@@ -6,12 +6,12 @@ from pathlib import Path
 CONTROLS = (["boost", "cmpclk", "pgen", "fire"]
             + [f"{name}{bit}" for name in ("seln", "selp", "armn", "armp") for bit in range(4, -1, -1)]
             + ["last", "upn2", "upn1", "upn0", "upp2", "upp1", "upp0", "track"])
-RESULTS = ["clken", "valid"] + [f"dout{bit}" for bit in range(7, -1, -1)]
+RESULTS = ["clkstop", "valid"] + [f"dout{bit}" for bit in range(7, -1, -1)]
 PINS = ("vdd vss vref vinp vinn clk start enable trim3 trim2 trim1 trim0 "
         "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid")
 ANALOG_LOGIC = (["clk", "start", "rstn", "cmpp", "track", "upp2", "upp1", "upp0", "upn2", "upn1", "upn0", "last"]
                 + [f"{name}{bit}" for name in ("armp", "armn", "selp", "seln") for bit in range(4, -1, -1)]
-                + ["fire", "pgen", "boost", "cmpclk"] + [f"dout{bit}" for bit in range(7, -1, -1)] + ["valid", "clken"])
+                + ["fire", "pgen", "boost", "cmpclk"] + [f"dout{bit}" for bit in range(7, -1, -1)] + ["valid", "clkstop"])
 
 # vlnggen writes the ports as result[9:0] then control[31:0], each from its top bit
 OUTPUT_ORDER = RESULTS + CONTROLS

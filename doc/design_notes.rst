@@ -510,6 +510,62 @@ CI DAC drawn differently on each build
    fF from one build to the next. The spines are now ordered by use and then by name, and four
    hash seeds give the same geometry on every layer.
 
+SAR logic
+---------
+
+Active power without the SAR logic (open)
+   The power bench ran the SAR logic in d_cosim, which draws no supply current, so active_power
+   read the analog blocks alone, 2.28 uW at tt against 4. The logic clocked all 81 of its
+   flip-flops in every period of a conversion, held each CI control as a rising-edge and a
+   falling-edge copy combined by XOR, and ran its start flag and clock-gate latch at 8 MHz between
+   conversions. On the kit's extracted cells at tt a dfrtp_1 or dfrtn_1 draws 43 to 46 fJ a clock
+   cycle with its data held and 85 fJ with it toggling, a dlxtn_1 latch 28 fJ and an inv_1 on 4 fF
+   19 fJ (single-cell decks, 8 MHz, 0.3 ns edges). The power bench now runs the logic as kit cells
+   (``make synth``), and three reworks followed, each keeping every output edge for edge against
+   the previous RTL (random starts, resets and decisions in Icarus and Verilator):
+
+   1. Latch clock gates on six groups of registers, the decision register dropped (the code is read
+      from the CDAC and CI controls), and the correction as a six-bit increment: the macro 7.22 uW
+      (``signoff sim`` of power at tt), the logic alone 4.50 uW over a period with a conversion.
+   2. Each decision a pair of registers on its own falling edge, every gate an OR or an AND whose
+      control comes from registers on the other edge (no latch), sel as arm XOR a copy taken on the
+      next rising edge, and the decisions cleared together from edge 10: the logic alone 2.46 uW,
+      0.24 uW of it between conversions.
+   3. The clock receiver passing clk only while the logic asks for it, a latch that holds start as
+      the rising edge samples it, a ripple edge counter, and each clock gate a cell that synthesis
+      keeps apart: the logic alone with its receivers 2.25 uW and 7 nW between conversions; the
+      macro {MACRO} uW ({RUN}).
+
+   The analog blocks with the logic co-simulated draw 2.18 uW, so the macro run holds about 0.6 uW
+   more than its two parts measured apart. That difference is not traced; the logic-alone deck
+   drives cmp_p, clk and start from sources and loads each output with 3 fF. The wire loads come
+   from the kit Liberty's fanout table at the flow's met1 and met3 capacitance, about 9,500 um of
+   wire in all, where a global placement of the same netlist in OpenROAD gives 4,100 um of
+   half-perimeter; the flow's routed block will replace them. The logic-alone figures come from
+   decks outside the project, the macro figures from the power bench. The row stays open.
+
+Clock stopped for good in the co-simulation
+   The first gated clock receiver stopped the logic's clock after reset in the timing bench, and
+   the bench found no strobe. Verilator starts every register at 0 and takes no reset edge from an
+   rstn that is low from time 0, and the power switch releases rstn within one clk period, so the
+   flag that keeps the clock running, which reset to 1, stayed at 0. Every register now resets to
+   0. The dc and sine benches then found no valid pulse in the second conversion of each ngspice
+   session: at each new transient ngspice starts d_cosim's outputs low and the Verilator model
+   keeps its state, so a clock enable that had been high stayed low at the receiver, and the model
+   reported no change that would raise it. The logic now drives clkstop, and the receiver passes
+   clk while it is low, so a restarted co-simulation always finds the clock running.
+
+Clock gates folded into the decodes
+   ABC merged the OR clock gates with the edge-count decodes, so clk reached some flip-flops
+   through shared gates such as a nor3 of clk, a count bit and a decode: the same function, but
+   nothing kept such a net free of glitches. Each clock gate is now a module of its own that
+   synthesis keeps (read_slang --keep-hierarchy), mapped on its own and flattened afterwards.
+
+Power bench past signoff's time-out
+   signoff ends a deck after 30 minutes. The power bench with the gate netlist takes 20 minutes
+   alone (1,150 s), and the original logic, 605 kit cells, did not finish in 30 minutes beside two
+   other runs, so its figure is not measured. The power bench now has 90 minutes.
+
 Benches
 -------
 

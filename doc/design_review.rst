@@ -569,3 +569,40 @@ stand in ``signoff/pending`` until then.
      - Open: a cheaper conversion run, fewer trim runs, shorter wake and ci_sequence runs, with the
        CPU of each bench written down first.
      - ``signoff/pending`` (ci_time)
+
+Review of the SAR logic's clocking
+----------------------------------
+
+The power bench's first run with the logic as kit cells gave R54. One reader who had no part in the
+rework then went through the reworked RTL, its clock gate cells and the clock and start receivers
+against the specification and the previous RTL, with Icarus runs of the RTL and of the gate
+netlist and OpenSTA at the kit's Liberty corners, and no transistor runs (R55, R56).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R54
+     - The power bench co-simulated the SAR logic, which draws no current; as kit cells the macro
+       read 7.22 uW.
+     - breaks active_power
+     - Logic as kit cells in the power bench, clocking cut (design notes); still open.
+     - ``power``, row active_power (pending)
+   * - R55
+     - Idle, start falls within about 0.1 ns of a rising clk edge: the pulse it launches is cut,
+       the stop flag misses the launch, and one conversion spreads over later starts.
+     - breaks the circuit for a start not synchronous to clk
+     - The pin table asks for a start synchronous to clk, with setup and hold about that edge,
+       which a flip-flop on clk meets. Open: a stop flag that the launch itself clears.
+     - ``signoff/pending`` (start_async)
+   * - R56
+     - An Icarus bench that holds rstn low from time 0, with no edge, leaves 39 outputs unknown:
+       the gated registers see no clock during reset.
+     - breaks logic_reset with such a bench
+     - The reset test is to apply rstn from X, which Icarus takes as an edge; the RTL says so.
+     - row logic_reset (pending)

@@ -6,10 +6,10 @@
 module sar_cosim (
     input  logic [3:0]  in,       // {cmp_p, start, rstn, clk}
     output logic [31:0] control,  // {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track}
-    output logic [9:0]  result    // {clken, valid, dout}
+    output logic [9:0]  result    // {clkstop, valid, dout}
 );
 
-  logic       track, last, fire, pgen, cmpclk, valid, boost, clken;
+  logic       track, last, fire, pgen, cmpclk, valid, boost, clkstop;
   logic [2:0] upp, upn;
   logic [4:0] armp, armn, selp, seln;
   logic [7:0] dout;
@@ -35,11 +35,11 @@ module sar_cosim (
       .valid,
       .ready (),
       .boost,
-      .clken
+      .clkstop
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
   assign control = {boost, cmpclk, pgen, fire, seln, selp, armn, armp, last, upn, upp, track};
-  assign result  = {clken, valid, dout};
+  assign result  = {clkstop, valid, dout};
 
 endmodule

@@ -1,6 +1,6 @@
 // SAR control of the bazinj converter.
-// clk reaches this logic through the macro's clock receiver, which passes it only while clken is
-// high, and start through a latch that holds it as it was at the end of the last clk-low phase. So
+// clk reaches this logic through the macro's clock receiver, which passes it only while clkstop is
+// low, and start through a latch that holds it as it was at the end of the last clk-low phase. So
 // between conversions no clock runs on the logic supply. The rising clk edge that sees start (or a
 // start held during wake) opens the sampling switch, and the comparator is then strobed on rising
 // edges 1 to 9. Each decision is taken on the falling edge after its strobe and moves the DAC at
@@ -31,7 +31,7 @@ module sar_ctrl (
     output logic       valid,
     output logic       ready,
     output logic       boost,
-    output logic       clken
+    output logic       clkstop
 );
 
   // Wake timing in clk periods after reset release
@@ -55,7 +55,9 @@ module sar_ctrl (
   assign busy   = ready && !track;
   assign launch = ready && !busy && (start || pending);
   assign done   = dp[8:2] | dn[8:2];
-  assign clken  = !stop || start || !rstn;
+  // the clock stops only on this output's high level, so a co-simulation that starts its outputs
+  // low, as ngspice does at each new transient, always finds the clock running
+  assign clkstop = stop && !start && rstn;
   assign boost  = !ready;
 
   always_comb begin
@@ -131,7 +133,7 @@ module sar_ctrl (
   // Clock stop
   // Every register resets to zero, the value a Verilator co-simulation starts from, so none needs a
   // clock edge during reset there; a four-state simulator takes the reset on rstn's edge from X. stop falls on falling edge 0 and rises on the falling edge after the
-  // conversion, or after wake, so clken changes only while clk is low (reset aside).
+  // conversion, or after wake, so clkstop changes only while clk is low (reset aside).
   always_ff @(negedge stop_clk or negedge rstn) begin
     if (!rstn) stop <= 1'b0;
     else stop <= !(busy || pending);

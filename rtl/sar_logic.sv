@@ -1,6 +1,6 @@
 // sar_ctrl as the macro's transistor-level benches take it: the macro's receivers of clk, start,
 // rstn and outp drive its inputs, and each output drives a kit gate's inverted input (bazinj_drive,
-// and the clock receiver for clken), so it leaves here complemented. Synthesised to kit cells (make
+// and the clock receiver for clkstop), so it leaves here complemented. Synthesised to kit cells (make
 // synth).
 
 module sar_logic (
@@ -49,10 +49,10 @@ module sar_logic (
     output logic lg_dout1,
     output logic lg_dout0,
     output logic lg_valid,
-    output logic lg_clken
+    output logic lg_clkstop
 );
 
-  logic       track, last, fire, pgen, cmpclk, valid, boost, clken;
+  logic       track, last, fire, pgen, cmpclk, valid, boost, clkstop;
   logic [2:0] upp, upn;
   logic [4:0] armp, armn, selp, seln;
   logic [7:0] dout;
@@ -78,7 +78,7 @@ module sar_logic (
       .valid,
       .ready (),
       .boost,
-      .clken
+      .clkstop
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -87,7 +87,7 @@ module sar_logic (
   assign {lg_armn4, lg_armn3, lg_armn2, lg_armn1, lg_armn0} = ~armn;
   assign {lg_selp4, lg_selp3, lg_selp2, lg_selp1, lg_selp0} = ~selp;
   assign {lg_seln4, lg_seln3, lg_seln2, lg_seln1, lg_seln0} = ~seln;
-  assign {lg_fire, lg_pgen, lg_boost, lg_cmpclk, lg_valid, lg_clken} = ~{fire, pgen, boost, cmpclk, valid, clken};
+  assign {lg_fire, lg_pgen, lg_boost, lg_cmpclk, lg_valid, lg_clkstop} = ~{fire, pgen, boost, cmpclk, valid, clkstop};
   assign {lg_dout7, lg_dout6, lg_dout5, lg_dout4, lg_dout3, lg_dout2, lg_dout1, lg_dout0} = ~dout;
 
 endmodule

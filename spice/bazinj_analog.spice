@@ -19,11 +19,11 @@ Cwire pin vss 10f
 .ends bazinj_receive
 
 * Clock receiver
-* A kit gate passes clk to the logic only while the logic asks for it (lg_clken low). The logic
-* moves clken only while clk is low, so it gets whole pulses, and between conversions nothing on
-* vddl moves with clk.
-.subckt bazinj_clock_receive pin clken_b logic vddl vss
-Xgate clken_b pin vss vss vddl vddl logic sky130_fd_sc_hd__and2b_1
+* A kit gate passes clk to the logic only while the logic asks for it (lg_clkstop, the complement of
+* clkstop, high). The logic moves clkstop only while clk is low, so it gets whole pulses, and
+* between conversions nothing on vddl moves with clk.
+.subckt bazinj_clock_receive pin run logic vddl vss
+Xgate run pin vss vss vddl vddl logic sky130_fd_sc_hd__and2_1
 Cwire pin vss 10f
 .ends bazinj_clock_receive
 
@@ -48,14 +48,14 @@ Cwire pin vss 10f
 + lg_armp4 lg_armp3 lg_armp2 lg_armp1 lg_armp0 lg_armn4 lg_armn3 lg_armn2 lg_armn1 lg_armn0
 + lg_selp4 lg_selp3 lg_selp2 lg_selp1 lg_selp0 lg_seln4 lg_seln3 lg_seln2 lg_seln1 lg_seln0
 + lg_fire lg_pgen lg_boost lg_cmpclk
-+ lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid lg_clken
++ lg_dout7 lg_dout6 lg_dout5 lg_dout4 lg_dout3 lg_dout2 lg_dout1 lg_dout0 lg_valid lg_clkstop
 + vddl
 
 * Power switch and reset
 Xpower enable vdd vddl rstn iso vss power_switch
 
 * Logic inputs
-Xrx_clk clk lg_clken lg_clk vddl vss bazinj_clock_receive
+Xrx_clk clk lg_clkstop lg_clk vddl vss bazinj_clock_receive
 Xrx_start start clk lg_start vddl vss bazinj_start_receive
 Xrx_rstn rstn lg_rstn vddl vss bazinj_receive
 Xrx_cmpp outp lg_cmpp vddl vss bazinj_receive

@@ -10,11 +10,11 @@ module sar_logic_tb;
   logic ready;
   integer seed = 20261225, mismatches = 0, conversions = 0, count, gap;
 
-  // receivers: start as at the end of the last clk-low phase, clk passed while clken is high
+  // receivers: start as at the end of the last clk-low phase, clk passed while clkstop is low
   always_latch if (!clk) caught_gates = start;
   always_latch if (!clk) caught_rtl = start;
-  assign clk_gates = clk & !gates[41];
-  assign clk_rtl   = clk & rtl[41];
+  assign clk_gates = clk & gates[41];
+  assign clk_rtl   = clk & !rtl[41];
 
   sar_logic gate_level (
       .lg_clk(clk_gates), .lg_start(caught_gates), .lg_rstn(rstn), .lg_cmpp(cmp_p),
@@ -28,7 +28,7 @@ module sar_logic_tb;
       .lg_fire(gates[28]), .lg_pgen(gates[29]), .lg_boost(gates[30]), .lg_cmpclk(gates[31]),
       .lg_dout7(gates[32]), .lg_dout6(gates[33]), .lg_dout5(gates[34]), .lg_dout4(gates[35]),
       .lg_dout3(gates[36]), .lg_dout2(gates[37]), .lg_dout1(gates[38]), .lg_dout0(gates[39]),
-      .lg_valid(gates[40]), .lg_clken(gates[41]));
+      .lg_valid(gates[40]), .lg_clkstop(gates[41]));
 
   sar_ctrl rtl_level (
       .clk(clk_rtl), .rstn, .start(caught_rtl), .cmp_p, .track(rtl[0]),
@@ -37,7 +37,7 @@ module sar_logic_tb;
       .selp({rtl[18], rtl[19], rtl[20], rtl[21], rtl[22]}), .seln({rtl[23], rtl[24], rtl[25], rtl[26], rtl[27]}),
       .fire(rtl[28]), .pgen(rtl[29]), .boost(rtl[30]), .cmpclk(rtl[31]),
       .dout({rtl[32], rtl[33], rtl[34], rtl[35], rtl[36], rtl[37], rtl[38], rtl[39]}), .valid(rtl[40]),
-      .ready, .clken(rtl[41]));
+      .ready, .clkstop(rtl[41]));
 
   always #62.5 clk = !clk;
 

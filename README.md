@@ -7,7 +7,7 @@ its own. Each CI cell
 draws a charge set by the overdrive of its limiting transistor, so the LSB DAC needs no unit
 capacitor array and no bridge capacitor. A static 4-bit trim matches the CI gain to the CDAC at
 each corner. The SAR control is SystemVerilog, co-simulated in ngspice through d_cosim and
-Verilator.
+Verilator, and run as kit cells (its Yosys netlist) where the power bench counts its supply.
 
 ```
                 vref                                         vdd     enable
@@ -111,15 +111,18 @@ about 40 s alone.
 
 ## Using it
 
-From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Verilator, KLayout's
-Python module, Magic, netgen and the `signoff` command:
+From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Verilator, Yosys,
+Icarus Verilog, KLayout's Python module, Magic, netgen and the `signoff` command:
 
     make typ     # dc and sine at tt_1v8_27c, printing the sixteen DC codes and the short sine
     make test    # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 
 Both install the Python packages they import (pytest, numpy) and build what they need: the
-co-simulated logic, the CI DAC's layout (`make layout`, into `build/layout/ci_dac.gds`) and its
-reduced extraction (`make extract`). `make corners` runs dc at every corner, `make wake` the wake
+co-simulated logic, the logic's gate netlist (`make synth`: Yosys maps it onto the kit cells that
+`signoff/bazinj.toml` lists, and `bazinj/gates.py` types it out for ngspice with a wire load on
+every net from the kit Liberty's fanout table), the CI DAC's layout (`make layout`, into
+`build/layout/ci_dac.gds`) and its reduced extraction (`make extract`). The unit tests also run the
+gate netlist against the RTL in Icarus. `make corners` runs dc at every corner, `make wake` the wake
 bench at every corner, `make trim CORNER=ss_1v62_0c` the production trim at one corner, `make
 blocks` every block bench at the corners its rows name, and `make crossings` each block's shortest
 bench at the crossings of the specification's ranges. dc and sine at one corner share one run of
@@ -150,9 +153,9 @@ via from vy to its capacitor (LVS).
 |---|---|
 | spice/ | one subcircuit a block, the analog top level, and the script that types out the CI DAC |
 | layout/ | the CI DAC's drawing script and the script of its picture |
-| rtl/ | SAR control and its co-simulation wrapper |
-| benches/ | converter decks, block benches, the co-simulation wrapper of the macro, the crossings' corners |
-| bazinj/ | trim procedure, converter benches, measurement code and the extraction's reduction |
+| rtl/ | SAR control, its clock gate cells, and its co-simulation and synthesis wrappers |
+| benches/ | converter decks, block benches, the macro's wrappers (logic co-simulated, or as kit cells), the crossings' corners |
+| bazinj/ | trim procedure, converter benches, measurement code, the extraction's reduction and the gate netlist's conversion |
 | tests/ | unit tests of the measurement, trim and reduction code, and the planted faults |
 | doc/ | design review, design notes, blocks, error model rules, the layout picture |
 | signoff/ | sign-off configurations, locked limits, open items |
