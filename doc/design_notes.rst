@@ -534,9 +534,9 @@ Active power without the SAR logic (open)
    3. The clock receiver passing clk only while the logic asks for it, a latch that holds start as
       the rising edge samples it, a ripple edge counter, and each clock gate a cell that synthesis
       keeps apart: the logic alone with its receivers 2.25 uW and 7 nW between conversions; the
-      macro {MACRO} uW ({RUN}).
+      macro 4.79 uW (the power bench in the CI run of 212b423).
 
-   The analog blocks with the logic co-simulated draw 2.18 uW, so the macro run holds about 0.6 uW
+   The analog blocks with the logic co-simulated draw 2.18 uW, so the macro run holds about 0.4 uW
    more than its two parts measured apart. That difference is not traced; the logic-alone deck
    drives cmp_p, clk and start from sources and loads each output with 3 fF. The wire loads come
    from the kit Liberty's fanout table at the flow's met1 and met3 capacitance, about 9,500 um of
@@ -562,9 +562,10 @@ Clock gates folded into the decodes
    synthesis keeps (read_slang --keep-hierarchy), mapped on its own and flattened afterwards.
 
 Power bench past signoff's time-out
-   signoff ends a deck after 30 minutes. The power bench with the gate netlist takes 20 minutes
-   alone (1,150 s), and the original logic, 605 kit cells, did not finish in 30 minutes beside two
-   other runs, so its figure is not measured. The power bench now has 90 minutes.
+   signoff ends a deck after 30 minutes. The power bench with the gate netlist took 1,150 s alone
+   with an earlier netlist of the third rework and 911 s in the CI run of 212b423, against 406 s
+   with the logic co-simulated. The original logic, 605 kit cells, did not finish in 30 minutes
+   beside two other runs, so its figure is not measured. The power bench now has 90 minutes.
 
 Benches
 -------

@@ -588,11 +588,11 @@ netlist and OpenSTA at the kit's Liberty corners, and no transistor runs (R55, R
      - Fix, or reason for none
      - Covered by
    * - R54
-     - The power bench co-simulated the SAR logic, which draws no current; as kit cells the macro
-       read 7.22 uW.
+     - The power bench co-simulated the SAR logic, which draws nothing; as kit cells after a first
+       rework, the macro read 7.22 uW.
      - breaks active_power
-     - Logic as kit cells in the power bench, clocking cut (design notes); still open.
-     - ``power``, row active_power (pending)
+     - Logic as kit cells in the bench; clocking cut; 4.79 uW, open.
+     - ``power`` (pending)
    * - R55
      - Idle, start falls within about 0.1 ns of a rising clk edge: the pulse it launches is cut,
        the stop flag misses the launch, and one conversion spreads over later starts.

@@ -34,35 +34,42 @@ at its level until the macro is ready, so the first conversion after a wake is a
 ## Results
 
 Figures from `signoff run signoff/bazinj.toml` as `.ci/run` ran it on a clean clone of commit
-27deea7 on 2026-12-25. Every block is transistors, the logic is co-simulated, and the CI DAC is its
-drawn layout's extraction, reduced by `bazinj/extraction.py`; the other blocks are schematics with
-estimated wire loads. The verdict is not a sign-off: the rows in `signoff/pending` stand open. The
-block figures are in `doc/blocks.rst`.
+212b423 on 2026-12-25. Every block is transistors and the CI DAC is its drawn layout's extraction,
+reduced by `bazinj/extraction.py`; the other blocks are schematics with estimated wire loads. The
+logic is co-simulated in every run but the power bench's, which runs its gate netlist as kit cells.
+The verdict is not a sign-off: the rows in `signoff/pending` stand open. The block figures are in
+`doc/blocks.rst`.
 
 | Row | Limit | tt_1v8_27c | ss_1v62_0c | ff_1v98_70c | Margin | Run |
 |---|---|---|---|---|---|---|
 | DC error after trim (LSB) | 1 | 1 | 1 | 1 | 0 | dc |
-| Analog error the DC codes allow (LSB) | printed | -1.04 to 0.88 | -1.48 to 1.48 | -1.16 to 1.16 | | dc |
+| Analog error the DC codes allow (LSB) | printed | -1.04 to 1.20 | -1.48 to 1.32 | -1.16 to 1.80 | | dc |
 | Untrimmed error of the trim's inputs (LSB) | printed | 1 | 2 | 1 | | dc |
 | Trim code chosen | | 6 | 5 | 7 | | dc |
 | Short sine, largest code error (LSB) | 1 | 1 | | | 0 | sine |
 | Hold to last decision (ns) | 2000 | | 1188 | | 812 | timing |
-| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.022 | | 0.228 | timing |
-| Supply plus reference power at 100 kS/s (uW) | 4 | 2.28 | | | 1.72 | power |
-| Standby current (nA) | 50 | | | 5.80 | 44.2 | standby |
-| First code after enable, codes 0, 8 and 15 (LSB) | 1 | 0 | 1 | 1 | 0 | wake |
-| Enable to first valid (ns) | 10000 | 4689 | 4814 | 4688 | 5186 | wake |
+| Unsettled DAC error at a strobe (LSB) | 0.25 | | 0.026 | | 0.224 | timing |
+| Supply plus reference power at 100 kS/s, logic as kit cells (uW) | 4 | 4.79 | | | -0.79 | power |
+| Standby current (nA) | 50 | | | 5.92 | 44.1 | standby |
+| First code after enable, codes 0, 8 and 15 (LSB) | 1 | 1 | 1 | 1 | 0 | wake |
+| Enable to first valid (ns) | 10000 | 4689 | 4814 | 4689 | 5186 | wake |
 | Lowest top plate over a conversion and the plates' return (V) | at least -0.1 | | -0.057 | -0.039 | 0.043 | plates |
-| Lowest input pin over the same run (V) | at least -0.1 | | -0.004 | -0.043 | 0.057 | plates |
-| Sampling-switch gate above its pin in the converter (V) | 1.98 | | 1.57 | 1.86 | 0.12 | plates |
-| Sampling-switch gate above its top plate in the converter (V) | 1.98 | | 1.81 | 1.87 | 0.11 | plates |
+| Lowest input pin over the same run (V) | at least -0.1 | | -0.005 | -0.040 | 0.060 | plates |
+| Sampling-switch gate above its pin in the converter (V) | 1.98 | | 1.59 | 1.95 | 0.03 | plates |
+| Sampling-switch gate above its top plate in the converter (V) | 1.98 | | 1.81 | 1.99 | -0.01 | plates |
 | Switch gate above a top plate after a 1.2 V step between samples (V) | 1.98 | | 1.83 | 1.89 | 0.09 | sample_switch |
 
-The wake figure at ss and ff is the first code at trim code 0, one code above the settled code of
-the same input (155 against 154 at ss, 156 against 155 at ff); the wake at codes 8 and 15 reads 0.
-At that code the input leaves about -0.25 LSB at the last strobe, and the first and settled
-conversions differ there by 0.008 LSB (design notes), so the code turns on the comparator's
-threshold, not on the wake.
+The power row counts the SAR logic: the power bench runs its Yosys netlist on the kit's extracted
+cells, with a wire load on every net from the kit Liberty's fanout table (about twice the wire
+that a placement of the same netlist gives), and it misses by 0.79 uW. The same bench with the
+logic co-simulated, which draws no current, reads 2.18 uW; the logic with its clock and start
+receivers draws 2.25 uW in a deck of its own, a measurement outside the project. Design notes
+(SAR logic) give the three reworks and what is not traced. The switch gate reads 1.99 V above its
+top plate at ff in the +118 LSB case, as the bootstrap connects 13 ns after the track edge that
+ends the conversion; that row is open too. The first codes after enable differ from the settled
+codes of the same inputs by one code at some trim codes at each corner (150 against 151 at tt,
+trim code 15; 154 against 155 at ss, trim code 0), where a residue sits near the comparator's
+threshold at the last strobe (design notes).
 
 The model rows, model_agreement and the logic rows are not built yet. Of the project's own block
 rows the CI DAC's trim step misses at ss (2.95% against 3.0%) and ff (3.87% against 3.67%), and
@@ -80,9 +87,12 @@ the device behind each. The redundant step reads at most 0.52% and every weight 
 its count, and cdac_gain reads 0.046, 0.473 and 0.482 LSB. `signoff run signoff/ci_dac.toml` passes
 (DRC, LVS, extraction, the redundant step and its planted fault); the CI DAC covers 82,312 um2.
 
-CI took 52.3 minutes of wall time on 8 cores and 383 CPU-minutes (user and system time of the
-whole `.ci/run`, /usr/bin/time), against its budget of 25 minutes and 150 CPU-minutes before the
-error model. The budget stands open in `signoff/pending`. The largest parts of that run:
+CI took 39.2 minutes of wall time on 8 cores and 297 CPU-minutes (user and system time of the
+whole `.ci/run`, /usr/bin/time, clean clone of 212b423), against its budget of 25 minutes and 150
+CPU-minutes before the error model. The budget stands open in `signoff/pending`. The power bench
+took 930 s there with the logic as kit cells, against 406 s co-simulated; the other benches were
+not counted one by one in that run. The largest parts of the earlier run of 27deea7 (52.3 minutes,
+383 CPU-minutes):
 
 | Bench | CPU (s) | How it was counted |
 |---|---|---|
