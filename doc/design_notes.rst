@@ -544,6 +544,15 @@ Active power without the SAR logic (open)
    half-perimeter; the flow's routed block will replace them. The logic-alone figures come from
    decks outside the project, the macro figures from the power bench. The row stays open.
 
+Switch gate above its top plate after the conversion (open)
+   With the gated clock and start receivers, plates at ff_1v98_70c read 1.989 V from the switch
+   gate to the top plate (limit 1.98; 1.868 V in the CI run before), in the +118 LSB case, as the
+   bootstrap connects 13 ns after the track edge that ends the conversion: the plain switch had
+   moved the top plate from 1.00 to 1.12 V of the pin's 1.15 V when the gate went to 2.98 V
+   (CI run of 212b423). The same change made the bench's second and third runs in one ngspice
+   session convert from a cleanly restarted co-simulation, so whether the case ran the same way
+   before is not known. Cause not traced; listed in ``signoff/pending``.
+
 Clock stopped for good in the co-simulation
    The first gated clock receiver stopped the logic's clock after reset in the timing bench, and
    the bench found no strobe. Verilator starts every register at 0 and takes no reset edge from an

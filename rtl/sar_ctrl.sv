@@ -132,8 +132,9 @@ module sar_ctrl (
 
   // Clock stop
   // Every register resets to zero, the value a Verilator co-simulation starts from, so none needs a
-  // clock edge during reset there; a four-state simulator takes the reset on rstn's edge from X. stop falls on falling edge 0 and rises on the falling edge after the
-  // conversion, or after wake, so clkstop changes only while clk is low (reset aside).
+  // clock edge during reset there; a four-state simulator takes the reset on rstn's edge from X.
+  // stop falls on falling edge 0 and rises on the falling edge after the conversion, or after wake,
+  // so clkstop changes only while clk is low (reset aside).
   always_ff @(negedge stop_clk or negedge rstn) begin
     if (!rstn) stop <= 1'b0;
     else stop <= !(busy || pending);

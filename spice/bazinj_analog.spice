@@ -23,6 +23,8 @@ Cwire pin vss 10f
 * clkstop, high). The logic moves clkstop only while clk is low, so it gets whole pulses, and
 * between conversions nothing on vddl moves with clk.
 .subckt bazinj_clock_receive pin run logic vddl vss
+* and2_1, the smallest kit AND with a full output stage, for the logic's clock net of about 65 fF
+* (17 gate inputs and their estimated wire); junction areas come with the kit cell's extraction
 Xgate run pin vss vss vddl vddl logic sky130_fd_sc_hd__and2_1
 Cwire pin vss 10f
 .ends bazinj_clock_receive
@@ -34,6 +36,8 @@ Cwire pin vss 10f
 * start must keep the latch's setup and hold about the rising edge: one that falls within about
 * 0.1 ns of it cuts the clock pulse that it launches.
 .subckt bazinj_start_receive pin clk logic vddl vss
+* minimum kit gates and latch: each drives one or two gate inputs, and the latch the logic's start
+* input (about 12 fF)
 Xquiet pin logic vss vss vddl vddl quiet sky130_fd_sc_hd__nor2_1
 Xopen clk quiet vss vss vddl vddl gate sky130_fd_sc_hd__nor2_1
 Xlatch pin gate vss vss vddl vddl logic sky130_fd_sc_hd__dlxtp_1
