@@ -16,7 +16,7 @@ all: rtl
 
 # Python packages the benches and tests import
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 # Co-simulation library
 # vlnggen names its output after the first .v file and has none here, so the result is renamed.
@@ -117,7 +117,7 @@ crossings: deps extract
 	! grep -l "not measured" build/crossings/*.log
 
 # What CI runs
-test: unit signoff
+test: unit layout-rules signoff
 
 unit: deps synth
 	$(PYTHON) -m pytest -q tests
@@ -135,9 +135,13 @@ clean:
 	rm -rf build
 
 # Layout of ci_dac, drawn from its netlist
-.PHONY: layout extract layout-png
+.PHONY: layout layout-rules extract layout-png
 
 layout: build/layout/ci_dac.gds
+
+# Kit rules that the kit's KLayout deck leaves out (layout/kit_rules.drc, run by bazinj/layout_rules.py)
+layout-rules: build/layout/ci_dac.gds
+	$(PYTHON) -m bazinj.layout_rules build/layout/ci_dac.gds
 
 # Magic's extraction, reduced for the converter runs (bazinj/extraction.py)
 extract: build/extracted/ci_dac_reduced.spice

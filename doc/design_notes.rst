@@ -144,6 +144,14 @@ Small cells short of charge on the first drawing
    Keeping each gate's transistors together, pairing the controls over the slice rows and routing
    the slice lines beside the rows brought the pulse line to about 47 fF.
 
+lvtn within 0.18 um of the switch gates
+   Each slice's lvtn ran 0.18 um past M4's diffusion, to 0.12 um from the gates of the switch row
+   above it, against lvtn.3a's 0.18 um (SkyWater SKY130 periphery rules, section lvtn). The
+   kit's KLayout deck checks lvtn for width, space and grid only, and signoff's DRC passed it. The
+   lvtn now ends 0.18 um short of those gates, which still covers the diffusion by 0.12 um and
+   M4's gate by 0.405 um; Magic's extraction of the block is unchanged, line for line. The
+   project's own deck, ``layout/kit_rules.drc``, checks lvtn.3a and lvtn.4b in ``make test``.
+
 Delay stages past the rails (open)
    The device-voltage rows found the CI DAC's long-channel delay inverters driving their own
    outputs past the rails. When fire rises, the L 1.9 um stage of the pulse generator's start delay

@@ -252,7 +252,8 @@ def draw_slice(layout, sizes, kind="active"):
     pen.around("npc", -0.275, y_gate, 0.185)
     pen.around("li", -0.275, y_gate, 0.165, 0.085)
     pen.box("nsdm", -0.125, -0.3, w4 + 0.125, top_a + 0.175)
-    pen.box("lvtn", -0.18, -0.3, w4 + 0.18, top_a + 0.18)
+    # lvtn covers all of M4's diffusion and ends 0.18 um short of the switch row's gates (lvtn.3a)
+    pen.box("lvtn", -0.18, -0.3, w4 + 0.18, y_b - 0.18)
 
     if kind == "dummy":
         # every terminal, and both plates of Cy, on vss

@@ -125,9 +125,9 @@ From a fresh clone on a machine with the kit under `$PDK_ROOT`, ngspice 45, Veri
 Icarus Verilog, KLayout's Python module, Magic, netgen and the `signoff` command:
 
     make typ     # dc and sine at tt_1v8_27c, printing the sixteen DC codes and the short sine
-    make test    # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+    make test    # unit tests, the CI DAC's kit rules, then signoff run on every configuration (what CI runs)
 
-Both install the Python packages they import (pytest, numpy) and build what they need: the
+Both install the Python packages they import (pytest, numpy, klayout) and build what they need: the
 co-simulated logic, the logic's gate netlist (`make synth`: Yosys maps it onto the kit cells that
 `signoff/bazinj.toml` lists, and `bazinj/gates.py` types it out for ngspice with a wire load on
 every net from the kit Liberty's fanout table), the CI DAC's layout (`make layout`, into
@@ -153,19 +153,26 @@ signoff/bazinj.toml` judges every row of the specification over the corners, and
 signoff/ci_dac.toml` judges the drawn CI DAC (DRC in KLayout and Magic, LVS by netgen, and its
 redundant step on the extraction). Their last line is the verdict, and only SIGNOFF PASS is signed
 off. Rows that are not met yet, and parts of the specification not built yet, stand in
-`signoff/pending` with their best figure and the reason. Two planted faults are caught: a pulse
-generator whose start delay is drawn at L 0.19 um (row ci_pulse_gap) and a slice drawn without the
-via from vy to its capacitor (LVS).
+`signoff/pending` with their best figure and the reason. Three planted faults are caught: a pulse
+generator whose start delay is drawn at L 0.19 um (row ci_pulse_gap), a slice drawn without the
+via from vy to its capacitor (LVS), and a slice whose lvtn reaches to 0.12 um from the switch row's
+gates (lvtn.3a, in the unit tests).
+
+The kit's KLayout deck checks lvtn for width, space and grid only. `make layout-rules` (part of
+`make test`) runs the project's own deck, `layout/kit_rules.drc`, on the drawn CI DAC for two more
+rules of the SkyWater SKY130 periphery rules (section lvtn): lvtn.3a, 0.18 um from lvtn to a gate
+that it does not mark, and lvtn.4b, 0.18 um of lvtn around a gate that it marks. It fails on any
+violation, and on a layout without gates.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, the analog top level, and the script that types out the CI DAC |
-| layout/ | the CI DAC's drawing script and the script of its picture |
+| layout/ | the CI DAC's drawing script, the script of its picture, and the deck of the kit rules that the kit's KLayout deck leaves out |
 | rtl/ | SAR control, its clock gate cells, and its co-simulation and synthesis wrappers |
 | benches/ | converter decks, block benches, the macro's wrappers (logic co-simulated, or as kit cells), the crossings' corners |
-| bazinj/ | trim procedure, converter benches, measurement code, the extraction's reduction and the gate netlist's conversion |
+| bazinj/ | trim procedure, converter benches, measurement code, the extraction's reduction, the gate netlist's conversion and the kit-rule runner |
 | tests/ | unit tests of the measurement, trim and reduction code, and the planted faults |
 | doc/ | design review, design notes, blocks, error model rules, the layout picture |
 | signoff/ | sign-off configurations, locked limits, open items |
