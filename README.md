@@ -87,11 +87,14 @@ the device behind each. The redundant step reads at most 0.52% and every weight 
 its count, and cdac_gain reads 0.046, 0.473 and 0.482 LSB. `signoff run signoff/ci_dac.toml` passes
 (DRC, LVS, extraction, the redundant step and its planted fault); the CI DAC covers 82,312 um2.
 
-CI took 39.2 minutes of wall time on 8 cores and 297 CPU-minutes (user and system time of the
-whole `.ci/run`, /usr/bin/time, clean clone of 212b423), against its budget of 25 minutes and 150
+CI took 39.2 minutes of wall time on 8 cores and 297 CPU-minutes (user and system time of the whole
+`.ci/run`, /usr/bin/time, clean clone of 212b423), against its budget of 25 minutes and 150
 CPU-minutes before the error model. The budget stands open in `signoff/pending`. The power bench
 took 930 s there with the logic as kit cells, against 406 s co-simulated; the other benches were
-not counted one by one in that run. The largest parts of the earlier run of 27deea7 (52.3 minutes,
+not counted one by one in that run. A clean clone of cd3c270, whose benches and netlists are those
+of 212b423, took 64.8 minutes and 491 CPU-minutes on 8 cores: a conversion cost 113 to 120 s of CPU
+there, against 86 to 91 in the run of 27deea7, and the power bench 1,436 s against 930. The cause
+of that difference was not traced. The largest parts of the earlier run of 27deea7 (52.3 minutes,
 383 CPU-minutes):
 
 | Bench | CPU (s) | How it was counted |
