@@ -1,4 +1,4 @@
-# Kit rules that the kit's KLayout deck (sky130A_mr.drc, release 2024.2.11_01.09) does not check,
+# Two lvtn rules that the kit's KLayout deck (sky130A_mr.drc, release 2024.2.11_01.09) does not check,
 # written from the SkyWater SKY130 periphery rules, section lvtn. bazinj.layout_rules runs this
 # deck and reads its report: klayout -b -r layout/kit_rules.drc -rd input=GDS -rd report=LYRDB
 #
