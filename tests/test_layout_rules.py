@@ -36,10 +36,10 @@ def test_planted_lvtn_beside_switch_gate(tmp_path):
     subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
     subprocess.run([sys.executable, str(tmp_path / "layout" / "ci_dac.py"), str(tmp_path / "ci_dac.gds")],
                    cwd=ROOT, check=True, capture_output=True)
-    _, places = run(tmp_path / "ci_dac.gds", tmp_path / "ci_dac.lyrdb")
+    assert main([str(tmp_path / "ci_dac.gds"), "--report", str(tmp_path / "ci_dac.lyrdb")]) == 1
+    places = read_report((tmp_path / "ci_dac.lyrdb").read_text())
     assert len(places["lvtn.3a"]) == ACTIVE_SLICES
     assert places["lvtn.4b"] == [] and places["lvtn.3a.4b"] == []
-    assert main([str(tmp_path / "ci_dac.gds"), "--report", str(tmp_path / "again.lyrdb")]) == 1
 
 
 def test_missing_or_garbled_layout_fails(tmp_path):
